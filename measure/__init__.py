@@ -1,0 +1,1 @@
+"""Napel measurement code."""
