@@ -1,0 +1,37 @@
+# Napel build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+.PHONY: all tables logic test sine check clean
+
+all: logic
+
+# Regenerate the gm/ID and delay tables from ngspice sweeps
+tables:
+	$(PYTHON) scripts/tables.py
+
+# Compile the logic for Icarus inside ngspice (d_cosim)
+logic: build/napel_logic.vvp
+
+build/napel_logic.vvp: rtl/napel_logic.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ rtl/napel_logic.sv
+
+# Run the logic bench and the measurement tests
+test: logic
+	iverilog -g2012 -o build/napel_logic_tb.vvp rtl/napel_logic.sv tests/napel_logic_tb.sv
+	vvp -n build/napel_logic_tb.vvp
+	$(PYTHON) -m pytest -v tests
+
+# Convert a 1 MHz sine on transistors at one corner
+sine: logic
+	$(SIGNOFF) sim signoff/napel.toml converter --corner $(CORNER)
+
+# Run the whole sign-off
+check: logic
+	$(SIGNOFF) run signoff/napel.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Converter bench."""
+
+import math
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.quantizer import code_errors, ideal_code  # noqa: E402
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Record
+PERIOD_NS = 100.0
+# A shorter record may be asked for while designing; sign-off always takes 64.
+CONVERSIONS = int(os.environ.get("NAPEL_CONVERSIONS", "64"))
+INPUT_HZ = 1.0e6
+AMPLITUDE_V = 0.5 * 10 ** (-1 / 20)          # -1 dBFS, differential peak
+START_NS = 600.0                              # supply ramp and bias start-up before the record
+# The logic puts out a sample four periods after its stage-1 edge, midway through its output period.
+LATENCY_PERIODS = 4
+
+
+def environment():
+    """Return the corner settings that signoff passes, or stop when one is missing."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        sys.exit(f"converter: {', '.join(missing)} not set; run this bench through signoff")
+    return {n: os.environ[n] for n in names}
+
+
+def logic_lines(vddd):
+    """Return the logic in Icarus with its bridges, and the converter instance."""
+    stages = range(1, 7)
+    down = " ".join(f"hi{k}" for k in reversed(stages)) + " " + " ".join(f"lo{k}" for k in reversed(stages))
+    digital_in = " ".join(f"d_{n}" for n in down.split())
+    forces = [f"{kind}{k}" for kind in ("force", "fplus", "fminus") for k in reversed(stages)]
+    outputs = ([f"d_dout{b}" for b in range(7, -1, -1)] + [f"d_raw{b}" for b in range(13, -1, -1)]
+               + [f"d_dlo{b}" for b in range(8, -1, -1)] + [f"d_dhi{b}" for b in range(8, -1, -1)]
+               + ["d_done"] + [f"d_{n}" for n in forces])
+    pins = ("inp inn vrefp vrefn vcm ibias clk\n+ " + " ".join(f"hi{k}" for k in stages) + "\n+ "
+            + " ".join(f"lo{k}" for k in stages) + " f1 f2 f3\n+ "
+            + " ".join(f"force{k}" for k in stages) + "\n+ " + " ".join(f"fplus{k}" for k in stages)
+            + "\n+ " + " ".join(f"fminus{k}" for k in stages) + "\n+ vdda 0 vddd 0")
+    lines = [
+        "* converter",
+        f"xadc {pins} napel",
+        "",
+        "* reset, released in the first clock low phase after start-up",
+        f"vrst rst_n 0 pwl(0 0 {START_NS - 50}n 0 {START_NS - 49.8}n {vddd})",
+        "vtest test 0 0",
+        "",
+        "* Set every bridge delay, because the XSPICE default is 1 ns.",
+        f".model to_logic adc_bridge in_low={0.3 * vddd} in_high={0.7 * vddd} rise_delay=10p fall_delay=10p",
+        f"abridge_in [clk rst_n test 0 0 0 {down} f3 f2 f1]",
+        f"+ [d_clk d_rst_n d_test d_stage2 d_stage1 d_stage0 {digital_in} d_f3 d_f2 d_f1] to_logic",
+        "",
+        "* correction logic in Icarus, ports in the module's order, vectors from the top bit",
+        '.model logic d_cosim simulation="ivlng" sim_args=["' + str(ROOT) + '/build/napel_logic.vvp"] delay=10p',
+        f"acorrection [d_clk d_rst_n d_test d_stage2 d_stage1 d_stage0 {digital_in} d_f3 d_f2 d_f1]",
+        "+ [" + " ".join(outputs) + "] logic",
+        "",
+        "* outputs back to analog; force lines through kit buffers as on the chip",
+        f".model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={0.5 * vddd} t_rise=100p t_fall=100p",
+        "abridge_out [" + " ".join(f"d_dout{b}" for b in range(8)) + " " + " ".join(f"d_{n}" for n in forces) + "]",
+        "+ [" + " ".join(f"dout{b}" for b in range(8)) + " " + " ".join(f"{n}_raw" for n in forces) + "] to_analog",
+        *[f"xbuf_{n} {n} {n}_raw vddd 0 sg13g2_buf_1" for n in forces],
+        "",
+        "* output code as one node for reading",
+        "bcode code 0 v = (" + " + ".join(f"{1 << b} * v(dout{b})" for b in range(8)) + f") / {vddd}",
+    ]
+    return lines
+
+
+def deck(settings):
+    """Return the converter deck."""
+    vdd = float(settings["SIGNOFF_VDD"])
+    vddd = float(settings["SIGNOFF_VDDD"])
+    stop_ns = START_NS + (CONVERSIONS + LATENCY_PERIODS + 2) * PERIOD_NS
+    half = AMPLITUDE_V / 2
+    return "\n".join([
+        "Napel converter, 64 conversions of a 1 MHz -1 dBFS sine",
+        f".include {settings['SIGNOFF_HEADER']}",
+        f".include {settings['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/circuits/flash.spice",
+        f".include {ROOT}/circuits/core.spice",
+        f".include {ROOT}/circuits/napel.spice",
+        f".include {STDCELLS}",
+        "* Use KLU, which is twice as fast here; this deck has no .noise.",
+        ".options klu method=gear reltol=1e-3",
+        "",
+        "* supplies, ramped so that start-up is part of the run",
+        f"vdda vdda 0 pwl(0 0 200n {vdd})",
+        f"vddd vddd 0 pwl(0 0 200n {vddd})",
+        "",
+        "* references and input through 50 ohm",
+        "vrefp refp_src 0 1.75",
+        "rrefp refp_src vrefp 50",
+        "vrefn refn_src 0 1.25",
+        "rrefn refn_src vrefn 50",
+        f"vinp inp_src 0 sin(1.5 {half} {INPUT_HZ} {START_NS}n)",
+        "rinp inp_src inp 50",
+        f"vinn inn_src 0 sin(1.5 {-half} {INPUT_HZ} {START_NS}n)",
+        "rinn inn_src inn 50",
+        "",
+        "* bias current from VDDA, so VDDA's current includes it",
+        "ibias vdda ibias 10u",
+        "",
+        "* clock through a kit inverter; CLK falls at 50 ns + k x 100 ns",
+        f"vclk clk_src 0 pulse(0 {vddd} {PERIOD_NS / 2}n 200p 200p {PERIOD_NS / 2 - 0.2}n {PERIOD_NS}n)",
+        "xclk clk clk_src vddd 0 sg13g2_inv_1",
+        "",
+        *logic_lines(vddd),
+        "",
+        f".tran 0.1n {stop_ns}n",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "echo converter: transient done",
+        f"meas tran idda avg i(vdda) from={START_NS}n to={stop_ns}n",
+        f"meas tran iddd avg i(vddd) from={START_NS}n to={stop_ns}n",
+        f"let power = -(idda * {vdd} + iddd * {vddd})",
+        "echo \"power $&power\" > record.txt",
+        f"meas tran vref avg v(vrefp,vrefn) from={START_NS}n to={stop_ns}n",
+        "echo \"vref $&vref\" >> record.txt",
+        "* Take each sample at the stage-1 top-plate switch opening and its code four periods later.",
+        "let k = 1",
+        f"while k <= {CONVERSIONS}",
+        f"  meas tran tsample when v(xadc.p1h)={vdd / 2} fall=$&k td={START_NS}n",
+        f"  meas tran tclock when v(clk)={vddd / 2} fall=$&k td={START_NS - 5}n",
+        f"  let tread = tsample + {LATENCY_PERIODS * PERIOD_NS}n",
+        "  meas tran code find v(code) at=$&tread",
+        "  echo \"sample $&tsample $&tclock $&code\" >> record.txt",
+        "  let k = k + 1",
+        "end",
+        "echo converter: measures done",
+        ".endc",
+        ".end", ""])
+
+
+def read_record(path):
+    """Return power, reference and the samples that the deck wrote."""
+    power = vref = None
+    samples = []
+    for line in Path(path).read_text().split("\n"):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(f) for f in fields[1:]]
+        except ValueError:
+            sys.exit(f"converter: unreadable line in {path}: {line!r}")
+        if fields[0] == "power" and len(values) == 1:
+            power = values[0]
+        elif fields[0] == "vref" and len(values) == 1:
+            vref = values[0]
+        elif fields[0] == "sample" and len(values) == 3:
+            samples.append(values)
+        else:
+            sys.exit(f"converter: unexpected line in {path}: {line!r}")
+    if power is None or vref is None or len(samples) != CONVERSIONS:
+        sys.exit(f"converter: {path} lacks power, reference or samples ({len(samples)} of {CONVERSIONS})")
+    return power, vref, samples
+
+
+def main():
+    settings = environment()
+    folder = Path(settings["SIGNOFF_DIR"])
+    logic = ROOT / "build/napel_logic.vvp"
+    if not logic.exists():
+        sys.exit(f"converter: {logic} is missing; run make logic first")
+    print(f"converter: corner {os.environ.get('SIGNOFF_CORNER', '?')}, writing the deck", flush=True)
+    (folder / "converter.sp").write_text(deck(settings))
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    environment_ngspice = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    print("converter: running ngspice", flush=True)
+    started = time.time()
+    with open(folder / "converter.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment_ngspice)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"converter: ngspice took {usage.ru_utime + usage.ru_stime:.0f} CPU-s, "
+          f"{time.time() - started:.0f} s", flush=True)
+    if result.returncode != 0:
+        sys.exit("converter: ngspice failed, see converter.log")
+    power, vref, samples = read_record(folder / "record.txt")
+
+    # Compare with an ideal quantizer at each simulated sampling instant
+    codes, inputs, delays = [], [], []
+    for sample_time, clock_time, code in samples:
+        rounded = round(code)
+        if abs(code - rounded) > 0.05:
+            sys.exit(f"converter: code {code} at {sample_time} s is between two codes")
+        codes.append(int(rounded))
+        phase = 2 * math.pi * INPUT_HZ * (sample_time - START_NS * 1e-9)
+        inputs.append(AMPLITUDE_V * math.sin(phase))
+        delays.append(sample_time - clock_time)
+    errors = code_errors(codes, inputs)
+    with open(folder / "codes.txt", "w") as table:
+        table.write("# time_s input_v code ideal error\n")
+        for (sample_time, _, _), vin, code, error in zip(samples, inputs, codes, errors):
+            table.write(f"{sample_time:.6e} {vin:+.6f} {code} {ideal_code(vin)} {error:+d}\n")
+    print(f"code_error_lsb = {max(abs(e) for e in errors)}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"vref_v = {vref:.5f}")
+    print(f"sample_delay_ns = {sum(delays) / len(delays) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,256 @@
+* Phases bench
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* Supplies from a ramp
+* vstim feeds only the bench's own drivers, so vddd carries the blocks' current alone
+vdda vdda 0 pwl(0 0 1n 0 21n {vdd})
+vddd vddd 0 pwl(0 0 1n 0 21n {vddd})
+vstim stim 0 pwl(0 0 1n 0 21n {vddd})
+
+* Clock through 50 ohm and a kit inverter
+* CLK rises at 50 ns + k * 100 ns and falls 50 ns later
+vclk clksrc 0 pulse({vddd} 0 50n 0.2n 0.2n 50n 100n)
+rclk clksrc clkr 50
+xclk clk clkr stim 0 sg13g2_inv_4
+
+* Phase generator and the six global up-shifters
+xpg clk p1 p1d p2 p2d p1dn p2dn vddd 0 phase_generator
+xsp1 p1 phi1 phi1b vddd vdda 0 up_shifter
+xsp1d p1d phi1d phi1db vddd vdda 0 up_shifter
+xsp2 p2 phi2 phi2b vddd vdda 0 up_shifter
+xsp2d p2d phi2d phi2db vddd vdda 0 up_shifter
+xsp1dn p1dn phi1dn phi1dnb vddd vdda 0 up_shifter
+xsp2dn p2dn phi2dn phi2dnb vddd vdda 0 up_shifter
+
+* Load every global phase net with 1 pF
+xl1 phi1 0 cparasitic c=1p
+xl2 phi1b 0 cparasitic c=1p
+xl3 phi1d 0 cparasitic c=1p
+xl4 phi1db 0 cparasitic c=1p
+xl5 phi2 0 cparasitic c=1p
+xl6 phi2b 0 cparasitic c=1p
+xl7 phi2d 0 cparasitic c=1p
+xl8 phi2db 0 cparasitic c=1p
+xl9 phi1dn 0 cparasitic c=1p
+xl10 phi1dnb 0 cparasitic c=1p
+xl11 phi2dn 0 cparasitic c=1p
+xl12 phi2dnb 0 cparasitic c=1p
+
+* Comparator codes through kit inverters
+* Codes in the hold phases (Phi2) that start near 102, 202, 302, 402 and 502 ns:
+* +1, 0, -1, 0 with hi rising 18 ns into hold, and a forced -1 against a +1 code
+vhi hisrc 0 pwl(0 {vddd} 60n {vddd} 60.2n 0 160n 0 160.2n {vddd} 420n {vddd} 420.2n 0)
+vlo losrc 0 pwl(0 {vddd} 60n {vddd} 60.2n 0 260n 0 260.2n {vddd} 360n {vddd} 360.2n 0)
+vfc fcsrc 0 pwl(0 {vddd} 460n {vddd} 460.2n 0)
+vfp fpsrc 0 {vddd}
+vfm fmsrc 0 pwl(0 {vddd} 460n {vddd} 460.2n 0)
+xhi hi hisrc stim 0 sg13g2_inv_1
+xlo lo losrc stim 0 sg13g2_inv_1
+xfc force fcsrc stim 0 sg13g2_inv_1
+xfp fplus fpsrc stim 0 sg13g2_inv_1
+xfm fminus fmsrc stim 0 sg13g2_inv_1
+
+* Decode of one stage with its three DAC up-shifters
+xdec hi lo p2 force fplus fminus dp dn dz vddd 0 dac_decode
+xsdp dp sp spb vddd vdda 0 up_shifter
+xsdn dn sn snb vddd vdda 0 up_shifter
+xsdz dz sz szb vddd vdda 0 up_shifter
+
+* Estimated DAC switch gates of one stage
+xl13 sp 0 cparasitic c=0.3p
+xl14 spb 0 cparasitic c=0.3p
+xl15 sn 0 cparasitic c=0.3p
+xl16 snb 0 cparasitic c=0.3p
+xl17 sz 0 cparasitic c=0.3p
+xl18 szb 0 cparasitic c=0.3p
+
+.options method=gear reltol=1e-4
+.tran 20p 560n
+
+.control
+set num_threads=1
+run
+
+* Read the supplies
+let va = v(vdda)[length(v(vdda)) - 1]
+let vd = v(vddd)[length(v(vddd)) - 1]
+let ha = va / 2
+let hd = vd / 2
+let lo10 = 0.1 * va
+let hi90 = 0.9 * va
+let missing = 0
+
+* Mark every time as missing until its measure runs
+* Measures write to /dev/null, because every "name = number" line is a figure.
+foreach name t_ck_fall t_p1_fall t_p1d_fall t_p2_rise t_p2d_rise t_p1b_rise t_p1db_rise t_p2b_fall t_p2db_fall t_p2_fall t_p2d_fall t_p1_rise t_p1d_rise t_p2b_rise t_p2db_rise t_p1b_fall t_p1db_fall t_n1_rise t_n2_fall t_n2_rise t_n1_fall
+  let $name = -1
+end
+
+* Edges around the CLK fall at 400 ns and the CLK rise at 450 ns
+meas tran t_ck_fall when v(clk)=hd fall=1 td=390n > /dev/null
+meas tran t_p1_fall when v(phi1)=ha fall=1 td=390n > /dev/null
+meas tran t_p1d_fall when v(phi1d)=ha fall=1 td=390n > /dev/null
+meas tran t_p2_rise when v(phi2)=ha rise=1 td=390n > /dev/null
+meas tran t_p2d_rise when v(phi2d)=ha rise=1 td=390n > /dev/null
+meas tran t_p1b_rise when v(phi1b)=ha rise=1 td=390n > /dev/null
+meas tran t_p1db_rise when v(phi1db)=ha rise=1 td=390n > /dev/null
+meas tran t_p2b_fall when v(phi2b)=ha fall=1 td=390n > /dev/null
+meas tran t_p2db_fall when v(phi2db)=ha fall=1 td=390n > /dev/null
+meas tran t_n1_rise when v(phi1dn)=ha rise=1 td=390n > /dev/null
+meas tran t_n2_fall when v(phi2dn)=ha fall=1 td=390n > /dev/null
+meas tran t_p2_fall when v(phi2)=ha fall=1 td=440n > /dev/null
+meas tran t_p2d_fall when v(phi2d)=ha fall=1 td=440n > /dev/null
+meas tran t_p1_rise when v(phi1)=ha rise=1 td=440n > /dev/null
+meas tran t_p1d_rise when v(phi1d)=ha rise=1 td=440n > /dev/null
+meas tran t_p2b_rise when v(phi2b)=ha rise=1 td=440n > /dev/null
+meas tran t_p2db_rise when v(phi2db)=ha rise=1 td=440n > /dev/null
+meas tran t_p1b_fall when v(phi1b)=ha fall=1 td=440n > /dev/null
+meas tran t_p1db_fall when v(phi1db)=ha fall=1 td=440n > /dev/null
+meas tran t_n2_rise when v(phi2dn)=ha rise=1 td=440n > /dev/null
+meas tran t_n1_fall when v(phi1dn)=ha fall=1 td=440n > /dev/null
+foreach name t_ck_fall t_p1_fall t_p1d_fall t_p2_rise t_p2d_rise t_p1b_rise t_p1db_rise t_p2b_fall t_p2db_fall t_p2_fall t_p2d_fall t_p1_rise t_p1d_rise t_p2b_rise t_p2db_rise t_p1b_fall t_p1db_fall t_n1_rise t_n2_fall t_n2_rise t_n1_fall
+  if $name lt 0
+    let missing = missing + 1
+  end
+end
+
+* Take each gap as the worse of the true and complement nets
+let g12 = 1e9 * (t_p2_rise - t_p1d_fall)
+let g12b = 1e9 * (t_p2b_fall - t_p1db_rise)
+let g21 = 1e9 * (t_p1_rise - t_p2d_fall)
+let g21b = 1e9 * (t_p1b_fall - t_p2db_rise)
+let gap_12 = g12
+if g12b lt g12
+  let gap_12 = g12b
+end
+let gap_21 = g21
+if g21b lt g21
+  let gap_21 = g21b
+end
+
+* Delayed phases and the overlap of the Dn phases
+let phi1d_rise = 1e9 * (t_p1d_rise - t_p1_rise)
+let phi1d_fall = 1e9 * (t_p1d_fall - t_p1_fall)
+let phi2d_rise = 1e9 * (t_p2d_rise - t_p2_rise)
+let phi2d_fall = 1e9 * (t_p2d_fall - t_p2_fall)
+let dn_a = 1e9 * (t_n2_fall - t_n1_rise)
+let dn_b = 1e9 * (t_n1_fall - t_n2_rise)
+let dn_overlap = dn_a
+if dn_b lt dn_a
+  let dn_overlap = dn_b
+end
+let clk_to_phi1 = 1e9 * (t_p1_fall - t_ck_fall)
+
+* Find the slowest 10-90% edge of the global nets
+let edge_max = 0
+foreach net phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phi1dn phi1dnb phi2dn phi2dnb
+  let er = -1
+  let ef = -1
+  meas tran er trig v({$net}) val=lo10 rise=1 td=340n targ v({$net}) val=hi90 rise=1 td=340n > /dev/null
+  meas tran ef trig v({$net}) val=hi90 fall=1 td=340n targ v({$net}) val=lo10 fall=1 td=340n > /dev/null
+  if er lt 0
+    let missing = missing + 1
+  end
+  if ef lt 0
+    let missing = missing + 1
+  end
+  if 1e9 * er gt edge_max
+    let edge_max = 1e9 * er
+  end
+  if 1e9 * ef gt edge_max
+    let edge_max = 1e9 * ef
+  end
+end
+
+* Time the decode from hold or from the comparator
+* hold rises with Phi2 near 102, 202 and 302 ns, and hi rises at 420 ns
+foreach name th1 tq1 th2 tq2 th3 tq3 tc4 tq4 tq5
+  let $name = -1
+end
+meas tran th1 when v(p2)=hd rise=1 td=95n > /dev/null
+meas tran tq1 when v(sp)=ha rise=1 td=95n > /dev/null
+meas tran th2 when v(p2)=hd rise=1 td=195n > /dev/null
+meas tran tq2 when v(sz)=ha rise=1 td=195n > /dev/null
+meas tran th3 when v(p2)=hd rise=1 td=295n > /dev/null
+meas tran tq3 when v(sn)=ha rise=1 td=295n > /dev/null
+meas tran tc4 when v(hi)=hd rise=1 td=410n > /dev/null
+meas tran tq4 when v(sp)=ha rise=1 td=410n > /dev/null
+meas tran tq5 when v(sn)=ha rise=1 td=495n > /dev/null
+foreach name th1 tq1 th2 tq2 th3 tq3 tc4 tq4 tq5
+  if $name lt 0
+    let missing = missing + 1
+  end
+end
+let decode = 1e9 * (tq1 - th1)
+if 1e9 * (tq2 - th2) gt decode
+  let decode = 1e9 * (tq2 - th2)
+end
+if 1e9 * (tq3 - th3) gt decode
+  let decode = 1e9 * (tq3 - th3)
+end
+if 1e9 * (tq4 - tc4) gt decode
+  let decode = 1e9 * (tq4 - tc4)
+end
+
+* Count DAC lines high together after start-up, and a forced code that failed
+* A decision that arrives inside hold (410 to 460 ns) is counted apart.
+let high_p = v(sp) gt ha
+let high_n = v(sn) gt ha
+let high_z = v(sz) gt ha
+let both = high_p * high_n + high_p * high_z + high_n * high_z
+let overlap = integ(both * (time gt 60e-9) * ((time lt 410e-9) + (time gt 460e-9)))
+let dac_overlap = 1e9 * overlap[length(overlap) - 1]
+let overlap = integ(both * (time gt 410e-9) * (time lt 460e-9))
+let late_overlap = 1e9 * overlap[length(overlap) - 1]
+let spmax = -1
+meas tran spmax max v(sp) from=495n to=555n > /dev/null
+if spmax lt 0
+  let missing = missing + 1
+end
+let decode_errors = (spmax gt ha) + (tq5 lt 0)
+
+* Take the largest gate-source voltage of any hv device
+* Every hv source here sits on a rail, so a gate's distance from either rail is its VGS.
+let vgs_max = 0
+foreach inst xsp1 xsp1d xsp2 xsp2d xsp1dn xsp2dn xsdp xsdn xsdz
+  foreach node a b o1 o2 c1 c2
+    let g = v({$inst}.{$node})
+    let up = vecmax(g)
+    let down = vecmax(v(vdda) - g)
+    if up gt vgs_max
+      let vgs_max = up
+    end
+    if down gt vgs_max
+      let vgs_max = down
+    end
+  end
+end
+
+* Average the supplies over the last two periods
+meas tran ia avg i(vdda) from=350n to=550n > /dev/null
+meas tran id avg i(vddd) from=350n to=550n > /dev/null
+let ivdda = -1e6 * ia
+let ivddd = -1e6 * id
+let power = 1e-3 * (ivdda * va + ivddd * vd)
+
+* Report
+echo "gap_12_ns = $&gap_12"
+echo "gap_21_ns = $&gap_21"
+echo "phi1d_rise_ns = $&phi1d_rise"
+echo "phi1d_fall_ns = $&phi1d_fall"
+echo "phi2d_rise_ns = $&phi2d_rise"
+echo "phi2d_fall_ns = $&phi2d_fall"
+echo "dn_overlap_ns = $&dn_overlap"
+echo "clk_to_phi1_ns = $&clk_to_phi1"
+echo "edge_max_ns = $&edge_max"
+echo "decode_ns = $&decode"
+echo "dac_overlap_ns = $&dac_overlap"
+echo "late_overlap_ns = $&late_overlap"
+echo "decode_errors = $&decode_errors"
+echo "vgs_max_v = $&vgs_max"
+echo "ivdda_ua = $&ivdda"
+echo "ivddd_ua = $&ivddd"
+echo "power_mw = $&power"
+echo "failed_measures = $&missing"
+.endc
+.end

@@ -1,0 +1,108 @@
+* Napel analog top
+
+.subckt napel inp inn vrefp vrefn vcm ibias clk
++ hi1 hi2 hi3 hi4 hi5 hi6
++ lo1 lo2 lo3 lo4 lo5 lo6 f1 f2 f3
++ force1 force2 force3 force4 force5 force6
++ fplus1 fplus2 fplus3 fplus4 fplus5 fplus6
++ fminus1 fminus2 fminus3 fminus4 fminus5 fminus6
++ vdda vssa vddd vssd
+
+* bias and references
+xbias ibias vbn vbcp vbp vdda vssa bias
+xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 vssa ladder
+
+* phases at VDDD
+xphase clk p1 p1d p2 p2d p1dn p2dn vddd vssd phase_generator
+
+* phases at VDDA
+xup1 p1 p1h p1hb vddd vdda vssa up_shifter
+xup2 p2 p2h p2hb vddd vdda vssa up_shifter
+xup1d p1d p1dh p1dhb vddd vdda vssa up_shifter
+xup2d p2d p2dh p2dhb vddd vdda vssa up_shifter
+xupen1 p1dn en1 en1b vddd vdda vssa up_shifter
+xupen2 p2dn en2 en2b vddd vdda vssa up_shifter
+
+* phase wires across the six stages
+xwp1h p1h vssa cparasitic c=60f
+xwp1hb p1hb vssa cparasitic c=60f
+xwp2h p2h vssa cparasitic c=60f
+xwp2hb p2hb vssa cparasitic c=60f
+xwp1dh p1dh vssa cparasitic c=60f
+xwp1dhb p1dhb vssa cparasitic c=60f
+xwp2dh p2dh vssa cparasitic c=60f
+xwp2dhb p2dhb vssa cparasitic c=60f
+xwen1 en1 vssa cparasitic c=60f
+xwen2 en2 vssa cparasitic c=60f
+
+* core pairs
+xcore1 inp inn o1p o1n vrefp vrefn vcm p1h p1hb p2h p2hb p1dh p1dhb p2dh p2dhb en1 en2
++ dp1h dp1hb dn1h dn1hb dz1h dz1hb dp2h dp2hb dn2h dn2hb dz2h dz2hb vbn vbcp vbp vdda vssa core_front
+xcore2 o1p o1n o2p o2n vrefp vrefn vcm p1h p1hb p2h p2hb p1dh p1dhb p2dh p2dhb en1 en2
++ dp3h dp3hb dn3h dn3hb dz3h dz3hb dp4h dp4hb dn4h dn4hb dz4h dz4hb vbn vbcp vbp vdda vssa core_back
+xcore3 o2p o2n o3p o3n vrefp vrefn vcm p1h p1hb p2h p2hb p1dh p1dhb p2dh p2dhb en1 en2
++ dp5h dp5hb dn5h dn5hb dz5h dz5hb dp6h dp6hb dn6h dn6hb dz6h dz6hb vbn vbcp vbp vdda vssa core_back
+
+* stage 1 sub-ADC at +-Vref/4, latched as Phi1 falls
+xch1 inp inn tap5 tap3 p1hb ch1 chb1 vdda vssa comparator
+xcl1 inp inn tap3 tap5 p1hb cl1 clb1 vdda vssa comparator
+xdh1 ch1 hi1 vdda vddd vssa down_shifter
+xdl1 cl1 lo1 vdda vddd vssa down_shifter
+xdec1 hi1 lo1 p2d force1 fplus1 fminus1 dp1 dn1 dz1 vddd vssd dac_decode
+xudp1 dp1 dp1h dp1hb vddd vdda vssa up_shifter
+xudn1 dn1 dn1h dn1hb vddd vdda vssa up_shifter
+xudz1 dz1 dz1h dz1hb vddd vdda vssa up_shifter
+
+* stage 2 sub-ADC at +-Vref/4, latched as Phi2 falls
+xch2 o1p o1n tap5 tap3 p2hb ch2 chb2 vdda vssa comparator
+xcl2 o1p o1n tap3 tap5 p2hb cl2 clb2 vdda vssa comparator
+xdh2 ch2 hi2 vdda vddd vssa down_shifter
+xdl2 cl2 lo2 vdda vddd vssa down_shifter
+xdec2 hi2 lo2 p1d force2 fplus2 fminus2 dp2 dn2 dz2 vddd vssd dac_decode
+xudp2 dp2 dp2h dp2hb vddd vdda vssa up_shifter
+xudn2 dn2 dn2h dn2hb vddd vdda vssa up_shifter
+xudz2 dz2 dz2h dz2hb vddd vdda vssa up_shifter
+
+* stage 3 sub-ADC at +-Vref/4, latched as Phi1 falls
+xch3 o1p o1n tap5 tap3 p1hb ch3 chb3 vdda vssa comparator
+xcl3 o1p o1n tap3 tap5 p1hb cl3 clb3 vdda vssa comparator
+xdh3 ch3 hi3 vdda vddd vssa down_shifter
+xdl3 cl3 lo3 vdda vddd vssa down_shifter
+xdec3 hi3 lo3 p2d force3 fplus3 fminus3 dp3 dn3 dz3 vddd vssd dac_decode
+xudp3 dp3 dp3h dp3hb vddd vdda vssa up_shifter
+xudn3 dn3 dn3h dn3hb vddd vdda vssa up_shifter
+xudz3 dz3 dz3h dz3hb vddd vdda vssa up_shifter
+
+* stage 4 sub-ADC at +-Vref/4, latched as Phi2 falls
+xch4 o2p o2n tap5 tap3 p2hb ch4 chb4 vdda vssa comparator
+xcl4 o2p o2n tap3 tap5 p2hb cl4 clb4 vdda vssa comparator
+xdh4 ch4 hi4 vdda vddd vssa down_shifter
+xdl4 cl4 lo4 vdda vddd vssa down_shifter
+xdec4 hi4 lo4 p1d force4 fplus4 fminus4 dp4 dn4 dz4 vddd vssd dac_decode
+xudp4 dp4 dp4h dp4hb vddd vdda vssa up_shifter
+xudn4 dn4 dn4h dn4hb vddd vdda vssa up_shifter
+xudz4 dz4 dz4h dz4hb vddd vdda vssa up_shifter
+
+* stage 5 sub-ADC at +-Vref/4, latched as Phi1 falls
+xch5 o2p o2n tap5 tap3 p1hb ch5 chb5 vdda vssa comparator
+xcl5 o2p o2n tap3 tap5 p1hb cl5 clb5 vdda vssa comparator
+xdh5 ch5 hi5 vdda vddd vssa down_shifter
+xdl5 cl5 lo5 vdda vddd vssa down_shifter
+xdec5 hi5 lo5 p2d force5 fplus5 fminus5 dp5 dn5 dz5 vddd vssd dac_decode
+xudp5 dp5 dp5h dp5hb vddd vdda vssa up_shifter
+xudn5 dn5 dn5h dn5hb vddd vdda vssa up_shifter
+xudz5 dz5 dz5h dz5hb vddd vdda vssa up_shifter
+
+* stage 6 sub-ADC at +-Vref/4, latched as Phi2 falls
+xch6 o3p o3n tap5 tap3 p2hb ch6 chb6 vdda vssa comparator
+xcl6 o3p o3n tap3 tap5 p2hb cl6 clb6 vdda vssa comparator
+xdh6 ch6 hi6 vdda vddd vssa down_shifter
+xdl6 cl6 lo6 vdda vddd vssa down_shifter
+xdec6 hi6 lo6 p1d force6 fplus6 fminus6 dp6 dn6 dz6 vddd vssd dac_decode
+xudp6 dp6 dp6h dp6hb vddd vdda vssa up_shifter
+xudn6 dn6 dn6h dn6hb vddd vdda vssa up_shifter
+xudz6 dz6 dz6h dz6hb vddd vdda vssa up_shifter
+
+* 2-bit flash on stage 6's residue, latched as Phi1 falls
+xflash o3p o3n tap2 vcm tap6 p1hb f1 f2 f3 vdda vddd vssa flash
+.ends napel

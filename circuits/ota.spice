@@ -1,0 +1,100 @@
+* Shared two-pair OTA
+
+* Sizes below are for scale=1 (OTA1, 100 uA tail); scale=0.5 halves every width
+* and current. Densities and gm/ID are read from the hv gm/ID tables.
+* The level above must tie cmfb to loadgate. They are two ports only so that the
+* stability bench can open the common-mode loop between them.
+.subckt ota inp1 inn1 inp2 inn2 en1 en2 outp outn vcm p1 p1b p2 p2b
++ vbn vbcp vbp cmfb loadgate vdda vssa params: scale=1
+
+* tail
+* gm/ID 10 at 3.1 uA/um, VDSAT 0.18 V; ten fingers of the bias reference's 3.2u device
+xtail tail vbn vssa vssa sg13_hv_nmos w={32u*scale} l=0.6u ng={10*scale}
++ as={32*scale*0.4p} ad={32*scale*0.4p} ps={2*(32*scale+10*scale*0.4)*1u} pd={2*(32*scale+10*scale*0.4)*1u}
+
+* embedded switches
+* Rated length, since en swings the full VDDA; deep triode, about 15 mV at 100 uA
+xsw1 s1 en1 tail vssa sg13_hv_nmos w={16u*scale} l=0.6u ng={2*scale}
++ as={16*scale*0.4p} ad={16*scale*0.4p} ps={2*(16*scale+2*scale*0.4)*1u} pd={2*(16*scale+2*scale*0.4)*1u}
+xsw2 s2 en2 tail vssa sg13_hv_nmos w={16u*scale} l=0.6u ng={2*scale}
++ as={16*scale*0.4p} ad={16*scale*0.4p} ps={2*(16*scale+2*scale*0.4)*1u} pd={2*(16*scale+2*scale*0.4)*1u}
+
+* input pairs
+* gm/ID 13 at 1.4 uA/um: gm 0.6 mS against 0.26 mS needed; L 0.6u keeps Cgg near 45 fF for beta 0.4
+xi1p xn inp1 s1 vssa sg13_hv_nmos w={32u*scale} l=0.6u ng={4*scale}
++ as={32*scale*0.4p} ad={32*scale*0.4p} ps={2*(32*scale+4*scale*0.4)*1u} pd={2*(32*scale+4*scale*0.4)*1u}
+xi1n xp inn1 s1 vssa sg13_hv_nmos w={32u*scale} l=0.6u ng={4*scale}
++ as={32*scale*0.4p} ad={32*scale*0.4p} ps={2*(32*scale+4*scale*0.4)*1u} pd={2*(32*scale+4*scale*0.4)*1u}
+xi2p xn inp2 s2 vssa sg13_hv_nmos w={32u*scale} l=0.6u ng={4*scale}
++ as={32*scale*0.4p} ad={32*scale*0.4p} ps={2*(32*scale+4*scale*0.4)*1u} pd={2*(32*scale+4*scale*0.4)*1u}
+xi2n xp inn2 s2 vssa sg13_hv_nmos w={32u*scale} l=0.6u ng={4*scale}
++ as={32*scale*0.4p} ad={32*scale*0.4p} ps={2*(32*scale+4*scale*0.4)*1u} pd={2*(32*scale+4*scale*0.4)*1u}
+
+* NMOS cascodes
+* gm/ID 12 at 0.94 uA/um; L 1u for gm/gds near 70 at the 0.5 V it gets, which sets the DC gain
+xcnn outn vbcn xn vssa sg13_hv_nmos w={48u*scale} l=1u ng={6*scale}
++ as={48*scale*0.4p} ad={48*scale*0.4p} ps={2*(48*scale+6*scale*0.4)*1u} pd={2*(48*scale+6*scale*0.4)*1u}
+xcnp outp vbcn xp vssa sg13_hv_nmos w={48u*scale} l=1u ng={6*scale}
++ as={48*scale*0.4p} ad={48*scale*0.4p} ps={2*(48*scale+6*scale*0.4)*1u} pd={2*(48*scale+6*scale*0.4)*1u}
+
+* NMOS cascode bias
+* Hang the cascode gate one diode above the tail node. The input pair's VDS is then
+* the diode's VGS less the cascode's (0.30 to 0.35 V), whatever the threshold; a bias from
+* the shared network moved it from 0.27 to 0.54 V across corners.
+* The PMOS gives a tenth of a load's current (4.7 uA), which returns through the tail;
+* the diode is long and narrow so that it runs in strong inversion.
+xcbp vbcn vbp vdda vdda sg13_hv_pmos w={4.2u*scale} l=0.5u ng=1
++ as={4.2*scale*0.4p} ad={4.2*scale*0.4p} ps={2*(4.2*scale+0.4)*1u} pd={2*(4.2*scale+0.4)*1u}
+xcbn vbcn vbcn tail vssa sg13_hv_nmos w=1.4u l={4u/scale} ng=1 as=0.56p ad=0.56p ps=3.6u pd=3.6u
+
+* PMOS cascodes
+* gm/ID 11.5 at 0.63 uA/um; L 0.5u keeps the pole at the load drains high for the CM loop
+xcpn outn vbcp yn vdda sg13_hv_pmos w={72u*scale} l=0.5u ng={8*scale}
++ as={72*scale*0.4p} ad={72*scale*0.4p} ps={2*(72*scale+8*scale*0.4)*1u} pd={2*(72*scale+8*scale*0.4)*1u}
+xcpp outp vbcp yp vdda sg13_hv_pmos w={72u*scale} l=0.5u ng={8*scale}
++ as={72*scale*0.4p} ad={72*scale*0.4p} ps={2*(72*scale+8*scale*0.4)*1u} pd={2*(72*scale+8*scale*0.4)*1u}
+
+* PMOS loads
+* gm/ID 9 at 1.08 uA/um, VDSAT 0.18 V against the 0.38 V VDS that the cascode bias leaves
+xldn yn loadgate vdda vdda sg13_hv_pmos w={42u*scale} l=0.5u ng={6*scale}
++ as={42*scale*0.4p} ad={42*scale*0.4p} ps={2*(42*scale+6*scale*0.4)*1u} pd={2*(42*scale+6*scale*0.4)*1u}
+xldp yp loadgate vdda vdda sg13_hv_pmos w={42u*scale} l=0.5u ng={6*scale}
++ as={42*scale*0.4p} ad={42*scale*0.4p} ps={2*(42*scale+6*scale*0.4)*1u} pd={2*(42*scale+6*scale*0.4)*1u}
+
+* CMFB sense capacitors
+* 38 fF each against about 200 fF of load gates: the CM loop crosses near 50 MHz
+xc1p outp cmfb cap_cmim w=5u l=5u
+xc1n outn cmfb cap_cmim w=5u l=5u
+
+* CMFB refresh capacitors
+* Charge them to VCM - VBP on phase 1 and share them on phase 2, so the output
+* common mode settles at VCM plus the load's offset from its replica in the bias.
+* One set is enough, since the sense capacitors hold the CMFB node through phase 1.
+xc2p ap bp cap_cmim w=5u l=5u
+xc2n an bn cap_cmim w=5u l=5u
+
+* share on phase 2
+xsapn ap p2 outp vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsapp ap p2b outp vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsann an p2 outn vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsanp an p2b outn vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsbpn bp p2 cmfb vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsbpp bp p2b cmfb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsbnn bn p2 cmfb vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsbnp bn p2b cmfb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* refresh on phase 1
+xrapn ap p1 vcm vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xrapp ap p1b vcm vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xrann an p1 vcm vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xranp an p1b vcm vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xrbpn bp p1 vbp vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xrbpp bp p1b vbp vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xrbnn bn p1 vbp vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xrbnp bn p1b vbp vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* wire loads
+xwop outp vssa cparasitic c=5f
+xwon outn vssa cparasitic c=5f
+xwcm cmfb vssa cparasitic c=3f
+.ends ota

@@ -1,0 +1,48 @@
+* Up-shifter, VDDD to VDDA
+
+* Node a is low while in is high, node b high. Each output comes from its own
+* node through three inverters, so rising output edges follow the fast pull-down
+* of the latch and falling edges its slower pull-up.
+.subckt up_shifter in out outb vddd vdda vssa
+
+* Complement the input at VDDD
+xin inb in vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xip inb in vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+
+* Latch pull-downs
+* 23 uA/um at 1.08 V gate drive (ss, 85 C); 6u outdrives the pull-up about 2:1
+* even at sf, -40 C, VDDA 3.6 V and VDDD 1.08 V. L 0.45u, as the gate sees VDDD only.
+xna a in vssa vssa sg13_hv_nmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xnb b inb vssa vssa sg13_hv_nmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+
+* Cross-coupled pull-ups
+* 86 uA/um at ss, 85 C: 0.5u lets the released node rise in 0.5 ns
+xpa a b vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xpb b a vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* Cross-coupled keepers
+* Hold the low node while the other one falls. Its fall couples through the
+* pull-up's gate-drain capacitance and drove the low node 0.4 V below ground
+* without them, which adds to the pull-ups' gate-source voltage.
+xka a b vssa vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xkb b a vssa vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* True output chain
+* taper of about 5 per stage into 1 pF; the last stage gives 0.9 ns edges at ss, 85 C
+* Junction areas are those of single fingers, above what a folded layout gives.
+xo1n o1 a vssa vssa sg13_hv_nmos w=0.8u l=0.6u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
+xo1p o1 a vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xo2n o2 o1 vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xo2p o2 o1 vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
+xo3n out o2 vssa vssa sg13_hv_nmos w=18u l=0.6u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
+xo3p out o2 vdda vdda sg13_hv_pmos w=45u l=0.5u ng=1 as=18p ad=18p ps=90.8u pd=90.8u
+
+* Complement output chain
+xc1n c1 b vssa vssa sg13_hv_nmos w=0.8u l=0.6u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
+xc1p c1 b vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xc2n c2 c1 vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xc2p c2 c1 vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
+xc3n outb c2 vssa vssa sg13_hv_nmos w=18u l=0.6u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
+xc3p outb c2 vdda vdda sg13_hv_pmos w=45u l=0.5u ng=1 as=18p ad=18p ps=90.8u pd=90.8u
+
+.ends up_shifter
