@@ -1,0 +1,313 @@
+Comparator thresholds by bisection
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* reltol 2e-3 takes a third of the CPU time of 1e-4 and moved no threshold in the runs compared
+.options method=gear reltol=2e-3
+
+* Supplies from a ramp
+* The clock driver has its own VDDA source, so the comparator supply charge is measured alone
+vddd vddd 0 pwl(0 0 1n {vddd})
+vdda vdda 0 pwl(0 0 1n {vdd})
+vclock vclock 0 pwl(0 0 1n {vdd})
+vground ground 0 0
+
+* References through 50 ohm
+vrefp referencep 0 1.75
+vrefn referencen 0 1.25
+rrefp referencep vrefp 50
+rrefn referencen vrefn 50
+xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 0 ladder
+
+* Clock at VDDA with real edges
+* No kit standard cell takes VDDA, so two hv inverters at the rated lengths stand in for the
+* output stage of the up-shifter. Rising edges at 4 ns and every 5 ns after, high for 2.5 ns
+vstrobe strobe 0 pulse(0 {vdd} 3.8n 200p 200p 2.3n 5n)
+xbuffer1 strobeb strobe 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xbuffer2 strobeb strobe vclock vclock sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xdrive1 clk strobeb 0 0 sg13_hv_nmos w=3u l=0.6u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xdrive2 clk strobeb vclock vclock sg13_hv_pmos w=6u l=0.5u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+xwclk clk 0 cparasitic c=20f
+
+* Sub-ADC pair at +Vref/4 and -Vref/4
+vinp0 sourcep0 0 pwl(0 1.5625 1 1.5625)
+vinn0 sourcen0 0 pwl(0 1.4375 1 1.4375)
+rinp0 sourcep0 inp0 50
+rinn0 sourcen0 inn0 50
+xcomparator0 inp0 inn0 tap5 tap3 clk latch0 latchn0 vdda 0 comparator
+xshifter0 latch0 out0 vdda vddd 0 down_shifter
+
+vinp1 sourcep1 0 pwl(0 1.4375 1 1.4375)
+vinn1 sourcen1 0 pwl(0 1.5625 1 1.5625)
+rinp1 sourcep1 inp1 50
+rinn1 sourcen1 inn1 50
+xcomparator1 inp1 inn1 tap3 tap5 clk latch1 latchn1 vdda 0 comparator
+xshifter1 latch1 out1 vdda vddd 0 down_shifter
+
+* Flash comparators at -Vref/2, 0 and +Vref/2
+* Wired to the taps as in the flash, each on its own source
+vinp2 sourcep2 0 pwl(0 1.375 1 1.375)
+vinn2 sourcen2 0 pwl(0 1.625 1 1.625)
+rinp2 sourcep2 inp2 50
+rinn2 sourcen2 inn2 50
+xcomparator2 inp2 inn2 tap2 tap6 clk latch2 latchn2 vdda 0 comparator
+xshifter2 latch2 out2 vdda vddd 0 down_shifter
+
+vinp3 sourcep3 0 pwl(0 1.5 1 1.5)
+vinn3 sourcen3 0 pwl(0 1.5 1 1.5)
+rinp3 sourcep3 inp3 50
+rinn3 sourcen3 inn3 50
+xcomparator3 inp3 inn3 vcm vcm clk latch3 latchn3 vdda 0 comparator
+xshifter3 latch3 out3 vdda vddd 0 down_shifter
+
+vinp4 sourcep4 0 pwl(0 1.625 1 1.625)
+vinn4 sourcen4 0 pwl(0 1.375 1 1.375)
+rinp4 sourcep4 inp4 50
+rinn4 sourcen4 inn4 50
+xcomparator4 inp4 inn4 tap6 tap2 clk latch4 latchn4 vdda 0 comparator
+xshifter4 latch4 out4 vdda vddd 0 down_shifter
+
+* Logic loads
+* A kit gate input and an adc_bridge on every down-shifter output
+.model bridge adc_bridge(in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=1p fall_delay=1p)
+xload0 loadout0 out0 vddd 0 sg13g2_inv_1
+xload1 loadout1 out1 vddd 0 sg13g2_inv_1
+xload2 loadout2 out2 vddd 0 sg13g2_inv_1
+xload3 loadout3 out3 vddd 0 sg13g2_inv_1
+xload4 loadout4 out4 vddd 0 sg13g2_inv_1
+abridge [out0 out1 out2 out3 out4] [digital0 digital1 digital2 digital3 digital4] bridge
+
+.control
+set num_threads=1
+
+* Search window of each threshold
+* Comparators 0 to 4: sub-ADC +Vref/4 and -Vref/4, flash -Vref/2, 0 and +Vref/2
+let ideal = vector(5)
+let ideal[0] = 0.125
+let ideal[1] = -0.125
+let ideal[2] = -0.25
+let ideal[3] = 0
+let ideal[4] = 0.25
+let low = ideal - 0.128
+let high = ideal + 0.128
+let middle = ideal
+
+* Bisect every threshold at once
+* One transient: each strobe is read 3.8 ns after its rising edge, while the SR latch holds it,
+* and the next input is set during the reset that follows
+let strobes = 0
+let misread = 0
+let edge = 4e-9
+let check = edge + 3.8e-9
+stop when time > $&check
+tran 100p 52.8n
+while strobes < 8
+  delete all
+  let last = length(time) - 1
+  let clocklow = v(vdda)[last] / 2 - v(clk)[last]
+  foreach k 0 1 2 3 4
+    let decided = v(out$k)[last] - v(vddd)[last] / 2
+    if decided gt 0
+      let high[$k] = middle[$k]
+    else
+      let low[$k] = middle[$k]
+    end
+  end
+  let strobes = strobes + 1
+  if clocklow lt 0
+    let misread = misread + 1
+    echo "comparator bench: strobe $&strobes was read while the clock was high"
+  end
+  echo "comparator bench: bisection strobe $&strobes of 8 read"
+  if strobes < 8
+    let middle = (low + high) / 2
+    foreach k 0 1 2 3 4
+      let plus = 1.5 + middle[$k] / 2
+      let minus = 1.5 - middle[$k] / 2
+      alter @vinp{$k}[pwl] = [ 0 $&plus 1 $&plus ]
+      alter @vinn{$k}[pwl] = [ 0 $&minus 1 $&minus ]
+    end
+    let check = check + 5e-9
+    stop when time > $&check
+    resume
+  end
+end
+let threshold = (low + high) / 2
+
+* Decision strobes
+* Strobes 9 and 10 sit 3.9 mV on either side of the threshold, each away from the decision that
+* the output holds, so both edges of every comparator are timed
+let first = vector(5)
+foreach k 0 1 2 3 4
+  let first[$k] = 1
+  let held = v(out$k)[last] - v(vddd)[last] / 2
+  if held gt 0
+    let first[$k] = -1
+  end
+end
+foreach n 0 1
+  foreach k 0 1 2 3 4
+    let overdrive = 0.0039 * first[$k] * (1 - 2 * $n)
+    let plus = 1.5 + (threshold[$k] + overdrive) / 2
+    let minus = 1.5 - (threshold[$k] + overdrive) / 2
+    alter @vinp{$k}[pwl] = [ 0 $&plus 1 $&plus ]
+    alter @vinn{$k}[pwl] = [ 0 $&minus 1 $&minus ]
+  end
+  if $n = 0
+    let check = check + 5e-9
+    stop when time > $&check
+  end
+  resume
+  delete all
+end
+
+* Report each threshold error
+* A strobe read while the clock was high may hold no decision, so its run prints no threshold
+foreach k 0 1 2 3 4
+  let found = threshold[$k] * 1000
+  let error = 1000 * (threshold[$k] - ideal[$k])
+  echo "comparator $k: threshold $&found mV"
+  if misread = 0
+    echo "threshold_error_mv = $&error"
+  end
+end
+if misread gt 0
+  echo "comparator bench: $&misread strobes were misread, so no threshold error is printed"
+end
+
+* Decision time at 1 LSB of overdrive
+* The clock crossing is the first after the strobe; the output crossing is the last before the
+* read, so a glitch of the SR latch cannot shorten the figure. Both are interpolated linearly
+let index = vector(length(time))
+let last = length(time) - 1
+let halfa = v(vdda)[last] / 2
+let halfd = v(vddd)[last] / 2
+let strobe9 = edge + 8 * 5e-9 - 0.3e-9
+let strobe10 = edge + 9 * 5e-9 - 0.3e-9
+let decision = 0
+let edges = 0
+foreach k 0 1 2 3 4
+  foreach n 0 1
+    let start = strobe9 + $n * 5e-9
+    let rise = (first[$k] * (1 - 2 * $n)) gt 0
+    let wrong = (time gt start) * (time lt (start + 3.8e-9)) * ((v(out$k) lt halfd) eq rise)
+    let clockup = (time gt start) * (v(clk) gt halfa)
+    let i = vecmin(index + 1e9 * (1 - clockup))
+    let j = vecmax(index * wrong) + 1
+    let delay = -1
+    if vecmax(wrong) gt 0
+      let settled = (v(out$k)[j] - halfd) * (2 * rise - 1)
+      if settled gt 0
+        let slope = (v(clk)[i] - v(clk)[i - 1]) / (time[i] - time[i - 1])
+        let tclock = time[i] - (v(clk)[i] - halfa) / slope
+        let slope = (v(out$k)[j] - v(out$k)[j - 1]) / (time[j] - time[j - 1])
+        let toutput = time[j] - (v(out$k)[j] - halfd) / slope
+        let delay = (toutput - tclock) * 1e9
+        let edges = edges + 1
+        if delay gt decision
+          let decision = delay
+        end
+      end
+    end
+    echo "comparator $k: decision $&delay ns for strobe $n of 2"
+  end
+end
+if edges = 10
+  let decision_ns = decision
+  echo "decision_ns = $&decision_ns"
+else
+  echo "comparator bench: only $&edges of 10 decision edges were found, so no decision time is printed"
+end
+
+* Tap movement while strobing
+let before = (time gt 2.5e-9) * (time lt 3.7e-9)
+let during = (time gt edge) * (time lt check)
+foreach tap tap2 tap3 vcm tap5 tap6
+  let settled = mean(v($tap) * before) / mean(before)
+  let down = 1000 * (settled - vecmin(v($tap) + 10 * (1 - during)))
+  let up = 1000 * (vecmax(v($tap) - 10 * (1 - during)) - settled)
+  echo "comparator bench: $tap moves $&down mV down and $&up mV up while strobing"
+end
+
+* Ladder current through the 50 ohm reference sources
+let ladder = (v(referencep)[last] - v(vrefp)[last]) / 50 * 1e6
+echo "comparator bench: the ladder draws $&ladder uA from VREFP"
+
+* Supply charge of the comparators
+* Eight strobes from 8.7 to 48.7 ns, scaled to one strobe every 100 ns
+let strobing = (time gt 8.7e-9) * (time lt 48.7e-9)
+let charge = integ(i(vdda) * strobing)
+let power = -charge[last] / 8 * 1e7 * v(vdda)[last] * 1e6 / 5
+echo "comparator bench: $&power uW for each comparator at 10 MHz, clock driver excluded"
+
+* Gate and terminals of every hv device in the comparators and down-shifters
+* Either diffusion counts as the source, so a reverse-biased switch is included
+set gates = ( )
+set terminals = ( )
+set positive = ( inp0 inp1 inp2 inp3 inp4 )
+set negative = ( inn0 inn1 inn2 inn3 inn4 )
+set referencep = ( tap5 tap3 tap2 vcm tap6 )
+set referencen = ( tap3 tap5 tap6 vcm tap2 )
+let i = 1
+while i <= 5
+  let k = i - 1
+  set c = xcomparator$&k
+  set ip = $positive[$&i]
+  set in = $negative[$&i]
+  set rp = $referencep[$&i]
+  set rn = $referencen[$&i]
+  set op = latch$&k
+  set on = latchn$&k
+  set sh = xshifter$&k
+  set gates = ( $gates clk clk $ip $ip $in $in $rn $rn $rp $rp )
+  set terminals = ( $terminals {$c}.tail ground {$c}.drainp {$c}.tail {$c}.drainn {$c}.tail {$c}.drainp {$c}.tail {$c}.drainn {$c}.tail )
+  set gates = ( $gates {$c}.resetn {$c}.resetn {$c}.setn {$c}.setn {$c}.resetn {$c}.resetn {$c}.setn {$c}.setn )
+  set terminals = ( $terminals {$c}.setn {$c}.drainp {$c}.resetn {$c}.drainn {$c}.setn vdda {$c}.resetn vdda )
+  set gates = ( $gates clk clk clk clk clk clk clk clk )
+  set terminals = ( $terminals {$c}.setn vdda {$c}.resetn vdda {$c}.drainp vdda {$c}.drainn vdda )
+  set gates = ( $gates {$c}.setn {$c}.setn {$c}.setn {$c}.setn {$c}.resetn {$c}.resetn {$c}.resetn {$c}.resetn )
+  set terminals = ( $terminals {$c}.set ground {$c}.set vdda {$c}.reset ground {$c}.reset vdda )
+  set gates = ( $gates {$c}.reset {$c}.reset $on $on {$c}.reset {$c}.reset $on $on )
+  set terminals = ( $terminals $op ground $op ground {$c}.stackp vdda $op {$c}.stackp )
+  set gates = ( $gates {$c}.set {$c}.set $op $op {$c}.set {$c}.set $op $op )
+  set terminals = ( $terminals $on ground $on ground {$c}.stackn vdda $on {$c}.stackn )
+  set gates = ( $gates {$c}.set {$c}.set {$c}.reset {$c}.reset )
+  set terminals = ( $terminals vdda $op vdda $on )
+  set gates = ( $gates $op $op $op $op $op $op {$sh}.inb {$sh}.inb )
+  set terminals = ( $terminals {$sh}.inb ground {$sh}.inb vdda {$sh}.middle ground vddd {$sh}.middle )
+  let i = i + 1
+end
+
+* Largest gate-source voltage
+let stress = 0
+let pairs = 0
+foreach g $gates
+  let pairs = pairs + 1
+end
+let i = 1
+while i <= pairs
+  set g = $gates[$&i]
+  set t = $terminals[$&i]
+  let value = vecmax(abs(v($g) - v($t)))
+  if value gt stress
+    let stress = value
+    set worst = "$g to $t"
+  end
+  let i = i + 1
+end
+let vgs_max_v = stress
+echo "comparator bench: $&pairs gate-terminal pairs checked, the largest from $worst"
+echo "vgs_max_v = $&vgs_max_v"
+
+* Highest lv gate voltage above VDDD
+let above = -10
+foreach k 0 1 2 3 4
+  let value = vecmax(v(xshifter{$k}.middle) - v(vddd))
+  if value gt above
+    let above = value
+  end
+end
+let abovemv = above * 1000
+echo "comparator bench: the lv gates of the down-shifters rise at most $&abovemv mV above VDDD"
+.endc
+
+.end
