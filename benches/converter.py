@@ -25,7 +25,7 @@ PERIOD_NS = 100.0
 CONVERSIONS = int(os.environ.get("NAPEL_CONVERSIONS", "64"))
 INPUT_HZ = 1.0e6
 AMPLITUDE_V = 0.5 * 10 ** (-1 / 20)          # -1 dBFS, differential peak
-START_NS = 600.0                              # supply ramp and bias start-up before the record
+START_NS = 800.0                              # supply ramp and bias start-up before the record
 # The logic puts out a sample four periods after its stage-1 edge, midway through its output period.
 LATENCY_PERIODS = 4
 

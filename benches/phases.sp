@@ -52,9 +52,9 @@ xfm fminus fmsrc stim 0 sg13g2_inv_1
 
 * Decode of one stage with its three DAC up-shifters
 xdec hi lo p2 force fplus fminus dp dn dz vddd 0 dac_decode
-xsdp dp sp spb vddd vdda 0 up_shifter
-xsdn dn sn snb vddd vdda 0 up_shifter
-xsdz dz sz szb vddd vdda 0 up_shifter
+xsdp dp sp spb vddd vdda 0 up_shifter_dac
+xsdn dn sn snb vddd vdda 0 up_shifter_dac
+xsdz dz sz szb vddd vdda 0 up_shifter_dac
 
 * Estimated DAC switch gates of one stage
 xl13 sp 0 cparasitic c=0.3p
@@ -164,23 +164,29 @@ end
 
 * Time the decode from hold or from the comparator
 * hold rises with Phi2 near 102, 202 and 302 ns, and hi rises at 420 ns
-foreach name th1 tq1 th2 tq2 th3 tq3 tc4 tq4 tq5
+foreach name th1 tl1 tq1 th2 tl2 tq2 th3 tl3 tq3 tc4 tl4 tq4 tq5
   let $name = -1
 end
 meas tran th1 when v(p2)=hd rise=1 td=95n > /dev/null
+meas tran tl1 when v(dp)=hd rise=1 td=95n > /dev/null
 meas tran tq1 when v(sp)=ha rise=1 td=95n > /dev/null
 meas tran th2 when v(p2)=hd rise=1 td=195n > /dev/null
+meas tran tl2 when v(dz)=hd rise=1 td=195n > /dev/null
 meas tran tq2 when v(sz)=ha rise=1 td=195n > /dev/null
 meas tran th3 when v(p2)=hd rise=1 td=295n > /dev/null
+meas tran tl3 when v(dn)=hd rise=1 td=295n > /dev/null
 meas tran tq3 when v(sn)=ha rise=1 td=295n > /dev/null
 meas tran tc4 when v(hi)=hd rise=1 td=410n > /dev/null
+meas tran tl4 when v(dp)=hd rise=1 td=410n > /dev/null
 meas tran tq4 when v(sp)=ha rise=1 td=410n > /dev/null
 meas tran tq5 when v(sn)=ha rise=1 td=495n > /dev/null
-foreach name th1 tq1 th2 tq2 th3 tq3 tc4 tq4 tq5
+foreach name th1 tl1 tq1 th2 tl2 tq2 th3 tl3 tq3 tc4 tl4 tq4 tq5
   if $name lt 0
     let missing = missing + 1
   end
 end
+
+* Take the worst path to the DAC line and to the decode output alone
 let decode = 1e9 * (tq1 - th1)
 if 1e9 * (tq2 - th2) gt decode
   let decode = 1e9 * (tq2 - th2)
@@ -191,6 +197,92 @@ end
 if 1e9 * (tq4 - tc4) gt decode
   let decode = 1e9 * (tq4 - tc4)
 end
+let decode_logic = 1e9 * (tl1 - th1)
+if 1e9 * (tl2 - th2) gt decode_logic
+  let decode_logic = 1e9 * (tl2 - th2)
+end
+if 1e9 * (tl3 - th3) gt decode_logic
+  let decode_logic = 1e9 * (tl3 - th3)
+end
+if 1e9 * (tl4 - tc4) gt decode_logic
+  let decode_logic = 1e9 * (tl4 - tc4)
+end
+
+* Time the DAC switches opening as hold falls
+* A switch is open once its true line has fallen and its complement risen.
+let decode_off = 0
+foreach step 1 2 3
+  let tf = -1
+  let toff = -1
+  let tonb = -1
+  if $step eq 1
+    meas tran tf when v(p2)=hd fall=1 td=140n > /dev/null
+    meas tran toff when v(sp)=ha fall=1 td=140n > /dev/null
+    meas tran tonb when v(spb)=ha rise=1 td=140n > /dev/null
+  end
+  if $step eq 2
+    meas tran tf when v(p2)=hd fall=1 td=240n > /dev/null
+    meas tran toff when v(sz)=ha fall=1 td=240n > /dev/null
+    meas tran tonb when v(szb)=ha rise=1 td=240n > /dev/null
+  end
+  if $step eq 3
+    meas tran tf when v(p2)=hd fall=1 td=340n > /dev/null
+    meas tran toff when v(sn)=ha fall=1 td=340n > /dev/null
+    meas tran tonb when v(snb)=ha rise=1 td=340n > /dev/null
+  end
+  if tf lt 0 or toff lt 0 or tonb lt 0
+    let missing = missing + 1
+  end
+  if 1e9 * (toff - tf) gt decode_off
+    let decode_off = 1e9 * (toff - tf)
+  end
+  if 1e9 * (tonb - tf) gt decode_off
+    let decode_off = 1e9 * (tonb - tf)
+  end
+end
+
+* Find the slowest 10-90% edge of the DAC lines
+* Each line rises and falls once after 95 ns.
+let dac_edge_max = 0
+foreach net sp spb sn snb sz szb
+  let er = -1
+  let ef = -1
+  meas tran er trig v({$net}) val=lo10 rise=1 td=95n targ v({$net}) val=hi90 rise=1 td=95n > /dev/null
+  meas tran ef trig v({$net}) val=hi90 fall=1 td=95n targ v({$net}) val=lo10 fall=1 td=95n > /dev/null
+  if er lt 0
+    let missing = missing + 1
+  end
+  if ef lt 0
+    let missing = missing + 1
+  end
+  if 1e9 * er gt dac_edge_max
+    let dac_edge_max = 1e9 * er
+  end
+  if 1e9 * ef gt dac_edge_max
+    let dac_edge_max = 1e9 * ef
+  end
+end
+
+* Count DAC line crossings that no decode edge explains
+* Every decode edge moves its true and complement line once through 10% and
+* once through 90%, so a glitch of a tenth of VDDA adds two crossings.
+let late = time gt 60e-9
+let points = length(time)
+let line_crossings = 0
+foreach net sp spb sn snb sz szb
+  foreach level lo10 hi90
+    let above = v({$net}) gt $level
+    let steps = abs(above[1, points - 1] - above[0, points - 2]) * late[1, points - 1]
+    let line_crossings = line_crossings + mean(steps) * length(steps)
+  end
+end
+let input_crossings = 0
+foreach net dp dn dz
+  let above = v({$net}) gt hd
+  let steps = abs(above[1, points - 1] - above[0, points - 2]) * late[1, points - 1]
+  let input_crossings = input_crossings + mean(steps) * length(steps)
+end
+let dac_glitches = line_crossings - 4 * input_crossings
 
 * Count DAC lines high together after start-up, and a forced code that failed
 * A decision that arrives inside hold (410 to 460 ns) is counted apart.
@@ -212,8 +304,22 @@ let decode_errors = (spmax gt ha) + (tq5 lt 0)
 * Take the largest gate-source voltage of any hv device
 * Every hv source here sits on a rail, so a gate's distance from either rail is its VGS.
 let vgs_max = 0
-foreach inst xsp1 xsp1d xsp2 xsp2d xsp1dn xsp2dn xsdp xsdn xsdz
+foreach inst xsp1 xsp1d xsp2 xsp2d xsp1dn xsp2dn
   foreach node a b o1 o2 c1 c2
+    let g = v({$inst}.{$node})
+    let up = vecmax(g)
+    let down = vecmax(v(vdda) - g)
+    if up gt vgs_max
+      let vgs_max = up
+    end
+    if down gt vgs_max
+      let vgs_max = down
+    end
+  end
+end
+* The DAC up-shifters drive their hv gates from nodes a and b alone.
+foreach inst xsdp xsdn xsdz
+  foreach node a b
     let g = v({$inst}.{$node})
     let up = vecmax(g)
     let down = vecmax(v(vdda) - g)
@@ -244,6 +350,10 @@ echo "dn_overlap_ns = $&dn_overlap"
 echo "clk_to_phi1_ns = $&clk_to_phi1"
 echo "edge_max_ns = $&edge_max"
 echo "decode_ns = $&decode"
+echo "decode_logic_ns = $&decode_logic"
+echo "decode_off_ns = $&decode_off"
+echo "dac_edge_max_ns = $&dac_edge_max"
+echo "dac_glitches = $&dac_glitches"
 echo "dac_overlap_ns = $&dac_overlap"
 echo "late_overlap_ns = $&late_overlap"
 echo "decode_errors = $&decode_errors"

@@ -15,15 +15,16 @@ xr7 tap6 tap7 vssa rppd w=1u l=24u
 xr8 tap7 vrefp vssa rppd w=1u l=24u
 
 * Tap decoupling
-* 100 pF on every tap, as hv NMOS gate capacitors of 164 fF a device (4.1 fF/um^2 in inversion),
-* 0.024 mm^2 of gate area a tap
+* 10 pF on every tap, as hv NMOS gate capacitors of 164 fF a device (4.1 fF/um^2 in inversion)
 * Each comparator strobe draws about 20 fC through a reference gate, so the five comparators of
-* a sub-ADC pair and the flash move a tap by 0.4 to 0.45 mV
-* L 4u keeps the channel time constant near 0.1 ns. The taps settle from the references with a
-* time constant of up to 1.3 us at vcm
-xc2 vssa tap2 vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=610
-xc3 vssa tap3 vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=610
-xc4 vssa vcm vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=610
-xc5 vssa tap5 vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=610
-xc6 vssa tap6 vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=610
+* a sub-ADC pair and the flash move a tap by about 4 mV, which the stages' redundancy and the
+* flash's 250 mV steps absorb
+* Keep the decoupling this small, because the taps settle from the references with a time
+* constant of about 0.13 us at vcm, and the converter must be ready within 1 us of power-up.
+* L 4u keeps the channel time constant near 0.1 ns.
+xc2 vssa tap2 vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=61
+xc3 vssa tap3 vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=61
+xc4 vssa vcm vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=61
+xc5 vssa tap5 vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=61
+xc6 vssa tap6 vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=61
 .ends ladder

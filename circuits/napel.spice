@@ -49,9 +49,9 @@ xcl1 inp inn tap3 tap5 p1hb cl1 clb1 vdda vssa comparator
 xdh1 ch1 hi1 vdda vddd vssa down_shifter
 xdl1 cl1 lo1 vdda vddd vssa down_shifter
 xdec1 hi1 lo1 p2d force1 fplus1 fminus1 dp1 dn1 dz1 vddd vssd dac_decode
-xudp1 dp1 dp1h dp1hb vddd vdda vssa up_shifter
-xudn1 dn1 dn1h dn1hb vddd vdda vssa up_shifter
-xudz1 dz1 dz1h dz1hb vddd vdda vssa up_shifter
+xudp1 dp1 dp1h dp1hb vddd vdda vssa up_shifter_dac
+xudn1 dn1 dn1h dn1hb vddd vdda vssa up_shifter_dac
+xudz1 dz1 dz1h dz1hb vddd vdda vssa up_shifter_dac
 
 * stage 2 sub-ADC at +-Vref/4, latched as Phi2 falls
 xch2 o1p o1n tap5 tap3 p2hb ch2 chb2 vdda vssa comparator
@@ -59,9 +59,9 @@ xcl2 o1p o1n tap3 tap5 p2hb cl2 clb2 vdda vssa comparator
 xdh2 ch2 hi2 vdda vddd vssa down_shifter
 xdl2 cl2 lo2 vdda vddd vssa down_shifter
 xdec2 hi2 lo2 p1d force2 fplus2 fminus2 dp2 dn2 dz2 vddd vssd dac_decode
-xudp2 dp2 dp2h dp2hb vddd vdda vssa up_shifter
-xudn2 dn2 dn2h dn2hb vddd vdda vssa up_shifter
-xudz2 dz2 dz2h dz2hb vddd vdda vssa up_shifter
+xudp2 dp2 dp2h dp2hb vddd vdda vssa up_shifter_dac
+xudn2 dn2 dn2h dn2hb vddd vdda vssa up_shifter_dac
+xudz2 dz2 dz2h dz2hb vddd vdda vssa up_shifter_dac
 
 * stage 3 sub-ADC at +-Vref/4, latched as Phi1 falls
 xch3 o1p o1n tap5 tap3 p1hb ch3 chb3 vdda vssa comparator
@@ -69,9 +69,9 @@ xcl3 o1p o1n tap3 tap5 p1hb cl3 clb3 vdda vssa comparator
 xdh3 ch3 hi3 vdda vddd vssa down_shifter
 xdl3 cl3 lo3 vdda vddd vssa down_shifter
 xdec3 hi3 lo3 p2d force3 fplus3 fminus3 dp3 dn3 dz3 vddd vssd dac_decode
-xudp3 dp3 dp3h dp3hb vddd vdda vssa up_shifter
-xudn3 dn3 dn3h dn3hb vddd vdda vssa up_shifter
-xudz3 dz3 dz3h dz3hb vddd vdda vssa up_shifter
+xudp3 dp3 dp3h dp3hb vddd vdda vssa up_shifter_dac
+xudn3 dn3 dn3h dn3hb vddd vdda vssa up_shifter_dac
+xudz3 dz3 dz3h dz3hb vddd vdda vssa up_shifter_dac
 
 * stage 4 sub-ADC at +-Vref/4, latched as Phi2 falls
 xch4 o2p o2n tap5 tap3 p2hb ch4 chb4 vdda vssa comparator
@@ -79,9 +79,9 @@ xcl4 o2p o2n tap3 tap5 p2hb cl4 clb4 vdda vssa comparator
 xdh4 ch4 hi4 vdda vddd vssa down_shifter
 xdl4 cl4 lo4 vdda vddd vssa down_shifter
 xdec4 hi4 lo4 p1d force4 fplus4 fminus4 dp4 dn4 dz4 vddd vssd dac_decode
-xudp4 dp4 dp4h dp4hb vddd vdda vssa up_shifter
-xudn4 dn4 dn4h dn4hb vddd vdda vssa up_shifter
-xudz4 dz4 dz4h dz4hb vddd vdda vssa up_shifter
+xudp4 dp4 dp4h dp4hb vddd vdda vssa up_shifter_dac
+xudn4 dn4 dn4h dn4hb vddd vdda vssa up_shifter_dac
+xudz4 dz4 dz4h dz4hb vddd vdda vssa up_shifter_dac
 
 * stage 5 sub-ADC at +-Vref/4, latched as Phi1 falls
 xch5 o2p o2n tap5 tap3 p1hb ch5 chb5 vdda vssa comparator
@@ -89,9 +89,9 @@ xcl5 o2p o2n tap3 tap5 p1hb cl5 clb5 vdda vssa comparator
 xdh5 ch5 hi5 vdda vddd vssa down_shifter
 xdl5 cl5 lo5 vdda vddd vssa down_shifter
 xdec5 hi5 lo5 p2d force5 fplus5 fminus5 dp5 dn5 dz5 vddd vssd dac_decode
-xudp5 dp5 dp5h dp5hb vddd vdda vssa up_shifter
-xudn5 dn5 dn5h dn5hb vddd vdda vssa up_shifter
-xudz5 dz5 dz5h dz5hb vddd vdda vssa up_shifter
+xudp5 dp5 dp5h dp5hb vddd vdda vssa up_shifter_dac
+xudn5 dn5 dn5h dn5hb vddd vdda vssa up_shifter_dac
+xudz5 dz5 dz5h dz5hb vddd vdda vssa up_shifter_dac
 
 * stage 6 sub-ADC at +-Vref/4, latched as Phi2 falls
 xch6 o3p o3n tap5 tap3 p2hb ch6 chb6 vdda vssa comparator
@@ -99,9 +99,9 @@ xcl6 o3p o3n tap3 tap5 p2hb cl6 clb6 vdda vssa comparator
 xdh6 ch6 hi6 vdda vddd vssa down_shifter
 xdl6 cl6 lo6 vdda vddd vssa down_shifter
 xdec6 hi6 lo6 p1d force6 fplus6 fminus6 dp6 dn6 dz6 vddd vssd dac_decode
-xudp6 dp6 dp6h dp6hb vddd vdda vssa up_shifter
-xudn6 dn6 dn6h dn6hb vddd vdda vssa up_shifter
-xudz6 dz6 dz6h dz6hb vddd vdda vssa up_shifter
+xudp6 dp6 dp6h dp6hb vddd vdda vssa up_shifter_dac
+xudn6 dn6 dn6h dn6hb vddd vdda vssa up_shifter_dac
+xudz6 dz6 dz6h dz6hb vddd vdda vssa up_shifter_dac
 
 * 2-bit flash on stage 6's residue, latched as Phi1 falls
 xflash o3p o3n tap2 vcm tap6 p1hb f1 f2 f3 vdda vddd vssa flash

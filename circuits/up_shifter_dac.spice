@@ -1,0 +1,41 @@
+* DAC line up-shifter, VDDD to VDDA
+
+* Node a is low while in is high, node b high, and each drives its output
+* through one inverter. Rising outputs follow the fast pull-down of the latch
+* and falling outputs its slower pull-up. For DAC switch gates of up to 0.3 pF,
+* with ten devices against the up-shifter's twenty.
+.subckt up_shifter_dac in out outb vddd vdda vssa
+
+* Complement the input at VDDD
+* The weak pull-down lets inb fall slowly, so that xnb's channel charge drains
+* to ground: a fast fall drove node b 0.12 V below ground at fast_cold. The
+* strong pull-up turns xnb on early, 0.2 ns sooner at slow_hot.
+xin inb in vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xip inb in vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* Latch pull-downs
+* 23 uA/um at 1.08 V gate drive (ss, 85 C): 12u outdrive the pull-up about 2.7:1
+* and still flip the latch at sf, -40 C, VDDA 3.6 V and VDDD 1.08 V. L 0.45u, as
+* the gate sees VDDD only.
+* Turning off, xna injects its channel charge into node a, 0.21 V below ground
+* at fast_cold; 16u gave 0.24 V and a larger gate-source voltage than the up-shifter's.
+xna a in vssa vssa sg13_hv_nmos w=12u l=0.45u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xnb b inb vssa vssa sg13_hv_nmos w=12u l=0.45u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
+
+* Cross-coupled pull-ups
+* 86 uA/um at ss, 85 C. 1.2u keep the 2.7:1 ratio; the outputs then fall
+* 2.2 to 2.3 ns after the input at slow_hot, about 0.2 ns later than the up-shifter's.
+xpa a b vdda vdda sg13_hv_pmos w=1.2u l=0.5u ng=1 as=0.48p ad=0.48p ps=3.2u pd=3.2u
+xpb b a vdda vdda sg13_hv_pmos w=1.2u l=0.5u ng=1 as=0.48p ad=0.48p ps=3.2u pd=3.2u
+
+* True output
+* Four and five times the hv delay table's inverter: 1.1 ns edges into 0.3 pF
+* at slow_hot, 0.7 ns at tt
+xon out a vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xop out a vdda vdda sg13_hv_pmos w=11u l=0.5u ng=1 as=4.4p ad=4.4p ps=22.8u pd=22.8u
+
+* Complement output
+xcn outb b vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xcp outb b vdda vdda sg13_hv_pmos w=11u l=0.5u ng=1 as=4.4p ad=4.4p ps=22.8u pd=22.8u
+
+.ends up_shifter_dac
