@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Converter bench."""
 
+import bisect
 import math
 import os
 import resource
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.quantizer import code_errors, ideal_code  # noqa: E402
+from measure.tables import read_columns  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -25,7 +27,7 @@ PERIOD_NS = 100.0
 CONVERSIONS = int(os.environ.get("NAPEL_CONVERSIONS", "64"))
 INPUT_HZ = 1.0e6
 AMPLITUDE_V = 0.5 * 10 ** (-1 / 20)          # -1 dBFS, differential peak
-START_NS = 800.0                              # supply ramp and bias start-up before the record
+START_NS = 1500.0                             # supply ramp and bias start-up before the record
 # The logic puts out a sample four periods after its stage-1 edge, midway through its output period.
 LATENCY_PERIODS = 4
 
@@ -136,44 +138,46 @@ def deck(settings):
         f"meas tran vrefn_avg avg v(vrefn) from={START_NS}n to={stop_ns}n",
         "let vref = vrefp_avg - vrefn_avg",
         "echo \"vref $&vref\" >> record.txt",
-        "* Take each sample at the stage-1 top-plate switch opening and its code four periods later.",
-        "let k = 1",
-        f"while k <= {CONVERSIONS}",
-        f"  meas tran tsample when v(xadc.p1h)={vdd / 2} fall=$&k td={START_NS}n",
-        f"  meas tran tclock when v(clk)={vddd / 2} fall=$&k td={START_NS - 5}n",
-        f"  let tread = tsample + {LATENCY_PERIODS * PERIOD_NS}n",
-        "  meas tran code find v(code) at=$&tread",
-        "  echo \"sample $&tsample $&tclock $&code\" >> record.txt",
-        "  let k = k + 1",
-        "end",
+        "wrdata waves.txt v(xadc.p1h) v(clk) v(code)",
         "echo converter: measures done",
         ".endc",
         ".end", ""])
 
 
-def read_record(path):
-    """Return power, reference and the samples that the deck wrote."""
-    power = vref = None
-    samples = []
+def read_figures(path):
+    """Return power and reference that the deck wrote."""
+    values = {}
     for line in Path(path).read_text().split("\n"):
         fields = line.split()
         if not fields:
             continue
+        if len(fields) != 2 or fields[0] not in ("power", "vref"):
+            sys.exit(f"converter: unexpected line in {path}: {line!r}")
         try:
-            values = [float(f) for f in fields[1:]]
+            values[fields[0]] = float(fields[1])
         except ValueError:
             sys.exit(f"converter: unreadable line in {path}: {line!r}")
-        if fields[0] == "power" and len(values) == 1:
-            power = values[0]
-        elif fields[0] == "vref" and len(values) == 1:
-            vref = values[0]
-        elif fields[0] == "sample" and len(values) == 3:
-            samples.append(values)
-        else:
-            sys.exit(f"converter: unexpected line in {path}: {line!r}")
-    if power is None or vref is None or len(samples) != CONVERSIONS:
-        sys.exit(f"converter: {path} lacks power, reference or samples ({len(samples)} of {CONVERSIONS})")
-    return power, vref, samples
+    if set(values) != {"power", "vref"}:
+        sys.exit(f"converter: {path} lacks power or reference")
+    return values["power"], values["vref"]
+
+
+def falling_edges(times, values, level, after):
+    """Return the times at which a waveform falls through a level, interpolated."""
+    edges = []
+    for i in range(1, len(times)):
+        if times[i] > after and values[i - 1] >= level > values[i]:
+            share = (values[i - 1] - level) / (values[i - 1] - values[i])
+            edges.append(times[i - 1] + share * (times[i] - times[i - 1]))
+    return edges
+
+
+def value_at(times, values, moment):
+    """Return the last value at or before a moment."""
+    index = bisect.bisect_right(times, moment) - 1
+    if index < 0:
+        sys.exit(f"converter: no data at {moment} s")
+    return values[index]
 
 
 def main():
@@ -196,14 +200,23 @@ def main():
           f"{time.time() - started:.0f} s", flush=True)
     if result.returncode != 0:
         sys.exit("converter: ngspice failed, see converter.log")
-    power, vref, samples = read_record(folder / "record.txt")
+    power, vref = read_figures(folder / "record.txt")
+    rows = read_columns(folder / "waves.txt", 6)
+    times = [r[0] for r in rows]
+    vdd = float(settings["SIGNOFF_VDD"])
+    vddd = float(settings["SIGNOFF_VDDD"])
+    starts = falling_edges(times, [r[1] for r in rows], vdd / 2, START_NS * 1e-9)[:CONVERSIONS]
+    clocks = falling_edges(times, [r[3] for r in rows], vddd / 2, START_NS * 1e-9 - 5e-9)[:CONVERSIONS]
+    if len(starts) != CONVERSIONS or len(clocks) != CONVERSIONS:
+        sys.exit(f"converter: {len(starts)} sampling edges and {len(clocks)} clock edges, not {CONVERSIONS}")
 
     # Compare with an ideal quantizer at each simulated sampling instant
     codes, inputs, delays = [], [], []
-    for sample_time, clock_time, code in samples:
+    for sample_time, clock_time in zip(starts, clocks):
+        code = value_at(times, [r[5] for r in rows], sample_time + LATENCY_PERIODS * PERIOD_NS * 1e-9)
         rounded = round(code)
         if abs(code - rounded) > 0.05:
-            sys.exit(f"converter: code {code} at {sample_time} s is between two codes")
+            sys.exit(f"converter: code {code} for the sample at {sample_time} s is between two codes")
         codes.append(int(rounded))
         phase = 2 * math.pi * INPUT_HZ * (sample_time - START_NS * 1e-9)
         inputs.append(AMPLITUDE_V * math.sin(phase))
@@ -211,7 +224,7 @@ def main():
     errors = code_errors(codes, inputs)
     with open(folder / "codes.txt", "w") as table:
         table.write("# time_s input_v code ideal error\n")
-        for (sample_time, _, _), vin, code, error in zip(samples, inputs, codes, errors):
+        for sample_time, vin, code, error in zip(starts, inputs, codes, errors):
             table.write(f"{sample_time:.6e} {vin:+.6f} {code} {ideal_code(vin)} {error:+d}\n")
     print(f"code_error_lsb = {max(abs(e) for e in errors)}")
     print(f"power_mw = {power * 1e3:.4f}")

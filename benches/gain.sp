@@ -1,0 +1,181 @@
+First-stage gain from two DC inputs
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/circuits/core.spice
+
+* KLU at reltol 1e-3 gives the figure within 0.003% of the default solver at 1e-4,
+* in half the time; 400 runs of this deck must each stay under 10 CPU-s.
+.options method=gear reltol=1e-3 klu
+
+* Phase driver at VDDA
+* The phase generator and its up-shifters would take about 25 s a run here, so each
+* VDDA phase comes from an hv inverter at the rated lengths, sized like the up-shifter's
+* last stage, into the 1 pF that the phases bench puts on every global phase net.
+.subckt phase_driver in out vdda vssa
+xn out in vssa vssa sg13_hv_nmos w=18u l=0.6u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
+xp out in vdda vdda sg13_hv_pmos w=45u l=0.5u ng=1 as=18p ad=18p ps=90.8u pd=90.8u
+xw out vssa cparasitic c=1p
+.ends phase_driver
+
+* Supplies from a ramp
+* vstim feeds only the bench's own drivers, so vddd carries the blocks' current alone
+vdda vdda 0 pwl(0 0 2n {vdd})
+vddd vddd 0 pwl(0 0 2n {vddd})
+vstim stim 0 pwl(0 0 2n {vddd})
+ibias vdda ibias dc 10u
+
+* References through 50 ohm, common mode from the ladder
+* Start the decoupled taps at their settled values. From zero the ladder needs about
+* 10 us, and while VDDA is below VCM the switch junctions clamp VCM a diode above it,
+* so the ramp is kept to 2 ns.
+vrefp referencep 0 1.75
+vrefn referencen 0 1.25
+rrefp referencep vrefp 50
+rrefn referencen vrefn 50
+xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 0 ladder
+.ic v(tap2)=1.375 v(tap3)=1.4375 v(vcm)=1.5 v(tap5)=1.5625 v(tap6)=1.625
+
+* Stage-1 input through 50 ohm
+* +100 mV for the samples taken at 51.5 and 151.5 ns, -100 mV for the one at 251.5 ns.
+* Both measured holds then start from the same stage-2 residue, so the share of the
+* sharing stage's residue that leaks into a hold cancels in the gain.
+.param vin=0.1
+vinp inpsrc 0 pwl(0 {1.5 + vin/2} 175n {1.5 + vin/2} 176n {1.5 - vin/2})
+vinn innsrc 0 pwl(0 {1.5 - vin/2} 175n {1.5 - vin/2} 176n {1.5 + vin/2})
+rinp inpsrc inp 50
+rinn innsrc inn 50
+
+* Phases at VDDA
+* Timing of the phase generator at tt for a CLK that rises at 100 ns * k:
+* Phi1 3.5 to 51.5 ns, Phi1D 4.4 to 52.6 ns, Phi2 53.6 to 101.5 ns, Phi2D 54.5 to 102.6 ns,
+* each pair enable low from 0.3 ns after its delayed phase rises until 0.3 ns after it falls.
+* Each source gives the complement of its net, which a driver inverts.
+vsp1 sp1 0 pulse({vdd} 0 3.5n 0.3n 0.3n 47.7n 100n)
+vsp1b sp1b 0 pulse(0 {vdd} 3.5n 0.3n 0.3n 47.7n 100n)
+vsp1d sp1d 0 pulse({vdd} 0 4.4n 0.3n 0.3n 47.9n 100n)
+vsp1db sp1db 0 pulse(0 {vdd} 4.4n 0.3n 0.3n 47.9n 100n)
+vsp2 sp2 0 pulse({vdd} 0 53.6n 0.3n 0.3n 47.6n 100n)
+vsp2b sp2b 0 pulse(0 {vdd} 53.6n 0.3n 0.3n 47.6n 100n)
+vsp2d sp2d 0 pulse({vdd} 0 54.5n 0.3n 0.3n 47.8n 100n)
+vsp2db sp2db 0 pulse(0 {vdd} 54.5n 0.3n 0.3n 47.8n 100n)
+vsen1 sen1 0 pulse(0 {vdd} 4.7n 0.3n 0.3n 47.9n 100n)
+vsen2 sen2 0 pulse(0 {vdd} 54.8n 0.3n 0.3n 47.8n 100n)
+xdp1 sp1 phi1 vdda 0 phase_driver
+xdp1b sp1b phi1b vdda 0 phase_driver
+xdp1d sp1d phi1d vdda 0 phase_driver
+xdp1db sp1db phi1db vdda 0 phase_driver
+xdp2 sp2 phi2 vdda 0 phase_driver
+xdp2b sp2b phi2b vdda 0 phase_driver
+xdp2d sp2d phi2d vdda 0 phase_driver
+xdp2db sp2db phi2db vdda 0 phase_driver
+xden1 sen1 en1 vdda 0 phase_driver
+xden2 sen2 en2 vdda 0 phase_driver
+
+* Stage-1 hold at VDDD through a kit inverter, 0.4 ns ahead of Phi2D as at the up-shifter
+vshold shold 0 pulse({vddd} 0 54.1n 0.2n 0.2n 47.9n 100n)
+xhold hold1 shold stim 0 sg13g2_inv_1
+
+* Stage-1 code 0 through kit buffers, the decoder and its up-shifter
+* The comparator inputs of the decoder sit at ground, since the force input masks them.
+* At code 0 the +1 and -1 lines never move, so their switches are tied off in place of
+* two idle up-shifters, which would cost a seventh of the run.
+vhigh highsrc 0 {vddd}
+vlow lowsrc 0 0
+xbf1 force1 highsrc stim 0 sg13g2_buf_1
+xbp1 fplus1 lowsrc stim 0 sg13g2_buf_1
+xbm1 fminus1 lowsrc stim 0 sg13g2_buf_1
+xdec1 0 0 hold1 force1 fplus1 fminus1 dp1 dn1 dz1 vddd 0 dac_decode
+xudz1 dz1 odz odzb vddd vdda 0 up_shifter
+
+* Stage-2 code 0 from drivers
+* Only stage 1's code enters the figure. Stage 2 shorts its Cs in its hold, 1.2 ns
+* after Phi1D like the decoder, and its +1 and -1 switches stay off.
+vsz2 sz2 0 pulse({vdd} 0 5.6n 0.3n 0.3n 47.9n 100n)
+vsz2b sz2b 0 pulse(0 {vdd} 5.6n 0.3n 0.3n 47.9n 100n)
+xdz2 sz2 edz vdda 0 phase_driver
+xdz2b sz2b edzb vdda 0 phase_driver
+
+* Bias and the core pair
+* Stage 3 samples the OTA output on Phi1 only, so it does not load stage 1's hold.
+xbias ibias vbn vbcp vbp vdda 0 bias
+xcore inp inn outp outn vrefp vrefn vcm phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db en1 en2
++ 0 vdda 0 vdda odz odzb 0 vdda 0 vdda edz edzb vbn vbcp vbp vdda 0 core_front
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) v(phi1) v(phi2) v(phi2b) v(vdda) v(vcm)
+echo "gain: supply ramp, one sample to start up, then +100 mV and -100 mV"
+tran 2n 303n
+let residue = v(outp) - v(outn)
+let input = v(inp) - v(inn)
+let va = v(vdda)[length(v(vdda)) - 1]
+let top = 0.9 * va
+let bottom = 0.1 * va
+let middle = 0.5 * va
+
+* Mark every measure as missing until it runs
+* Measures write to /dev/null, because every "name = number" line is a figure.
+foreach name sample_a sample_b end_a end_b lead_a lead_b
+  let $name = -1
+end
+let residue_a = 1e3
+let residue_b = 1e3
+let input_a = 1e3
+let input_b = 1e3
+let vcm_b = -1
+
+* Find the sampling instants, where Phi1 falls
+meas tran sample_a when v(phi1)=middle fall=1 td=140n > /dev/null
+meas tran sample_b when v(phi1)=middle fall=1 td=240n > /dev/null
+meas tran input_a find input at=$&sample_a > /dev/null
+meas tran input_b find input at=$&sample_b > /dev/null
+
+* Read each residue just before Phi2 starts to fall
+* The CMFB share and stage-2 reset switches kick the output as Phi2 falls, and on the
+* chip the up-shifter's complement leads by about 0.4 ns. The residue is read 0.5 ns
+* ahead of whichever of Phi2 and its complement moves first.
+meas tran end_a when v(phi2)=top fall=1 td=190n > /dev/null
+meas tran end_b when v(phi2)=top fall=1 td=290n > /dev/null
+meas tran lead_a when v(phi2b)=bottom rise=1 td=190n > /dev/null
+meas tran lead_b when v(phi2b)=bottom rise=1 td=290n > /dev/null
+let read_a = end_a - 0.5n
+if lead_a lt end_a
+  let read_a = lead_a - 0.5n
+end
+let read_b = end_b - 0.5n
+if lead_b lt end_b
+  let read_b = lead_b - 0.5n
+end
+meas tran residue_a find residue at=$&read_a > /dev/null
+meas tran residue_b find residue at=$&read_b > /dev/null
+meas tran vcm_b find v(vcm) at=$&read_b > /dev/null
+
+* Count the measures that failed
+let missing = 0
+foreach name sample_a sample_b end_a end_b lead_a lead_b vcm_b
+  if $name lt 0
+    let missing = missing + 1
+  end
+end
+foreach name residue_a residue_b input_a input_b
+  if abs($name) gt 10
+    let missing = missing + 1
+  end
+end
+
+* Report
+if missing gt 0
+  echo "gain: $&missing measures failed, so no figure is printed"
+else
+  let step_in = input_a - input_b
+  let gain = (residue_a - residue_b) / step_in
+  let error = (gain / 2 - 1) * 100
+  let size = abs(error)
+  echo "gain: inputs $&input_a V and $&input_b V, residues $&residue_a V and $&residue_b V, VCM $&vcm_b V"
+  echo "gain: error $&error % with its sign"
+
+* Print the error as a magnitude
+* The limit is a maximum alone, which a negative error would always meet.
+  echo "stage_gain = $&gain"
+  echo "gain_error_pct = $&size"
+end
+.endc
