@@ -124,7 +124,7 @@ let missing = 0
 foreach hold 10 11 12
   let end = -1
   let lead = -1
-  let residue_{$hold} = 1e3
+  let value = 1e3
   let after = $hold * 100n + 140n
   meas tran end when v(phi2)=top fall=1 td=$&after > /dev/null
   meas tran lead when v(phi2b)=bottom rise=1 td=$&after > /dev/null
@@ -135,11 +135,12 @@ foreach hold 10 11 12
     if lead lt end
       let read = lead - 0.5n
     end
-    meas tran residue_{$hold} find residue at=$&read > /dev/null
+    meas tran value find residue at=$&read > /dev/null
   end
-  if abs(residue_{$hold}) gt 10
+  if abs(value) gt 10
     let missing = missing + 1
   end
+  let residue_{$hold} = value
 end
 let vcm_end = -1
 meas tran vcm_end find v(vcm) at=1350n > /dev/null
