@@ -125,6 +125,8 @@ def deck(settings):
         "",
         *logic_lines(vddd),
         "",
+        "* Save only what the record needs; every node of this deck over 8 us takes gigabytes.",
+        ".save v(xadc.p1h) v(clk) v(code) i(vdda) i(vddd) v(vrefp) v(vrefn)",
         f".tran 0.1n {stop_ns}n",
         ".control",
         "set num_threads=1",

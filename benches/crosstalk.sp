@@ -14,8 +14,8 @@ vstim stim 0 pwl(0 0 2n {vddd})
 ibias vdda ibias dc 10u
 
 * References through 50 ohm, common mode from the ladder
-* Start the decoupled taps at their settled values. From zero the ladder needs about
-* 10 us, and while VDDA is below VCM the switch junctions clamp VCM a diode above it,
+* Start the decoupled taps at their settled values. While VDDA is below VCM the switch
+* junctions clamp VCM a diode above it, and the taps then take microseconds to recover,
 * so the ramp is kept to 2 ns.
 vrefp referencep 0 1.75
 vrefn referencen 0 1.25
@@ -80,13 +80,13 @@ xbm2 fminus2 minus2src stim 0 sg13g2_buf_1
 * DAC decode and up-shifters of both stages
 * The comparator inputs of the decoders sit at ground, since the force inputs mask them.
 xdec1 0 0 p2d force1 fplus1 fminus1 dp1 dn1 dz1 vddd 0 dac_decode
-xudp1 dp1 odp odpb vddd vdda 0 up_shifter
-xudn1 dn1 odn odnb vddd vdda 0 up_shifter
-xudz1 dz1 odz odzb vddd vdda 0 up_shifter
+xudp1 dp1 odp odpb vddd vdda 0 up_shifter_dac
+xudn1 dn1 odn odnb vddd vdda 0 up_shifter_dac
+xudz1 dz1 odz odzb vddd vdda 0 up_shifter_dac
 xdec2 0 0 p1d force2 fplus2 fminus2 dp2 dn2 dz2 vddd 0 dac_decode
-xudp2 dp2 edp edpb vddd vdda 0 up_shifter
-xudn2 dn2 edn ednb vddd vdda 0 up_shifter
-xudz2 dz2 edz edzb vddd vdda 0 up_shifter
+xudp2 dp2 edp edpb vddd vdda 0 up_shifter_dac
+xudn2 dn2 edn ednb vddd vdda 0 up_shifter_dac
+xudz2 dz2 edz edzb vddd vdda 0 up_shifter_dac
 
 * Bias and the core pair
 xbias ibias vbn vbcp vbp vdda 0 bias
@@ -117,10 +117,10 @@ let bottom = 0.1 * va
 let missing = 0
 
 * Read each residue just before Phi2 starts to fall
-* The CMFB share and stage-2 reset switches kick the output by up to 40 mV as Phi2 falls,
+* The CMFB share and stage-2 reset switches kick the output by tens of mV as Phi2 falls,
 * and the up-shifter's complement leads by about 0.4 ns. The residue is read 0.5 ns
-* ahead of whichever of Phi2 and its complement moves first. Holds 10 to 12 end near 1151.5 to
-* 1351.5 ns, and they start from stage-2 residues of -0.5, +0.5 and -0.5 V.
+* ahead of whichever of Phi2 and its complement moves first. Holds 10 to 12 end near
+* 1151.5 to 1351.5 ns, and they start from stage-2 residues of -0.5, +0.5 and -0.5 V.
 foreach hold 10 11 12
   let end = -1
   let lead = -1

@@ -3,11 +3,11 @@ First-stage gain from two DC inputs
 .include $ROOT/circuits/core.spice
 
 * KLU at reltol 1e-3 gives the figure within 0.003% of the default solver at 1e-4,
-* in half the time; 400 runs of this deck must each stay under 10 CPU-s.
+* in less than half the time; 400 runs of this deck must each stay under 10 CPU-s.
 .options method=gear reltol=1e-3 klu
 
 * Phase driver at VDDA
-* The phase generator and its up-shifters would take about 25 s a run here, so each
+* The phase generator and its up-shifters would take about 20 CPU-s a run here, so each
 * VDDA phase comes from an hv inverter at the rated lengths, sized like the up-shifter's
 * last stage, into the 1 pF that the phases bench puts on every global phase net.
 .subckt phase_driver in out vdda vssa
@@ -24,8 +24,8 @@ vstim stim 0 pwl(0 0 2n {vddd})
 ibias vdda ibias dc 10u
 
 * References through 50 ohm, common mode from the ladder
-* Start the decoupled taps at their settled values. From zero the ladder needs about
-* 10 us, and while VDDA is below VCM the switch junctions clamp VCM a diode above it,
+* Start the decoupled taps at their settled values. While VDDA is below VCM the switch
+* junctions clamp VCM a diode above it, and the taps then take microseconds to recover,
 * so the ramp is kept to 2 ns.
 vrefp referencep 0 1.75
 vrefn referencen 0 1.25
@@ -74,17 +74,17 @@ xden2 sen2 en2 vdda 0 phase_driver
 vshold shold 0 pulse({vddd} 0 54.1n 0.2n 0.2n 47.9n 100n)
 xhold hold1 shold stim 0 sg13g2_inv_1
 
-* Stage-1 code 0 through kit buffers, the decoder and its up-shifter
+* Stage-1 code 0 through kit buffers, the decoder and its up-shifters
 * The comparator inputs of the decoder sit at ground, since the force input masks them.
-* At code 0 the +1 and -1 lines never move, so their switches are tied off in place of
-* two idle up-shifters, which would cost a seventh of the run.
 vhigh highsrc 0 {vddd}
 vlow lowsrc 0 0
 xbf1 force1 highsrc stim 0 sg13g2_buf_1
 xbp1 fplus1 lowsrc stim 0 sg13g2_buf_1
 xbm1 fminus1 lowsrc stim 0 sg13g2_buf_1
 xdec1 0 0 hold1 force1 fplus1 fminus1 dp1 dn1 dz1 vddd 0 dac_decode
-xudz1 dz1 odz odzb vddd vdda 0 up_shifter
+xudp1 dp1 odp odpb vddd vdda 0 up_shifter_dac
+xudn1 dn1 odn odnb vddd vdda 0 up_shifter_dac
+xudz1 dz1 odz odzb vddd vdda 0 up_shifter_dac
 
 * Stage-2 code 0 from drivers
 * Only stage 1's code enters the figure. Stage 2 shorts its Cs in its hold, 1.2 ns
@@ -95,10 +95,12 @@ xdz2 sz2 edz vdda 0 phase_driver
 xdz2b sz2b edzb vdda 0 phase_driver
 
 * Bias and the core pair
-* Stage 3 samples the OTA output on Phi1 only, so it does not load stage 1's hold.
+* Stage 3 and the comparators on the OTA output are left out. Stage 3 samples on Phi1
+* only, and the comparators add a few tens of fF, which slows a hold but does not move
+* its settled residue. The settling and crosstalk benches carry both.
 xbias ibias vbn vbcp vbp vdda 0 bias
 xcore inp inn outp outn vrefp vrefn vcm phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db en1 en2
-+ 0 vdda 0 vdda odz odzb 0 vdda 0 vdda edz edzb vbn vbcp vbp vdda 0 core_front
++ odp odpb odn odnb odz odzb 0 vdda 0 vdda edz edzb vbn vbcp vbp vdda 0 core_front
 
 .control
 set num_threads=1
@@ -163,6 +165,8 @@ foreach name residue_a residue_b input_a input_b
 end
 
 * Report
+* Print the error as a magnitude, since the limit is a maximum alone, which a negative
+* error would always meet. The signed gain goes out as stage_gain.
 if missing gt 0
   echo "gain: $&missing measures failed, so no figure is printed"
 else
@@ -172,9 +176,6 @@ else
   let size = abs(error)
   echo "gain: inputs $&input_a V and $&input_b V, residues $&residue_a V and $&residue_b V, VCM $&vcm_b V"
   echo "gain: error $&error % with its sign"
-
-* Print the error as a magnitude
-* The limit is a maximum alone, which a negative error would always meet.
   echo "stage_gain = $&gain"
   echo "gain_error_pct = $&size"
 end

@@ -23,8 +23,8 @@ case whose bench is not built yet says so and stands in signoff/pending.
        on-chip reference is 2.4% low and the -1 dBFS peak is off by 2.9 LSB.
      - fatal
      - Ladder of at least 40 kohm; the DAC draws only switched charge from VREFP and VREFN.
-     - converter bench (50 ohm reference sources); it prints the on-chip VREFP - VREFN
-       as ``vref_v``
+     - converter bench (50 ohm reference sources), which prints the on-chip VREFP - VREFN
+       as ``vref_v``: run, see the README's results
    * - 2
      - In test mode with the input at common mode, a forced code of +-1 puts the residue
        at +-Vref, so the later stages and the flash clip and an offset of a few mV moves a
@@ -45,14 +45,15 @@ case whose bench is not built yet says so and stands in signoff/pending.
        for tail and embedded switch; the tail leaves saturation.
      - serious
      - VCM 1.50 V (references 1.75 V and 1.25 V); top-plate resets are transmission gates.
-     - stability bench prints the tail headroom (``tail_headroom_mv``); gain and settling
-       benches at slow_cold
+     - stability and settling benches print the tail headroom (``tail_headroom_mv``,
+       290 mV or more at 2.7 V); gain and settling benches at slow_cold: run
    * - 5
      - The OTA output is never reset, so each hold starts from the other stage's residue,
        up to 1 V away; with tau = 5 ns the leftover is 0.091% FS against 0.05%.
      - serious
      - Settling budgeted for crosstalk: tau <= 4 ns, GBW >= 100 MHz, gm >= 260 uS.
-     - crosstalk bench (stage 2 forced to both extremes), settling bench
+     - crosstalk bench (stage 2 forced to both extremes) and settling bench: run; both
+       still miss on the schematic and stand in signoff/pending
    * - 6
      - At VDDA 3.6 V the hv inverters, drivers, shifter outputs and comparator clock
        devices see 3.6 V across the gate, above the 3.3 V rating.
@@ -60,7 +61,8 @@ case whose bench is not built yet says so and stands in signoff/pending.
      - Those devices use the rated lengths (NMOS 0.6 um, PMOS 0.5 um); fast_cold benches
        print the largest gate-source voltage; the datasheet states the reliance on the
        rating's tolerance above 3.3 V.
-     - comparator and phases benches print ``vgs_max_v``
+     - comparator and phases benches print ``vgs_max_v``: run; 3.86 V at fast_cold, from
+       overshoot of the latch and shifter nodes, which stays open
    * - 7
      - In the stability deck the summing, DAC and CMFB nodes connect only to capacitors
        and off switches, so gmin sets the operating point and the loop gain can describe
@@ -68,34 +70,36 @@ case whose bench is not built yet says so and stands in signoff/pending.
      - serious
      - Bench-only 1 Tohm paths, the CMFB node from a settled transient, and a check of
        the pair currents against the transient before the margin is printed.
-     - stability bench
+     - stability bench: run; it uses 1 Gohm paths, because at 1 Tohm gmin set the nodes
    * - 8
      - A 1.0 ns delay of Phi1D exceeded the 0.8 ns fast_cold gap, so the input and the
        OTA output were briefly shorted through Cf.
      - minor
      - Phi2 rises only after Phi1D has fallen (and the reverse); the gap is at least
        0.5 ns at fast_cold.
-     - phases bench prints every gap
+     - phases bench prints every gap: run; 0.66 ns at fast_cold
    * - 9
      - The plan budgeted only the converter run; counted from the locked rows, CI needs
        at least 650 CPU-minutes.
      - fatal
      - A CPU budget for all of CI: thresholds by bisection with each comparator on its
        own source, both gain inputs after one start-up, every bench's CPU time recorded.
-     - CPU times under runs/ and the CI time in the README
+     - CPU times under runs/ and the CI time in the README: recorded; the converter
+       takes well over the 25-minute plan for one run, which stays open
    * - 10
      - The sampling instant lags CLK by 1 to 2 ns and moves by about 1 ns between corners,
        which adds up to 1.4 LSB against an ideal quantizer timed from CLK.
      - serious
      - The ideal quantizer takes the input at each run's simulated sampling instant (the
        stage-1 top-plate switch opening), and the bench prints that delay.
-     - converter bench prints ``sample_delay_ns``
+     - converter bench prints ``sample_delay_ns``: run
    * - 11
      - The gain-error basis took the worst of 100 samples as 2.5 sigma, which most seed
        sets exceed.
      - minor
      - Basis 3.3 sigma: 0.32% with 66 dB of OTA gain, so 66 dB must hold at slow_cold.
-     - gain bench at every corner; stability bench prints ``dc_gain_db``
+     - gain bench at every corner and stability bench's ``dc_gain_db`` (69 to 70 dB): run;
+       the gain row still misses and stands in signoff/pending
    * - 12
      - A stage-1 comparator stuck low passes every test-mode readout: with the stage under
        test the forced tap sits at that comparator's own threshold, and with any other

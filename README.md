@@ -16,11 +16,24 @@ Napel is an 8-bit, 10 MS/s pipelined ADC hard macro for a general-purpose microc
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic, an extracted layout or the model. No layout and no model exist yet, so every figure below is from the schematic.
+No layout and no model exist yet, so every figure below is from the schematic. The figures come from the sign-off run of commit 82b6b44 on a clean clone (run "CI 82b6b44" below), unless the row names another run. A figure is the worst over the corners and, where the row takes them, over its 100 mismatch samples.
 
-| Row | Limit | Figure | Source and run |
-|---|---|---|---|
-| conversion_typical | 1.5 LSB | not yet measured | schematic, converter bench at tt |
+| Row | Limit | Figure | Status | Run |
+|---|---|---|---|---|
+| conversion_typical | 1.5 LSB | not measured in CI (see below) | open | converter, tt |
+| conversion | 1.5 LSB, extracted core | not measured in CI | open | converter, every corner |
+| power | 10 mW at tt | 1.75 mW (8 conversions) | met | converter, tt, 8 conversions |
+| settling | 0.1% FS, extracted | 0.114% at fast_cold; 0.077 to 0.096% elsewhere | open | CI 82b6b44 |
+| crosstalk | 0.05% FS, extracted | 0.082 to 0.122% | open | CI 82b6b44 |
+| gain_error | 0.4%, 100 samples | 0.47% at fast_cold, 0.41% at tt, 0.33% at slow corners | open | CI 82b6b44 |
+| stability | 55 deg | 82.1 deg (pair 2 at fast_cold); DC gain 69.2 to 70.1 dB | met | CI 82b6b44 |
+| threshold | 60 mV, 100 samples | 38.5 mV at fast_cold, 37.5 mV at tt, 36.5 mV at slow_cold | met | CI 82b6b44 |
+| sndr, agreement | 44 dB, 1 LSB | model not built | open | |
+| test_mode, logic, flow | | not built | open | |
+
+In CI 82b6b44 the four converter runs each kept every node of the converter and ran out of memory at about 5.2 us of their 8.5 us record, so that run measured no converter figure. The deck now saves only the vectors that it needs. The power figure and the converter's behaviour come from an 8-conversion run at tt ("converter, tt, 8 conversions"), whose first sample was taken while VCM was still settling. In those runs the stages resolve as designed, but the flash and the last sub-ADCs misread residues near their thresholds because the OTA output common mode sits below VCM, so codes come out 1 to 2 LSB off; doc/failures has the details.
+
+One converter run takes about 70 CPU-minutes at one corner, so a whole sign-off takes an estimated 80 to 90 minutes on 8 cores. That estimate comes from the CPU times in runs/; the last whole run was stopped for memory and so was not timed to its end.
 
 Rows that are not met, and parts that are not built, are listed with their reasons in signoff/pending, which CI prints.
 

@@ -9,3 +9,10 @@ Each figure is the CPU time of one ngspice run of one bench at one corner, one t
 | phases | tt, slow_cold, slow_hot, fast_cold, and slow_cold at 3.6 V | 81 to 110 s | 4 |
 | converter, 400 ns of start-up only | tt, before the lean DAC shifters, sparse solver and reltol 1e-4 | 354 s | |
 | converter, 400 ns of start-up only | tt, before the lean DAC shifters, KLU and reltol 1e-3 | 193 s | |
+| gain | tt, slow_cold, slow_hot, fast_cold, nominal and mismatch samples, KLU and reltol 1e-3 | 6 to 8 s on a lightly loaded machine, 11 to 12 s with every core busy | 400 |
+| settling | tt at VDDA 2.7 V, before the lean DAC shifters, sparse solver and reltol 1e-4 | 275 s | |
+| settling | tt at VDDA 2.7 V, KLU and reltol 1e-3 | 96 to 111 s | 4 |
+| crosstalk | tt at VDDA 2.7 V, KLU and reltol 1e-3 | 89 to 105 s | 4 |
+| converter, 8 conversions (2.2 us) | tt, before the lean DAC shifters, KLU and reltol 1e-3 | 1106 s | |
+| converter, 64 conversions (8.5 us) | tt in CI 82b6b44, four corners at once on a loaded machine; killed for memory at 5.2 us | 2612 s for 5.2 us | 4 |
+| converter, 64 conversions (8.5 us) | slow_hot in CI 82b6b44; killed for memory at 5.4 us | 2526 s for 5.4 us | |
