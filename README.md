@@ -20,9 +20,9 @@ No layout and no model exist yet, so every figure below is from the schematic. T
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| conversion_typical | 1.5 LSB | not measured in CI (see below) | open | converter, tt |
+| conversion_typical | 1.5 LSB | 2 LSB over 8 conversions (errors -1 to +2) | open | converter, tt, 8 conversions |
 | conversion | 1.5 LSB, extracted core | not measured in CI | open | converter, every corner |
-| power | 10 mW at tt | 1.75 mW (8 conversions) | met | converter, tt, 8 conversions |
+| power | 10 mW at tt | 1.75 mW (logic not included, since it runs in Icarus) | met | converter, tt, 8 conversions |
 | settling | 0.1% FS, extracted | 0.114% at fast_cold; 0.077 to 0.096% elsewhere | open | CI 82b6b44 |
 | crosstalk | 0.05% FS, extracted | 0.082 to 0.122% | open | CI 82b6b44 |
 | gain_error | 0.4%, 100 samples | 0.47% at fast_cold, 0.41% at tt, 0.33% at slow corners | open | CI 82b6b44 |
@@ -31,7 +31,7 @@ No layout and no model exist yet, so every figure below is from the schematic. T
 | sndr, agreement | 44 dB, 1 LSB | model not built | open | |
 | test_mode, logic, flow | | not built | open | |
 
-In CI 82b6b44 the four converter runs each kept every node of the converter and ran out of memory at about 5.2 us of their 8.5 us record, so that run measured no converter figure. The deck now saves only the vectors that it needs. The power figure and the converter's behaviour come from an 8-conversion run at tt ("converter, tt, 8 conversions"), whose first sample was taken while VCM was still settling. In those runs the stages resolve as designed, but the flash and the last sub-ADCs misread residues near their thresholds because the OTA output common mode sits below VCM, so codes come out 1 to 2 LSB off; doc/failures has the details.
+In CI 82b6b44 the four converter runs each kept every node of the converter and ran out of memory at about 5.2 us of their 8.5 us record, so that run measured no converter figure. The deck now saves only the vectors that it needs. The power figure and the converter's figures come from an 8-conversion run at tt with that fix ("converter, tt, 8 conversions", `NAPEL_CONVERSIONS=8 make sine`, 1360 CPU-s). The stages resolve as designed, but the flash and the last sub-ADCs misread residues near their thresholds because the OTA output common mode sits below VCM, so codes come out up to 2 LSB off; doc/failures has the details.
 
 One converter run takes about 70 CPU-minutes at one corner, so a whole sign-off takes an estimated 80 to 90 minutes on 8 cores. That estimate comes from the CPU times in runs/; the last whole run was stopped for memory and so was not timed to its end.
 
