@@ -92,7 +92,7 @@ def deck(settings):
     stop_ns = START_NS + (CONVERSIONS + LATENCY_PERIODS + 2) * PERIOD_NS
     half = AMPLITUDE_V / 2
     return "\n".join([
-        "Napel converter, 64 conversions of a 1 MHz -1 dBFS sine",
+        f"Napel converter, {CONVERSIONS} conversions of a 1 MHz -1 dBFS sine",
         f".include {settings['SIGNOFF_HEADER']}",
         f".include {settings['SIGNOFF_NETLIST']}",
         f".include {ROOT}/circuits/flash.spice",
@@ -213,9 +213,10 @@ def main():
         sys.exit(f"converter: {len(starts)} sampling edges and {len(clocks)} clock edges, not {CONVERSIONS}")
 
     # Compare with an ideal quantizer at each simulated sampling instant
+    output = [r[5] for r in rows]
     codes, inputs, delays = [], [], []
     for sample_time, clock_time in zip(starts, clocks):
-        code = value_at(times, [r[5] for r in rows], sample_time + LATENCY_PERIODS * PERIOD_NS * 1e-9)
+        code = value_at(times, output, sample_time + LATENCY_PERIODS * PERIOD_NS * 1e-9)
         rounded = round(code)
         if abs(code - rounded) > 0.05:
             sys.exit(f"converter: code {code} for the sample at {sample_time} s is between two codes")
