@@ -1,4 +1,4 @@
-First-stage settling after a full-scale step
+First-stage settling and output common mode
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/core.spice
 
@@ -124,7 +124,7 @@ xcl3 outp outn tap3 tap5 phi1b cl3 clb3 vdda 0 comparator
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(phi2) v(phi2b) v(vdda) v(vcm)
+save v(outp) v(outn) v(phi1) v(phi1b) v(phi2) v(phi2b) v(vdda) v(vcm)
 + @n.xcore.xota.xtail.nsg13_hv_nmos[vds] @n.xcore.xota.xtail.nsg13_hv_nmos[vdss]
 echo "settling: supply ramp, ten alternating samples, then the two steps and their settled values"
 tran 1n 1453n
@@ -181,6 +181,49 @@ if vcm_end lt 0
   let missing = missing + 1
 end
 
+* Output common mode at the end of every hold
+* Read it as the residue, 0.5 ns ahead of the first edge of the phase or its complement.
+* Phase 1 (stage-2 hold) ends near k * 100 ns + 2 ns, phase 2 (stage-1 hold) near
+* k * 100 ns + 52 ns. The offset figure takes the holds from 1 us on; the settling
+* figure is the first hold end from which every later one stays within 20 mV.
+let outcm = 0.5 * (v(outp) + v(outn)) - v(vcm)
+let cm_offset = 0
+let cm_settle = -1
+foreach period 2 3 4 5 6 7 8 9 10 11 12 13 14
+  foreach phase 1 2
+    let end = -1
+    let lead = -1
+    let cm = 1e3
+    let after = $period * 100n - 70n + $phase * 50n
+    meas tran end when v(phi$phase)=top fall=1 td=$&after > /dev/null
+    meas tran lead when v(phi{$phase}b)=bottom rise=1 td=$&after > /dev/null
+    if ((end lt 0) + (lead lt 0)) gt 0
+      let missing = missing + 1
+    else
+      let read = end - 0.5n
+      if lead lt end
+        let read = lead - 0.5n
+      end
+      meas tran cm find outcm at=$&read > /dev/null
+      if abs(cm) gt 1
+        let missing = missing + 1
+      end
+      if abs(cm) gt 20m
+        let cm_settle = -1
+      else
+        if cm_settle lt 0
+          let cm_settle = read
+        end
+      end
+      if read ge 1u
+        if abs(cm) gt cm_offset
+          let cm_offset = abs(cm)
+        end
+      end
+    end
+  end
+end
+
 * Report
 if missing gt 0
   echo "settling: $&missing measures failed, so no figure is printed"
@@ -194,5 +237,13 @@ else
   echo "error_pct_fs = $&falling"
   echo "error_pct_fs = $&rising"
   echo "tail_headroom_mv = $&headroom_mv"
+  let cm_offset_mv = 1000 * cm_offset
+  echo "cm_offset_mv = $&cm_offset_mv"
+  if cm_settle lt 0
+    echo "settling: the output common mode is more than 20 mV from VCM at the last hold end"
+  else
+    let cm_settle_us = 1e6 * (cm_settle - 2n)
+    echo "cm_settle_us = $&cm_settle_us"
+  end
 end
 .endc

@@ -1,7 +1,9 @@
 * Shared two-pair OTA
 
 * Sizes below are for scale=1 (OTA1, 100 uA tail); scale=0.5 halves every width
-* and current. Densities and gm/ID are read from the hv gm/ID tables.
+* and current except in the CMFB capacitors and switches, whose ratio sets the
+* common-mode accuracy at either scale. Densities and gm/ID are read from the hv
+* gm/ID tables.
 * The level above must tie cmfb to loadgate. They are two ports only so that the
 * stability bench can open the common-mode loop between them.
 .subckt ota inp1 inn1 inp2 inn2 en1 en2 outp outn vcm p1 p1b p2 p2b
@@ -62,36 +64,68 @@ xldp yp loadgate vdda vdda sg13_hv_pmos w={42u*scale} l=0.5u ng={6*scale}
 + as={42*scale*0.4p} ad={42*scale*0.4p} ps={2*(42*scale+6*scale*0.4)*1u} pd={2*(42*scale+6*scale*0.4)*1u}
 
 * CMFB sense capacitors
-* 38 fF each against about 200 fF of load gates: the CM loop crosses near 50 MHz
-xc1p outp cmfb cap_cmim w=5u l=5u
-xc1n outn cmfb cap_cmim w=5u l=5u
+* 25 fF each; with the 50 fF of the refresh set that shares in the same phase they
+* make 75 fF per side in either phase, against about 200 fF of load gates; the CM
+* loop crosses at 42 to 77 MHz
+xc1p outp cmfb cap_cmim w=4u l=4u
+xc1n outn cmfb cap_cmim w=4u l=4u
 
 * CMFB refresh capacitors
-* Charge them to VCM - VBP on phase 1 and share them on phase 2, so the output
-* common mode settles at VCM plus the load's offset from its replica in the bias.
-* One set is enough, since the sense capacitors hold the CMFB node through phase 1.
-xc2p ap bp cap_cmim w=5u l=5u
-xc2n an bn cap_cmim w=5u l=5u
+* Two sets, each charged to VCM - VBP in one phase and shared in the other, so that
+* both phases see the same load and the loop is refreshed twice a period. Set a
+* shares on phase 1, set b on phase 2. At 50 fF against the 25 fF sense capacitors
+* each share removes two-thirds of the common-mode error.
+xcap aap abp cap_cmim w=5.75u l=5.75u
+xcan aan abn cap_cmim w=5.75u l=5.75u
+xcbp bap bbp cap_cmim w=5.75u l=5.75u
+xcbn ban bbn cap_cmim w=5.75u l=5.75u
 
-* share on phase 2
-xsapn ap p2 outp vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsapp ap p2b outp vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsann an p2 outn vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsanp an p2b outn vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsbpn bp p2 cmfb vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsbpp bp p2b cmfb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsbnn bn p2 cmfb vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsbnp bn p2b cmfb vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* CMFB switches
+* Narrow transmission gates of rated lengths. The channel charge that the switches
+* leave on the refresh capacitors lands on the sense capacitors and moves the output
+* common mode: 15 mV at 1 um and 6 mV at 0.5 um at fast_cold with VDDA 3.6 V.
+* The gates on the CMFB and VBP side conduct mostly through their PMOS, since those
+* nodes sit about 0.8 V below VDDA; their NMOS halves cancel the gate feedthrough.
 
-* refresh on phase 1
-xrapn ap p1 vcm vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xrapp ap p1b vcm vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xrann an p1 vcm vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xranp an p1b vcm vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xrbpn bp p1 vbp vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xrbpp bp p1b vbp vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xrbnn bn p1 vbp vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xrbnp bn p1b vbp vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* set a: share on phase 1
+xsaapn aap p1 outp vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsaapp aap p1b outp vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsaann aan p1 outn vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsaanp aan p1b outn vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsabpn abp p1 cmfb vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsabpp abp p1b cmfb vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsabnn abn p1 cmfb vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsabnp abn p1b cmfb vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* set a: refresh on phase 2
+xraapn aap p2 vcm vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xraapp aap p2b vcm vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xraann aan p2 vcm vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xraanp aan p2b vcm vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xrabpn abp p2 vbp vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xrabpp abp p2b vbp vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xrabnn abn p2 vbp vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xrabnp abn p2b vbp vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* set b: share on phase 2
+xsbapn bap p2 outp vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsbapp bap p2b outp vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsbann ban p2 outn vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsbanp ban p2b outn vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsbbpn bbp p2 cmfb vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsbbpp bbp p2b cmfb vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsbbnn bbn p2 cmfb vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xsbbnp bbn p2b cmfb vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* set b: refresh on phase 1
+xrbapn bap p1 vcm vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xrbapp bap p1b vcm vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xrbann ban p1 vcm vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xrbanp ban p1b vcm vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xrbbpn bbp p1 vbp vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xrbbpp bbp p1b vbp vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xrbbnn bbn p1 vbp vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xrbbnp bbn p1b vbp vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * wire loads
 xwop outp vssa cparasitic c=5f
