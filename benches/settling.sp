@@ -184,11 +184,14 @@ end
 * Output common mode at the end of every hold
 * Read it as the residue, 0.5 ns ahead of the first edge of the phase or its complement.
 * Phase 1 (stage-2 hold) ends near k * 100 ns + 2 ns, phase 2 (stage-1 hold) near
-* k * 100 ns + 52 ns. The offset figure takes the holds from 1 us on; the settling
-* figure is the first hold end from which every later one stays within 20 mV.
+* k * 100 ns + 52 ns. The offset figure takes the holds from 1 us on. The settling
+* figure is the first hold end from which every later one stays within 20 mV; it is
+* printed only if the last hold of each phase is within 20 mV.
 let outcm = 0.5 * (v(outp) + v(outn)) - v(vcm)
 let cm_offset = 0
 let cm_settle = -1
+let cm_inside_1 = 0
+let cm_inside_2 = 0
 foreach period 2 3 4 5 6 7 8 9 10 11 12 13 14
   foreach phase 1 2
     let end = -1
@@ -210,7 +213,9 @@ foreach period 2 3 4 5 6 7 8 9 10 11 12 13 14
       end
       if abs(cm) gt 20m
         let cm_settle = -1
+        let cm_inside_{$phase} = 0
       else
+        let cm_inside_{$phase} = 1
         if cm_settle lt 0
           let cm_settle = read
         end
@@ -239,8 +244,8 @@ else
   echo "tail_headroom_mv = $&headroom_mv"
   let cm_offset_mv = 1000 * cm_offset
   echo "cm_offset_mv = $&cm_offset_mv"
-  if cm_settle lt 0
-    echo "settling: the output common mode is more than 20 mV from VCM at the last hold end"
+  if (cm_inside_1 * cm_inside_2) eq 0
+    echo "settling: the output common mode is more than 20 mV from VCM at the last hold of a phase"
   else
     let cm_settle_us = 1e6 * (cm_settle - 2n)
     echo "cm_settle_us = $&cm_settle_us"

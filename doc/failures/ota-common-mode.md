@@ -1,6 +1,6 @@
 # OTA output common mode below VCM and apart between the phases
 
-In a 2-conversion converter run at tt the OTA outputs sat 17 to 75 mV below VCM at the end of each hold, 30 to 40 mV apart between the two phases, and still rose about 3 mV a period 1.3 us after the supply ramp. A scratch copy of the settling bench, which reads the output common mode at the end of every hold, showed the same: at tt with VDDA 3.3 V the outputs sat 11 mV low at the end of phase 2 and 54 mV low at the end of phase 1, and at fast_cold with 3.6 V 18 and 80 mV low, still outside 20 mV 1.4 us after the ramp.
+The OTA outputs sat below VCM at the end of each hold, by different amounts in the two phases, and took more than a microsecond to settle after the supply ramp. A scratch copy of the settling bench that reads the output common mode at the end of every hold found, from the schematic, 11 mV low at the end of phase 2 and 54 mV low at the end of phase 1 at tt with VDDA 3.3 V, and 18 and 80 mV low at fast_cold with 3.6 V, still outside 20 mV 1.4 us after the ramp. The converter's flash and last sub-ADCs read these outputs, so their thresholds scaled with the offset (converter-threshold-common-mode.md).
 
 ## Cause
 
@@ -24,7 +24,7 @@ The CMFB now has two sets of refresh capacitors in circuits/ota.spice. Set a is 
 
 The figures are from the schematic, read 1 ns before each phase falls, from 1 us after the ramp on. The settling bench now prints the worst of them from 1 us on as `cm_offset_mv`, and as `cm_settle_us` the time after the supply ramp from which every hold end stays within 20 mV. At VDDA 2.7 V it gives 1.4 to 5.0 mV and 0.25 us at all four corners. OTA2 and OTA3 (scale 0.5, core_back) stay within 5.1 mV of VCM in a scratch deck at all four corners, within 20 mV from 0.25 us on. The common-mode loop keeps 81.8 deg or more of phase margin, and the settling and crosstalk figures improved slightly. runs/common_mode.md has every run.
 
-## Special cases
+## Effect on other benches
 
 The gain bench reads its two holds 150 to 300 ns after the supply ramp, where the common mode is still settling by a few mV. With the new CMFB its figure at the single nominal sample moved from -0.173% to -0.090% at tt and from -0.187% to +0.014% at fast_cold. In a scratch copy of that bench with both holds 700 ns later, the first cut and the new CMFB both give -0.175% at tt and -0.19% at fast_cold, so the move is the bench reading an unsettled common mode and not a gain change. The gain bench must start its measured holds after 1 us before its figure is trusted.
 
