@@ -4,14 +4,14 @@ These runs found the cause of the OTA's output common-mode error and checked the
 
 ## Sign-off benches with the two-set CMFB
 
-Each row is `signoff sim signoff/napel.toml BENCH --corner X` on this branch. The settling and crosstalk benches run at VDDA 2.7 V at every corner. The first-cut column is the same bench at the commit before the CMFB change.
+Each row is `signoff sim signoff/napel.toml BENCH --corner X` on this branch. The settling and crosstalk benches run at VDDA 2.7 V at every corner. The first-cut column is the same bench at the commit before the CMFB change; its cm_offset_mv comes from that circuit under the new settling bench.
 
 | Bench | Corner | Figures now | First cut | CPU time |
 |---|---|---|---|---|
-| settling | tt | error 0.0932 and 0.0934% FS; cm_offset_mv 1.44; cm_settle_us 0.249; tail headroom 345 mV | 0.0957 and 0.0963% FS | 75 s |
-| settling | slow_cold | error 0.0764 and 0.0778% FS; cm_offset_mv 5.00; cm_settle_us 0.249; tail headroom 314 mV | 0.0765 and 0.0779% FS | 87 s |
+| settling | tt | error 0.0932 and 0.0934% FS; cm_offset_mv 1.44; cm_settle_us 0.249; tail headroom 345 mV | 0.0957 and 0.0963% FS; cm_offset_mv 31.3, no cm_settle_us since phase 1 ends 31 mV low | 75 s, 98 s |
+| settling | slow_cold | error 0.0764 and 0.0778% FS; cm_offset_mv 5.00; cm_settle_us 0.249; tail headroom 314 mV | 0.0765 and 0.0779% FS | 87 s, 103 s |
 | settling | slow_hot | error 0.0879 and 0.0885% FS; cm_offset_mv 1.98; cm_settle_us 0.249; tail headroom 296 mV | 0.0879 and 0.0892% FS | 72 s |
-| settling | fast_cold | error 0.1097 and 0.1100% FS; cm_offset_mv 3.20; cm_settle_us 0.248; tail headroom 402 mV | 0.1133% FS | 77 s |
+| settling | fast_cold | error 0.1097 and 0.1100% FS; cm_offset_mv 3.20; cm_settle_us 0.248; tail headroom 402 mV | 0.1133% FS; cm_offset_mv 41.4 | 77 s |
 | crosstalk | tt | 0.1016% FS | 0.1044% FS | 81 s |
 | crosstalk | slow_cold | 0.0822% FS | 0.0826% FS | 71 s |
 | crosstalk | slow_hot | 0.0934% FS | 0.0952% FS | 73 s |
@@ -52,3 +52,14 @@ The core_back deck drives stage 3 and 4's networks from the settling bench's sti
 Stability at scale 0.5 was run on a scratch copy of the stability bench with `scale=0.5` and the stage-1 and stage-2 networks unchanged, which loads the OTA more than core_back does. Pair margins were 86.9 to 94.0 deg, the common-mode loop 85.5 to 89.0 deg, and DC gain 69.1 to 70.3 dB at tt, slow_cold, slow_hot and fast_cold (26 to 29 s each).
 
 The gain bench was also run in a scratch copy with its inputs and reads moved 700 ns later, so that both holds fall after 0.85 us. The first cut and the new CMFB then both gave -0.175% at tt and -0.19% at fast_cold (22 to 32 s each). The gain bench's own figure therefore follows how far the common mode has settled 150 to 300 ns after the ramp.
+
+## Converter
+
+| Run | Corner | Result | CPU time |
+|---|---|---|---|
+| converter bench, `NAPEL_CONVERSIONS=8`, two-set CMFB | tt | errors -1, 0, -2, 0, +1, +1, 0, +2 LSB (code_error_lsb 2); 1.75 mW; VREFP - VREFN 0.4990 V; sampling 1.35 ns after CLK falls | 1569 s |
+| the same deck cut to 2 conversions (2.3 us), in scratch, with the three OTAs' outputs saved | tt | output common mode less VCM at the end of the holds from 1.5 us on: OTA1 -1.1 to -6.4 mV, OTA2 and OTA3 -0.4 to -4.8 mV; last hold end outside 20 mV at 0.75 us (OTA1) and 0.65 us (OTA2, OTA3) | 1223 s |
+
+The converter bench ramps VDDA over 200 ns with the references applied, so VCM starts near 1.29 V and is still rising at 1.5 us (1.454 V at 1 us, 1.485 V at 1.5 us, 1.499 V at 2.25 us). The refresh capacitors sample VCM every phase, and the outputs trail the rising VCM by a few mV, which is why they settle later here than in the settling bench, whose VCM starts at its final value.
+
+The code errors are the same as in converter run 6 except for the third sample (-2 in place of -1 LSB). They are largest at the sine's peaks and of opposite sign there (240 for 242 at +0.446 V, 15 for 13 at -0.446 V), which points at a scale error in the pipeline or its references rather than at the output common mode.
