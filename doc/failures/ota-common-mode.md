@@ -24,6 +24,8 @@ The CMFB now has two sets of refresh capacitors in circuits/ota.spice. Set a is 
 
 The figures are from the schematic, read 1 ns before each phase falls, from 1 us after the ramp on. The settling bench now prints the worst of them from 1 us on as `cm_offset_mv`, and as `cm_settle_us` the time after the supply ramp from which every hold end stays within 20 mV. At VDDA 2.7 V it gives 1.4 to 5.0 mV and 0.25 us at all four corners. OTA2 and OTA3 (scale 0.5, core_back) stay within 5.1 mV of VCM in a scratch deck at all four corners, within 20 mV from 0.25 us on. The common-mode loop keeps 81.8 deg or more of phase margin, and the settling and crosstalk figures improved slightly. runs/common_mode.md has every run.
 
+In the converter at tt the three OTAs' outputs stay within 6.4 mV of VCM over the record, but the code error is still 2 LSB, and the largest errors sit at the sine's peaks with opposite signs. So the output common mode was not the main cause of the converter's code errors at tt, and converter-threshold-common-mode.md needs that cause found.
+
 ## Effect on other benches
 
 The gain bench reads its two holds 150 to 300 ns after the supply ramp, where the common mode is still settling by a few mV. With the new CMFB its figure at the single nominal sample moved from -0.173% to -0.090% at tt and from -0.187% to +0.014% at fast_cold. In a scratch copy of that bench with both holds 700 ns later, the first cut and the new CMFB both give -0.175% at tt and -0.19% at fast_cold, so the move is the bench reading an unsettled common mode and not a gain change. The gain bench must start its measured holds after 1 us before its figure is trusted.
