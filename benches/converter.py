@@ -126,7 +126,7 @@ def deck(settings):
         *logic_lines(vddd),
         "",
         "* Save only what the record needs; every node of this deck over 8 us takes gigabytes.",
-        ".save v(xadc.p1h) v(clk) v(code) i(vdda) i(vddd) v(vrefp) v(vrefn)",
+        ".save v(xadc.p1h) v(clk) v(code) i(vdda) i(vddd) v(vrefp) v(vrefn) v(xadc.xcore1.sop) v(xadc.xcore1.son)",
         f".tran 0.1n {stop_ns}n",
         ".control",
         "set num_threads=1",
@@ -140,7 +140,7 @@ def deck(settings):
         f"meas tran vrefn_avg avg v(vrefn) from={START_NS}n to={stop_ns}n",
         "let vref = vrefp_avg - vrefn_avg",
         "echo \"vref $&vref\" >> record.txt",
-        "wrdata waves.txt v(xadc.p1h) v(clk) v(code)",
+        "wrdata waves.txt v(xadc.p1h) v(clk) v(code) v(xadc.xcore1.sop) v(xadc.xcore1.son)",
         "echo converter: measures done",
         ".endc",
         ".end", ""])
@@ -174,6 +174,59 @@ def falling_edges(times, values, level, after):
     return edges
 
 
+def interpolate(times, values, moment):
+    """Return a waveform's value at a moment, interpolated between its time points."""
+    index = bisect.bisect_right(times, moment)
+    if index <= 0 or index >= len(times):
+        sys.exit(f"converter: no data around {moment} s")
+    share = (moment - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def input_slope(moment):
+    """Return the slope of the differential input sine in V/s."""
+    omega = 2 * math.pi * INPUT_HZ
+    return AMPLITUDE_V * omega * math.cos(omega * (moment - START_NS * 1e-9))
+
+
+def sampling_instants(times, phase, summing, starts, vdd):
+    """Return the tracking lag of stage 1 and how long before Phi1's mid-rail crossing it samples.
+
+    While the top plates are reset, the differential summing node follows the input's
+    slope through the reset switches, and its voltage over that slope is the tracking
+    lag. Once Phi1 has fallen to 10% of VDDA both switch devices are off and the
+    stored charge is fixed: the same ratio there tells how long before that moment
+    the charge was the input's. Only samples on a steep part of the sine are used.
+    Each sample's figure also carries a small error in proportion to the input over
+    its slope, so a straight line through them is taken at zero input.
+    """
+    lags, leads, ratios = [], [], []
+    omega = 2 * math.pi * INPUT_HZ
+    steepest = AMPLITUDE_V * omega
+    for fall in starts:
+        track = fall - 2e-9
+        opened = falling_edges(times, phase, 0.1 * vdd, fall)
+        if not opened or opened[0] > fall + 5e-9:
+            sys.exit(f"converter: Phi1 does not fall to 10% of VDDA after {fall} s")
+        opened = opened[0]
+        if abs(input_slope(track)) < 0.5 * steepest or abs(input_slope(opened)) < 0.5 * steepest:
+            continue
+        lags.append(interpolate(times, summing, track) / input_slope(track))
+        leads.append(fall - opened + interpolate(times, summing, opened) / input_slope(opened))
+        ratios.append(math.tan(omega * (opened - START_NS * 1e-9)) / omega)
+    if not lags:
+        sys.exit("converter: no sample falls on a steep part of the sine, so no sampling instant is known")
+    # Fit the leads against the input over its slope
+    count = len(leads)
+    mean_ratio = sum(ratios) / count
+    mean_lead = sum(leads) / count
+    spread = sum((r - mean_ratio) ** 2 for r in ratios)
+    if count < 2 or spread < (0.1 / omega) ** 2:
+        return max(lags), mean_lead
+    gradient = sum((r - mean_ratio) * (l - mean_lead) for r, l in zip(ratios, leads)) / spread
+    return max(lags), mean_lead - gradient * mean_ratio
+
+
 def value_at(times, values, moment):
     """Return the last value at or before a moment."""
     index = bisect.bisect_right(times, moment) - 1
@@ -203,7 +256,7 @@ def main():
     if result.returncode != 0:
         sys.exit("converter: ngspice failed, see converter.log")
     power, vref = read_figures(folder / "record.txt")
-    rows = read_columns(folder / "waves.txt", 6)
+    rows = read_columns(folder / "waves.txt", 10)
     times = [r[0] for r in rows]
     vdd = float(settings["SIGNOFF_VDD"])
     vddd = float(settings["SIGNOFF_VDDD"])
@@ -212,11 +265,18 @@ def main():
     if len(starts) != CONVERSIONS or len(clocks) != CONVERSIONS:
         sys.exit(f"converter: {len(starts)} sampling edges and {len(clocks)} clock edges, not {CONVERSIONS}")
 
-    # Compare with an ideal quantizer at each simulated sampling instant
+    # Find where stage 1 actually samples
+    summing = [r[7] - r[9] for r in rows]
+    lag, lead = sampling_instants(times, [r[1] for r in rows], summing, starts, vdd)
+    print(f"converter: stage 1 tracks {lag * 1e9:.3f} ns behind its input and samples "
+          f"{lead * 1e9:.3f} ns before Phi1 crosses VDDA/2", flush=True)
+
+    # Compare with an ideal quantizer at each sampling instant
     output = [r[5] for r in rows]
-    codes, inputs, delays = [], [], []
-    for sample_time, clock_time in zip(starts, clocks):
-        code = value_at(times, output, sample_time + LATENCY_PERIODS * PERIOD_NS * 1e-9)
+    codes, inputs, delays, instants = [], [], [], []
+    for edge, clock_time in zip(starts, clocks):
+        sample_time = edge - lead
+        code = value_at(times, output, edge + LATENCY_PERIODS * PERIOD_NS * 1e-9)
         rounded = round(code)
         if abs(code - rounded) > 0.05:
             sys.exit(f"converter: code {code} for the sample at {sample_time} s is between two codes")
@@ -224,15 +284,17 @@ def main():
         phase = 2 * math.pi * INPUT_HZ * (sample_time - START_NS * 1e-9)
         inputs.append(AMPLITUDE_V * math.sin(phase))
         delays.append(sample_time - clock_time)
+        instants.append(sample_time)
     errors = code_errors(codes, inputs)
     with open(folder / "codes.txt", "w") as table:
         table.write("# time_s input_v code ideal error\n")
-        for sample_time, vin, code, error in zip(starts, inputs, codes, errors):
+        for sample_time, vin, code, error in zip(instants, inputs, codes, errors):
             table.write(f"{sample_time:.6e} {vin:+.6f} {code} {ideal_code(vin)} {error:+d}\n")
     print(f"code_error_lsb = {max(abs(e) for e in errors)}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"vref_v = {vref:.5f}")
     print(f"sample_delay_ns = {sum(delays) / len(delays) * 1e9:.3f}")
+    print(f"aperture_delay_ns = {lag * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -99,11 +99,13 @@ xcore inp inn outp outn vrefp vrefn vcm phi1 phi1b phi2 phi2b phi1d phi1db phi2d
 xstage3 outp outn sum3p sum3n vcm vcm vrefp vrefn vcm
 + phi1 phi1b phi1d phi1db phi2d phi2db 0 vdda 0 vdda phi2d phi2db vdda 0 mdac
 
-* Sub-ADC comparators of stages 2 and 3 on the OTA output
-xch2 outp outn tap5 tap3 phi2b ch2 chb2 vdda 0 comparator
-xcl2 outp outn tap3 tap5 phi2b cl2 clb2 vdda 0 comparator
-xch3 outp outn tap5 tap3 phi1b ch3 chb3 vdda 0 comparator
-xcl3 outp outn tap3 tap5 phi1b cl3 clb3 vdda 0 comparator
+* Sub-ADC comparators of stages 2 and 3 on the OTA output, clocked by their strobes
+xstrobe2 phi2 strobe2 vdda 0 strobe
+xstrobe3 phi1 strobe3 vdda 0 strobe
+xch2 outp outn tap5 tap3 strobe2 ch2 chb2 vdda 0 comparator
+xcl2 outp outn tap3 tap5 strobe2 cl2 clb2 vdda 0 comparator
+xch3 outp outn tap5 tap3 strobe3 ch3 chb3 vdda 0 comparator
+xcl3 outp outn tap3 tap5 strobe3 cl3 clb3 vdda 0 comparator
 
 .control
 set num_threads=1

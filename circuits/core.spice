@@ -16,10 +16,14 @@ xota son sop sen sep en1 en2 outp outn vcm p1 p1b p2 p2b
 
 * odd stage: reset on Phi1, track on Phi1D, hold on Phi2D
 * Widen the input-tracking switches of stage 1, which follow the moving input.
+* Widen its reset switches too: their resistance sets how far the summing node lags
+* the input. PMOS 8u keeps the lag near 0.3 ns at slow_cold, where the NMOS cannot
+* turn on. NMOS 2u: 4u stepped the summing nodes' common mode by a further 37 mV at
+* fast_cold as the switches open, where the lag is short anyway.
 xodd1 inp inn sop son outp outn vrefp vrefn vcm
-+ p1 p1b p1d p1db p2d p2db odp odpb odn odnb odz odzb vdda vssa mdac wsn=4 wsp=8 wln=2 wlp=4 wrn=1 wrp=2
++ p1 p1b p1d p1db p2d p2db odp odpb odn odnb odz odzb vdda vssa mdac wsn=4 wsp=8 wln=2 wlp=4 wrn=2 wrp=8
 xodd2 inp inn sop son outp outn vrefp vrefn vcm
-+ p1 p1b p1d p1db p2d p2db odp odpb odn odnb odz odzb vdda vssa mdac wsn=4 wsp=8 wln=2 wlp=4 wrn=1 wrp=2
++ p1 p1b p1d p1db p2d p2db odp odpb odn odnb odz odzb vdda vssa mdac wsn=4 wsp=8 wln=2 wlp=4 wrn=2 wrp=8
 
 * even stage: reset on Phi2, track on Phi2D, hold on Phi1D
 xeven1 outp outn sep sen outp outn vrefp vrefn vcm

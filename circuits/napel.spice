@@ -35,6 +35,17 @@ xwp2dhb p2dhb vssa cparasitic c=60f
 xwen1 en1 vssa cparasitic c=60f
 xwen2 en2 vssa cparasitic c=60f
 
+* comparator strobes
+* Each sub-ADC latches once the stage that samples its input node has opened its
+* top plates, so no kickback reaches an open sample (doc/failures/comparator-latch-edge.md).
+xstrobe1 p1h strobe1 vdda vssa strobe
+xstrobe2 p2h strobe2 vdda vssa strobe
+xstrobe3 p1h strobe3 vdda vssa strobe
+xstrobe4 p2h strobe4 vdda vssa strobe
+xstrobe5 p1h strobe5 vdda vssa strobe
+xstrobe6 p2h strobe6 vdda vssa strobe
+xstrobef p1h strobef vdda vssa strobe
+
 * core pairs
 xcore1 inp inn o1p o1n vrefp vrefn vcm p1h p1hb p2h p2hb p1dh p1dhb p2dh p2dhb en1 en2
 + dp1h dp1hb dn1h dn1hb dz1h dz1hb dp2h dp2hb dn2h dn2hb dz2h dz2hb vbn vbcp vbp vdda vssa core_front
@@ -43,9 +54,9 @@ xcore2 o1p o1n o2p o2n vrefp vrefn vcm p1h p1hb p2h p2hb p1dh p1dhb p2dh p2dhb e
 xcore3 o2p o2n o3p o3n vrefp vrefn vcm p1h p1hb p2h p2hb p1dh p1dhb p2dh p2dhb en1 en2
 + dp5h dp5hb dn5h dn5hb dz5h dz5hb dp6h dp6hb dn6h dn6hb dz6h dz6hb vbn vbcp vbp vdda vssa core_back
 
-* stage 1 sub-ADC at +-Vref/4, latched as Phi1 falls
-xch1 inp inn tap5 tap3 p1hb ch1 chb1 vdda vssa comparator
-xcl1 inp inn tap3 tap5 p1hb cl1 clb1 vdda vssa comparator
+* stage 1 sub-ADC at +-Vref/4, latched after Phi1 falls
+xch1 inp inn tap5 tap3 strobe1 ch1 chb1 vdda vssa comparator
+xcl1 inp inn tap3 tap5 strobe1 cl1 clb1 vdda vssa comparator
 xdh1 ch1 hi1 vdda vddd vssa down_shifter
 xdl1 cl1 lo1 vdda vddd vssa down_shifter
 xdec1 hi1 lo1 p2d force1 fplus1 fminus1 dp1 dn1 dz1 vddd vssd dac_decode
@@ -53,9 +64,9 @@ xudp1 dp1 dp1h dp1hb vddd vdda vssa up_shifter_dac
 xudn1 dn1 dn1h dn1hb vddd vdda vssa up_shifter_dac
 xudz1 dz1 dz1h dz1hb vddd vdda vssa up_shifter_dac
 
-* stage 2 sub-ADC at +-Vref/4, latched as Phi2 falls
-xch2 o1p o1n tap5 tap3 p2hb ch2 chb2 vdda vssa comparator
-xcl2 o1p o1n tap3 tap5 p2hb cl2 clb2 vdda vssa comparator
+* stage 2 sub-ADC at +-Vref/4, latched after Phi2 falls
+xch2 o1p o1n tap5 tap3 strobe2 ch2 chb2 vdda vssa comparator
+xcl2 o1p o1n tap3 tap5 strobe2 cl2 clb2 vdda vssa comparator
 xdh2 ch2 hi2 vdda vddd vssa down_shifter
 xdl2 cl2 lo2 vdda vddd vssa down_shifter
 xdec2 hi2 lo2 p1d force2 fplus2 fminus2 dp2 dn2 dz2 vddd vssd dac_decode
@@ -63,9 +74,9 @@ xudp2 dp2 dp2h dp2hb vddd vdda vssa up_shifter_dac
 xudn2 dn2 dn2h dn2hb vddd vdda vssa up_shifter_dac
 xudz2 dz2 dz2h dz2hb vddd vdda vssa up_shifter_dac
 
-* stage 3 sub-ADC at +-Vref/4, latched as Phi1 falls
-xch3 o1p o1n tap5 tap3 p1hb ch3 chb3 vdda vssa comparator
-xcl3 o1p o1n tap3 tap5 p1hb cl3 clb3 vdda vssa comparator
+* stage 3 sub-ADC at +-Vref/4, latched after Phi1 falls
+xch3 o1p o1n tap5 tap3 strobe3 ch3 chb3 vdda vssa comparator
+xcl3 o1p o1n tap3 tap5 strobe3 cl3 clb3 vdda vssa comparator
 xdh3 ch3 hi3 vdda vddd vssa down_shifter
 xdl3 cl3 lo3 vdda vddd vssa down_shifter
 xdec3 hi3 lo3 p2d force3 fplus3 fminus3 dp3 dn3 dz3 vddd vssd dac_decode
@@ -73,9 +84,9 @@ xudp3 dp3 dp3h dp3hb vddd vdda vssa up_shifter_dac
 xudn3 dn3 dn3h dn3hb vddd vdda vssa up_shifter_dac
 xudz3 dz3 dz3h dz3hb vddd vdda vssa up_shifter_dac
 
-* stage 4 sub-ADC at +-Vref/4, latched as Phi2 falls
-xch4 o2p o2n tap5 tap3 p2hb ch4 chb4 vdda vssa comparator
-xcl4 o2p o2n tap3 tap5 p2hb cl4 clb4 vdda vssa comparator
+* stage 4 sub-ADC at +-Vref/4, latched after Phi2 falls
+xch4 o2p o2n tap5 tap3 strobe4 ch4 chb4 vdda vssa comparator
+xcl4 o2p o2n tap3 tap5 strobe4 cl4 clb4 vdda vssa comparator
 xdh4 ch4 hi4 vdda vddd vssa down_shifter
 xdl4 cl4 lo4 vdda vddd vssa down_shifter
 xdec4 hi4 lo4 p1d force4 fplus4 fminus4 dp4 dn4 dz4 vddd vssd dac_decode
@@ -83,9 +94,9 @@ xudp4 dp4 dp4h dp4hb vddd vdda vssa up_shifter_dac
 xudn4 dn4 dn4h dn4hb vddd vdda vssa up_shifter_dac
 xudz4 dz4 dz4h dz4hb vddd vdda vssa up_shifter_dac
 
-* stage 5 sub-ADC at +-Vref/4, latched as Phi1 falls
-xch5 o2p o2n tap5 tap3 p1hb ch5 chb5 vdda vssa comparator
-xcl5 o2p o2n tap3 tap5 p1hb cl5 clb5 vdda vssa comparator
+* stage 5 sub-ADC at +-Vref/4, latched after Phi1 falls
+xch5 o2p o2n tap5 tap3 strobe5 ch5 chb5 vdda vssa comparator
+xcl5 o2p o2n tap3 tap5 strobe5 cl5 clb5 vdda vssa comparator
 xdh5 ch5 hi5 vdda vddd vssa down_shifter
 xdl5 cl5 lo5 vdda vddd vssa down_shifter
 xdec5 hi5 lo5 p2d force5 fplus5 fminus5 dp5 dn5 dz5 vddd vssd dac_decode
@@ -93,9 +104,9 @@ xudp5 dp5 dp5h dp5hb vddd vdda vssa up_shifter_dac
 xudn5 dn5 dn5h dn5hb vddd vdda vssa up_shifter_dac
 xudz5 dz5 dz5h dz5hb vddd vdda vssa up_shifter_dac
 
-* stage 6 sub-ADC at +-Vref/4, latched as Phi2 falls
-xch6 o3p o3n tap5 tap3 p2hb ch6 chb6 vdda vssa comparator
-xcl6 o3p o3n tap3 tap5 p2hb cl6 clb6 vdda vssa comparator
+* stage 6 sub-ADC at +-Vref/4, latched after Phi2 falls
+xch6 o3p o3n tap5 tap3 strobe6 ch6 chb6 vdda vssa comparator
+xcl6 o3p o3n tap3 tap5 strobe6 cl6 clb6 vdda vssa comparator
 xdh6 ch6 hi6 vdda vddd vssa down_shifter
 xdl6 cl6 lo6 vdda vddd vssa down_shifter
 xdec6 hi6 lo6 p1d force6 fplus6 fminus6 dp6 dn6 dz6 vddd vssd dac_decode
@@ -103,6 +114,6 @@ xudp6 dp6 dp6h dp6hb vddd vdda vssa up_shifter_dac
 xudn6 dn6 dn6h dn6hb vddd vdda vssa up_shifter_dac
 xudz6 dz6 dz6h dz6hb vddd vdda vssa up_shifter_dac
 
-* 2-bit flash on stage 6's residue, latched as Phi1 falls
-xflash o3p o3n tap2 vcm tap6 p1hb f1 f2 f3 vdda vddd vssa flash
+* 2-bit flash on stage 6's residue, latched after Phi1 falls
+xflash o3p o3n tap2 vcm tap6 strobef f1 f2 f3 vdda vddd vssa flash
 .ends napel

@@ -1,0 +1,29 @@
+* Comparator strobe
+
+* Three inverters from the true phase at VDDA. The strobe rises only after the
+* phase has fallen through the first inverter's low trip point, by which time the
+* NMOS of the top-plate reset switch is off; the PMOS switch is off sooner still,
+* since the up-shifter's complement leads the true phase. The strobe falls as the
+* phase rises, so the comparators reset while their stage samples.
+.subckt strobe phase strobe vdda vssa
+
+* Sense the phase low
+* N 4u against P 2u puts the trip near a third of VDDA, below the switch's VCM + Vth
+xs1n sensed phase vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xs1p sensed phase vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+
+* Restore the polarity
+* N 3u pulls the inner node down fast on the strobe's rising path
+xs2n inner sensed vssa vssa sg13_hv_nmos w=3u l=0.6u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xs2p inner sensed vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+
+* Drive the comparator clocks
+* Sized for the flash's three comparators, about 0.15 pF of tail and reset gates
+xs3n strobe inner vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xs3p strobe inner vdda vdda sg13_hv_pmos w=12u l=0.5u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
+
+* Wire loads
+xw1 sensed vssa cparasitic c=2f
+xw2 inner vssa cparasitic c=2f
+xw3 strobe vssa cparasitic c=10f
+.ends strobe
