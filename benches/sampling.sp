@@ -129,7 +129,6 @@ let common1 = (v(xcore.sop) + v(xcore.son)) / 2
 let top2 = v(xcore.sep) - v(xcore.sen)
 let stored2 = residue - top2
 let va = v(vdda)[length(v(vdda)) - 1]
-let vd = v(vddd)[length(v(vddd)) - 1]
 let ha = va / 2
 let lo10 = 0.1 * va
 let hi90 = 0.9 * va
@@ -143,8 +142,8 @@ let missing = 0
 * differential voltage over the slope is the tracking lag. Once the top plates open,
 * the same ratio gives how long before that moment the stored charge was the input's.
 * It is read where Phi1 has fallen to 10% of VDDA, before the bottom plates open.
-* Charge injection that follows the signal moves each sample's figure by a few tenths
-* of a nanosecond either way, so the mean of the three is printed.
+* Each sample's figure also moves with the input level, by a few tenths of a nanosecond
+* either way at a quarter of full scale, so the mean of the three is printed.
 let aperture_max = 0
 let offset_sum = 0
 let step_max = 0
@@ -279,7 +278,7 @@ else
   echo "sampling: stage-2 strobe $&late_min ns or more after its top plates open, $&early_min ns or more before Phi2D falls"
   echo "aperture_delay_ns = $&aperture_max"
   let offset_mean = offset_sum / 3
-  echo "sampling: stage-1 summing node common mode steps $&step_max mV as its reset switches open"
+  echo "sampling: stage-1 summing node common mode steps $&step_max mV as its switches open"
   echo "sample_lead_ns = $&offset_mean"
   echo "stage2_shortfall_mv = $&shortfall_max"
   echo "strobe_after_open_ns = $&late_min"

@@ -2,13 +2,13 @@
 
 * Three inverters from the true phase at VDDA. The strobe rises only after the
 * phase has fallen through the first inverter's low trip point, by which time the
-* NMOS of the top-plate reset switch is off; the PMOS switch is off sooner still,
+* NMOS of the top-plate reset switch is off; the PMOS is off sooner still,
 * since the up-shifter's complement leads the true phase. The strobe falls as the
 * phase rises, so the comparators reset while their stage samples.
 .subckt strobe phase strobe vdda vssa
 
 * Sense the phase low
-* N 4u against P 2u puts the trip near a third of VDDA, below the switch's VCM + Vth
+* N 4u against P 2u puts the trip below mid-rail, well under the switch's VCM + Vth
 xs1n sensed phase vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xs1p sensed phase vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
