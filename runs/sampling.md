@@ -20,6 +20,8 @@ Each run below is the sampling bench (benches/sampling.sp) on the schematic, fro
 | 13 | slow_cold | 0.324 | 0.849 | +1.95 | 0.271 | 0.697 | 2.390 | +74.1 mV | 112 s |
 | 14 | slow_hot | 0.396 | 1.213 | -0.72 | 0.328 | 0.863 | 2.705 | +70.9 mV | 134 s |
 
+The decision, from the strobe's edge to a DAC line through comparator, down-shifter, decode and up-shifter, takes at most 2.705 ns at slow_hot, inside its 3 ns budget.
+
 Stage 2 stores up to 2 mV more in magnitude than the settled residue of about 350 mV at every corner. With the earlier clocking it stored 2.8 to 3.3 mV less (run 1), so the strobes gain 4.4 to 4.6 mV at tt. The cause of the small excess is not found. The stage-1 reset switches' common-mode step as they open was -60.6 mV at fast_cold and +64.5 mV at slow_cold with the earlier sizes (runs 4 and 10), so the wider switches add about 10 mV to it. Each sample's own lead moves with the input, by 0.3 ns at tt and 0.5 ns at slow_cold for a quarter of full scale, which is why the mean of samples 10 to 12 is printed; the converter bench fits a line through its samples for the same reason.
 
 ## Converter
@@ -43,3 +45,8 @@ Stage 2 stores up to 2 mV more in magnitude than the settled residue of about 35
 | 8 | as run 5 | slow_hot | aperture_delay_ns 0.324, sample_lead_ns 1.050, stage2_shortfall_mv -0.69, strobe 0.328 and 0.863 ns, decision_ns 2.705, common-mode step +48.8 mV | 96 s |
 | 9 | converter bench, `NAPEL_CONVERSIONS=2`, reset switches as run 5 | tt | code_error_lsb 0, power_mw 1.8496, vref_v 0.49896, sample_delay_ns 1.119, aperture_delay_ns 0.105, sample lead 0.259 ns | 985 s |
 | 10 | plain ngspice on run 13's deck with NMOS 1 um and PMOS 2 um | slow_cold | aperture_delay_ns 0.945, sample_lead_ns 1.457, common-mode step +64.5 mV | 130 s |
+| 17 | settling bench with the strobes, `signoff sim signoff/napel.toml settling --corner fast_cold` | fast_cold, VDDA 2.7 V | error_pct_fs 0.1149 and 0.1154, tail_headroom_mv 410.1 | 112 s |
+| 18 | crosstalk bench with the strobes | tt, VDDA 2.7 V | crosstalk_pct_fs 0.1046 | 109 s |
+| 19 | gain bench, nominal sample only (`--samples 0`) | fast_cold | stage_gain 1.9966, gain_error_pct 0.170 | 12 s |
+| 20 | plain ngspice on run 19's deck with NMOS 1 um and PMOS 2 um | fast_cold | stage_gain 1.9963, gain_error_pct 0.187 | 13 s |
+| 21 | settling bench with the strobes | slow_cold, VDDA 2.7 V | error_pct_fs 0.0769 and 0.0781, tail_headroom_mv 324.9 | 128 s |
