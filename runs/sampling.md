@@ -33,7 +33,7 @@ Stage 2 stores up to 2 mV more in magnitude than the settled residue of about 35
 | 22 | as run 15 | slow_cold | code_error_lsb 0 (codes 164 and 220, both as ideal), power_mw 1.2548, vref_v 0.49904, sample_delay_ns 1.304, aperture_delay_ns 0.324, sample lead 0.503 ns | 1236 s |
 | 23 | as run 15 | fast_cold | code_error_lsb 0 (codes 163 and 220, both as ideal), power_mw 2.2096, vref_v 0.49884, sample_delay_ns 0.722, aperture_delay_ns 0.092, sample lead 0.200 ns | 1282 s |
 
-The converter's tracking lag agrees with the sampling bench's at each corner (runs 11 to 13). Its sample lead at slow_cold, 0.50 ns, is 0.35 ns short of the sampling bench's 0.85 ns: with two conversions, both on positive inputs, the line through the leads is extrapolated to zero input, and the lead does not follow the input as a straight line there. A longer record, with samples on both sides of zero, is needed to pin it down.
+The converter's tracking lag agrees with the sampling bench's at each corner (runs 11 to 13). Its sample lead at slow_cold, 0.50 ns, is 0.35 ns short of the sampling bench's 0.85 ns: with two conversions, both on positive inputs, the line through the leads is extrapolated to zero input, most likely further than the lead follows a straight line. A longer record, with samples on both sides of zero, is needed to pin it down.
 
 ## Other runs
 
