@@ -99,7 +99,8 @@ let misread = 0
 let edge = 4e-9
 let check = edge + 3.8e-9
 stop when time > $&check
-tran 100p 52.8n
+* Cap steps at 100 ps, the setting on which the thresholds were recorded
+tran 100p 52.8n 0 100p
 while strobes < 8
   delete all
   let last = length(time) - 1

@@ -27,7 +27,18 @@ PERIOD_NS = 100.0
 CONVERSIONS = int(os.environ.get("NAPEL_CONVERSIONS", "64"))
 INPUT_HZ = 1.0e6
 AMPLITUDE_V = 0.5 * 10 ** (-1 / 20)          # -1 dBFS, differential peak
-START_NS = 1500.0                             # supply ramp and bias start-up before the record
+START_NS = 1200.0                             # supply ramp and start-up before the record
+RAMP_NS = 20.0                                # supply ramp
+TAPS_AT_VALUES = True                         # start the decoupled taps at their settled values
+
+# Step control
+# Trapezoidal integration with steps of at most 2 ns keeps OTA1's residues within 0.2 mV
+# and every code of a run capped at 0.1 ns, in half its time (runs/startup.md). With a
+# 200 ns ramp both methods stopped at slow_cold with 'timestep too small'; a 20 ns ramp
+# passes at every corner. reltol 2e-3 and xtrtol 7 each moved a code.
+METHOD = "trap"
+MAX_STEP_NS = 2.0
+RELTOL = 1e-3
 # The logic puts out a sample four periods after its stage-1 edge, midway through its output period.
 LATENCY_PERIODS = 4
 
@@ -100,11 +111,17 @@ def deck(settings):
         f".include {ROOT}/circuits/napel.spice",
         f".include {STDCELLS}",
         "* Use KLU, which is twice as fast here; this deck has no .noise.",
-        ".options klu method=gear reltol=1e-3",
+        f".options klu method={METHOD} reltol={RELTOL}",
         "",
         "* supplies, ramped so that start-up is part of the run",
-        f"vdda vdda 0 pwl(0 0 200n {vdd})",
-        f"vddd vddd 0 pwl(0 0 200n {vddd})",
+        f"vdda vdda 0 pwl(0 0 {RAMP_NS}n {vdd})",
+        f"vddd vddd 0 pwl(0 0 {RAMP_NS}n {vddd})",
+        "",
+        "* Start the decoupled taps at their settled values. The switch junctions still pull",
+        "* VCM down while VDDA is low, and the core's start-up pulls every tap, so the ladder's",
+        "* power-up path, which the startup bench checks at every corner, must settle them.",
+        *([".ic v(xadc.tap2)=1.375 v(xadc.tap3)=1.4375 v(vcm)=1.5 v(xadc.tap5)=1.5625 v(xadc.tap6)=1.625"]
+          if TAPS_AT_VALUES else []),
         "",
         "* references and input through 50 ohm",
         "vrefp refp_src 0 1.75",
@@ -127,7 +144,7 @@ def deck(settings):
         "",
         "* Save only what the record needs; every node of this deck over 8 us takes gigabytes.",
         ".save v(xadc.p1h) v(clk) v(code) i(vdda) i(vddd) v(vrefp) v(vrefn)",
-        f".tran 0.1n {stop_ns}n",
+        f".tran 0.1n {stop_ns}n 0 {MAX_STEP_NS}n",
         ".control",
         "set num_threads=1",
         "run",

@@ -109,7 +109,8 @@ xcl3 outp outn tap3 tap5 phi1b cl3 clb3 vdda 0 comparator
 set num_threads=1
 save v(outp) v(outn) v(phi2) v(phi2b) v(vdda) v(vcm)
 echo "crosstalk: supply ramp, ten samples with stage 2 at +1, then -1 and +1"
-tran 1n 1353n
+* Cap steps at 1 ns, the setting on which the figures were recorded
+tran 1n 1353n 0 1n
 let residue = v(outp) - v(outn)
 let va = v(vdda)[length(v(vdda)) - 1]
 let top = 0.9 * va

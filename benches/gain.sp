@@ -106,7 +106,8 @@ xcore inp inn outp outn vrefp vrefn vcm phi1 phi1b phi2 phi2b phi1d phi1db phi2d
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(phi1) v(phi2) v(phi2b) v(vdda) v(vcm)
 echo "gain: supply ramp, one sample to start up, then +100 mV and -100 mV"
-tran 2n 303n
+* Cap steps at 2 ns, the setting on which the figures were recorded
+tran 2n 303n 0 2n
 let residue = v(outp) - v(outn)
 let input = v(inp) - v(inn)
 let va = v(vdda)[length(v(vdda)) - 1]

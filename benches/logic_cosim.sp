@@ -71,7 +71,8 @@ bcode code 0 v = (v(dout0) + 2 * v(dout1) + 4 * v(dout2) + 8 * v(dout3) + 16 * v
 + + 32 * v(dout5) + 64 * v(dout6) + 128 * v(dout7)) / {vddd}
 
 .options method=gear reltol=1e-4
-.tran 100p 1050n
+* Cap steps at 100 ps, the setting on which the codes were recorded
+.tran 100p 1050n 0 100p
 
 .control
 set num_threads=1

@@ -65,7 +65,8 @@ xl17 sz 0 cparasitic c=0.3p
 xl18 szb 0 cparasitic c=0.3p
 
 .options method=gear reltol=1e-4
-.tran 20p 560n
+* Cap steps at 20 ps, the setting on which the edges were recorded
+.tran 20p 560n 0 20p
 
 .control
 set num_threads=1

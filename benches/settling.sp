@@ -127,7 +127,8 @@ set num_threads=1
 save v(outp) v(outn) v(phi2) v(phi2b) v(vdda) v(vcm)
 + @n.xcore.xota.xtail.nsg13_hv_nmos[vds] @n.xcore.xota.xtail.nsg13_hv_nmos[vdss]
 echo "settling: supply ramp, ten alternating samples, then the two steps and their settled values"
-tran 1n 1453n
+* Cap steps at 1 ns, the setting on which the figures were recorded
+tran 1n 1453n 0 1n
 let residue = v(outp) - v(outn)
 let headroom = @n.xcore.xota.xtail.nsg13_hv_nmos[vds] - @n.xcore.xota.xtail.nsg13_hv_nmos[vdss]
 let va = v(vdda)[length(v(vdda)) - 1]

@@ -19,8 +19,9 @@ xr8 tap7 vrefp vssa rppd w=1u l=24u
 * Each comparator strobe draws about 20 fC through a reference gate, so the five comparators of
 * a sub-ADC pair and the flash move a tap by about 4 mV, which the stages' redundancy and the
 * flash's 250 mV steps absorb
-* Keep the decoupling this small, because the taps settle from the references with a time
-* constant of about 0.13 us at vcm, and the converter must be ready within 1 us of power-up.
+* Keep the decoupling this small, because the ladder's slowest mode with these taps is
+* about 0.39 us; ladder_start drives the taps during power-up, and the main ladder then
+* removes the last few mV before the converter must be ready, 1 us after the supply ramp.
 * L 4u keeps the channel time constant near 0.1 ns.
 xc2 vssa tap2 vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=61
 xc3 vssa tap3 vssa vssa sg13_hv_nmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u m=61
