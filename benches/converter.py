@@ -32,10 +32,11 @@ RAMP_NS = 20.0                                # supply ramp
 TAPS_AT_VALUES = True                         # start the decoupled taps at their settled values
 
 # Step control
-# Trapezoidal integration with steps of at most 2 ns keeps OTA1's residues within 0.2 mV
+# Trapezoidal integration with steps of at most 2 ns keeps OTA1's residues within 0.17 mV
 # and every code of a run capped at 0.1 ns, in half its time (runs/startup.md). With a
 # 200 ns ramp both methods stopped at slow_cold with 'timestep too small'; a 20 ns ramp
-# passes at every corner. reltol 2e-3 and xtrtol 7 each moved a code.
+# passes at every corner. reltol 2e-3 and xtrtol 7 each moved a code, and xtrtol 3 moved
+# OTA1 by 0.6 mV.
 METHOD = "trap"
 MAX_STEP_NS = 2.0
 RELTOL = 1e-3

@@ -16,3 +16,11 @@ Each figure is the CPU time of one ngspice run of one bench at one corner, one t
 | converter, 8 conversions (2.2 us) | tt, before the lean DAC shifters, KLU and reltol 1e-3 | 1106 s | |
 | converter, 64 conversions (8.5 us) | tt in CI 82b6b44, four corners at once on a loaded machine; killed for memory at 5.2 us | 2612 s for 5.2 us | 4 |
 | converter, 64 conversions (8.5 us) | slow_hot in CI 82b6b44; killed for memory at 5.4 us | 2526 s for 5.4 us | |
+| startup | tt, slow_cold, slow_hot, fast_cold; 200 ns ramp and 3 us, trapezoidal, 1 ns step cap | 113 to 116 s | 4 |
+| converter, 2 conversions (1.8 us), no power-up path | tt, gear with 0.1 ns step cap, and trapezoidal with 2 ns step cap | 774 s, 381 s | |
+| converter, 2 conversions (2.0 us), power-up path wired in | tt and slow_cold, gear with 0.1 ns step cap | 1081 s, 1101 s | |
+| converter, 2 conversions (2.0 us), power-up path wired in | tt and slow_cold, trapezoidal with 2 ns step cap | 554 s, 534 s | |
+| converter, 400 ns of start-up, power-up path wired in | slow_hot and fast_cold, trapezoidal with 2 ns step cap | 108 s, 139 s | |
+| converter, 1.2 us of start-up only, power-up path wired in | tt, trapezoidal with 2 ns step cap | 356 s | |
+| converter, 2 conversions (2.0 us), power-up path wired in | tt, trapezoidal with 2 ns step cap and xtrtol 3 | 370 s | |
+| converter, 64 conversions (8.2 us) | tt, trapezoidal with 2 ns step cap; estimate from the rows above, not a run | about 1740 to 2090 s | 4 |
