@@ -1,6 +1,6 @@
 * Reference ladder power-up path
 
-* For about 0.5 us after a 200 ns supply ramp, a ladder of one eighth the main
+* For 0.37 to 0.70 us after a 200 ns supply ramp, a ladder of one eighth the main
 * ladder's resistance drives the five decoupled taps through transmission gates. This
 * pulls VCM out of the switch junctions' clamp, which holds it a diode above VDDA early
 * in the ramp, far faster than the main ladder's 0.39 us slowest mode. Its current is
@@ -12,7 +12,7 @@
 
 * Power-on timer
 * About 1.2 us from rppd and MIM, whose spread and temperature coefficient are far below
-* rhigh's; start falls 0.35 to 0.65 us after the end of a 200 ns ramp. Once ready has
+* rhigh's; start falls 0.37 to 0.70 us after the end of a 200 ns ramp. Once ready has
 * reached VDDA, the timer draws no current.
 xtimer vdda ready vssa rppd w=0.5u l=460u
 xready ready vssa cap_cmim w=58u l=58u
