@@ -24,3 +24,4 @@ Each figure is the CPU time of one ngspice run of one bench at one corner, one t
 | converter, 1.2 us of start-up only, power-up path wired in | tt, trapezoidal with 2 ns step cap | 356 s | |
 | converter, 2 conversions (2.0 us), power-up path wired in | tt, trapezoidal with 2 ns step cap and xtrtol 3 | 370 s | |
 | converter, 64 conversions (8.2 us) | tt, trapezoidal with 2 ns step cap; estimate from the rows above, not a run | about 1740 to 2090 s | 4 |
+| converter, 1 conversion (1.9 us), top without the power-up path | tt through signoff sim, trapezoidal with 2 ns step cap | 461 s | |

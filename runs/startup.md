@@ -60,3 +60,7 @@ With the chosen setting, the converter passed its 20 ns supply ramp at every cor
 ## Estimate for 64 conversions
 
 This is an estimate from the short runs above, not a 64-conversion run. The same deck stopped at the record's start (1.2 us, tt, trapezoidal with a 2 ns cap, power-up path wired in) took 356 s, so the 0.8 us of record in the 2-conversion run took 198 s, about 250 s/us. A 64-conversion run stops at 8.2 us, so at tt it would take about 356 + 7.0 x 248 = 2090 s (35 min) under the load of these runs. The lighter-loaded pair without the power-up path ran at 212 s/us, which gives about 1740 s (29 min). The aim of 30 minutes is therefore met only on a quiet machine, and with little margin.
+
+## Converter bench as committed
+
+`NAPEL_CONVERSIONS=1 signoff sim signoff/napel.toml converter --corner tt` ran the committed deck, whose top does not yet place the power-up path, through to its figures: code_error_lsb 1 on the one conversion, power_mw 1.7505, vref_v 0.49896, sample_delay_ns 1.349, in 461 CPU-s for 1.9 us. Without the path the taps start the record some 20 mV low (doc/failures/converter-tap-initial-values.md), so this run shows only that the bench works with the new start-up and step control.
