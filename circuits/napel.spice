@@ -11,6 +11,7 @@
 * bias and references
 xbias ibias vbn vbcp vbp vdda vssa bias
 xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 vssa ladder
+xstart vrefp vrefn tap2 tap3 vcm tap5 tap6 vdda vssa ladder_start
 
 * phases at VDDD
 xphase clk p1 p1d p2 p2d p1dn p2dn vddd vssd phase_generator
