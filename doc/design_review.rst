@@ -84,15 +84,18 @@ case whose bench is not built yet says so and stands in signoff/pending.
      - fatal
      - A CPU budget for all of CI: thresholds by bisection with each comparator on its
        own source, both gain inputs after one start-up, every bench's CPU time recorded.
-     - CPU times under runs/ and the CI time in the README: recorded; the converter
-       takes well over the 25-minute plan for one run, which stays open
+     - CPU times under runs/ and the CI time in the README: recorded; with trapezoidal
+       integration and a shorter start-up one converter run takes 36 to 41 minutes
+       against the 30 of the plan, which stays open
    * - 10
      - The sampling instant lags CLK by 1 to 2 ns and moves by about 1 ns between corners,
        which adds up to 1.4 LSB against an ideal quantizer timed from CLK.
      - serious
-     - The ideal quantizer takes the input at each run's simulated sampling instant (the
-       stage-1 top-plate switch opening), and the bench prints that delay.
-     - converter bench prints ``sample_delay_ns``: run
+     - The ideal quantizer takes the input at each run's simulated sampling instant, where
+       stage 1's charge is frozen (the top-plate switch opening less the tracking lag), and
+       the bench prints that delay and the lag.
+     - converter bench prints ``sample_delay_ns`` and ``aperture_delay_ns``, sampling bench
+       the lag at every corner: run (0.09 to 0.40 ns of lag)
    * - 11
      - The gain-error basis took the worst of 100 samples as 2.5 sigma, which most seed
        sets exceed.

@@ -16,24 +16,24 @@ Napel is an 8-bit, 10 MS/s pipelined ADC hard macro for a general-purpose microc
 
 ## Results
 
-No layout and no model exist yet, so every figure below is from the schematic. The figures come from the sign-off run of commit 82b6b44 on a clean clone (run "CI 82b6b44" below), unless the row names another run. A figure is the worst over the corners and, where the row takes them, over its 100 mismatch samples.
+No layout and no model exist yet, so every figure below is from the schematic. Each figure names its run: "converter run 7" is the 64-conversion record of runs/converter.md at the four corners, the other runs are `signoff sim` of one bench at one corner on the same design, recorded under runs/, and "CI 82b6b44" is the last whole sign-off on a clean clone. A figure is the worst over the corners that its run covered and, where the row takes them, over its 100 mismatch samples.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| conversion_typical | 1.5 LSB | 2 LSB over 8 conversions (errors -1 to +2) | open | converter, tt, 8 conversions |
-| conversion | 1.5 LSB, extracted core | not measured in CI | open | converter, every corner |
-| power | 10 mW at tt | 1.75 mW (logic not included, since it runs in Icarus) | met | converter, tt, 8 conversions |
-| settling | 0.1% FS, extracted | 0.114% at fast_cold; 0.077 to 0.096% elsewhere | open | CI 82b6b44 |
-| crosstalk | 0.05% FS, extracted | 0.082 to 0.122% | open | CI 82b6b44 |
-| gain_error | 0.4%, 100 samples | 0.47% at fast_cold, 0.41% at tt, 0.33% at slow corners | open | CI 82b6b44 |
-| stability | 55 deg | 82.1 deg (pair 2 at fast_cold); DC gain 69.2 to 70.1 dB | met | CI 82b6b44 |
+| conversion_typical | 1.5 LSB | 1 LSB over 64 conversions (+1 and -1 at +-0.359 V, every other code as ideal) | met | converter run 7, tt |
+| conversion | 1.5 LSB, extracted core | 1 LSB at every corner on the schematic; the core is not drawn yet | open | converter run 7, four corners |
+| power | 10 mW at tt | 1.86 mW (logic not included, since it runs in Icarus) | met | converter run 7, tt |
+| settling | 0.1% FS, extracted | 0.112% at fast_cold, 0.094% at tt | open | settling, tt and fast_cold (runs/cpu_times.md) |
+| crosstalk | 0.05% FS, extracted | 0.102% at tt; 0.082 to 0.119% at the four corners before the strobes | open | crosstalk, tt; runs/common_mode.md |
+| gain_error | 0.4%, 100 samples | 0.17% at the nominal sample at tt; 0.47% at fast_cold in 100 samples before the common-mode feedback was reworked | open | gain, tt; CI 82b6b44 |
+| stability | 55 deg | 81.8 deg (common-mode loop at slow_cold); DC gain 69.2 to 70.3 dB | met | runs/common_mode.md |
 | threshold | 60 mV, 100 samples | 38.5 mV at fast_cold, 37.5 mV at tt, 36.5 mV at slow_cold | met | CI 82b6b44 |
 | sndr, agreement | 44 dB, 1 LSB | model not built | open | |
 | test_mode, logic, flow | | not built | open | |
 
-In CI 82b6b44 the four converter runs each kept every node of the converter and ran out of memory at about 5.2 us of their 8.5 us record, so that run measured no converter figure. The deck now saves only the vectors that it needs. The power figure and the converter's figures come from an 8-conversion run at tt with that fix ("converter, tt, 8 conversions", `NAPEL_CONVERSIONS=8 make sine`, 1360 CPU-s). The stages resolve as designed, but the flash and the last sub-ADCs misread residues near their thresholds because the OTA output common mode sits below VCM, so codes come out up to 2 LSB off; doc/failures has the details.
+The converter meets its row because of three repairs. Each sub-ADC and the flash is now clocked by a strobe that rises only after the top plates of the stage sampling the same node are open (doc/failures/comparator-latch-edge.md). The OTA's common-mode feedback has a refresh set for each phase and holds the outputs within about 5 mV of VCM (doc/failures/ota-common-mode.md). Stage 1's reset switches are wider, and the bench takes the ideal quantizer's input where stage 1's charge is actually frozen, found from the summing node, and prints the tracking lag as `aperture_delay_ns` (doc/failures/sampling-instant.md). A power-up path in the ladder brings the taps and VCM within 1 mV by 0.9 us after the supply ramp at every corner (startup bench, runs/startup.md).
 
-One converter run takes about 70 CPU-minutes at one corner, so a whole sign-off takes an estimated 80 to 90 minutes on 8 cores. That estimate comes from the CPU times in runs/; the last whole run was stopped for memory and so was not timed to its end.
+One 64-conversion converter run takes 2141 to 2458 CPU-s at one corner (converter run 7, four runs at once on 8 cores). The whole sign-off's time is given below under "Setting up and running".
 
 Rows that are not met, and parts that are not built, are listed with their reasons in signoff/pending, which CI prints.
 

@@ -25,3 +25,7 @@ Each figure is the CPU time of one ngspice run of one bench at one corner, one t
 | converter, 2 conversions (2.0 us), power-up path wired in | tt, trapezoidal with 2 ns step cap and xtrtol 3 | 370 s | |
 | converter, 64 conversions (8.2 us) | tt, trapezoidal with 2 ns step cap; estimate from the rows above, not a run | about 1740 to 2090 s | 4 |
 | converter, 1 conversion (1.9 us), top without the power-up path | tt through signoff sim, trapezoidal with 2 ns step cap | 461 s | |
+| converter, 64 conversions (8.2 us), trapezoidal with 2 ns step cap | tt, slow_cold, slow_hot, fast_cold, four runs at once (converter run 7) | 2252, 2407, 2141, 2458 s | 4 |
+| gain, measured holds 0.8 us after the ramp | tt, nominal sample, on an otherwise loaded machine | 20 s | 400 |
+| settling, two-set CMFB and strobes | tt and fast_cold at VDDA 2.7 V | about 100 s | 4 |
+| sampling | tt, slow_cold, slow_hot, fast_cold | 100 to 134 s | 4 |
