@@ -16,24 +16,24 @@ Napel is an 8-bit, 10 MS/s pipelined ADC hard macro for a general-purpose microc
 
 ## Results
 
-No layout and no model exist yet, so every figure below is from the schematic. Each figure names its run: "converter run 7" is the 64-conversion record of runs/converter.md at the four corners, the other runs are `signoff sim` of one bench at one corner on the same design, recorded under runs/, and "CI 82b6b44" is the last whole sign-off on a clean clone. A figure is the worst over the corners that its run covered and, where the row takes them, over its 100 mismatch samples.
+No layout and no model exist yet, so every figure below is from the schematic. The figures come from the whole sign-off of commit f0a22b0 on a clean clone ("CI f0a22b0"), which took 2985 s on 8 cores, unless the row names another run. A figure is the worst over the corners and, where the row takes them, over its 100 mismatch samples.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| conversion_typical | 1.5 LSB | 1 LSB over 64 conversions (+1 and -1 at +-0.359 V, every other code as ideal) | met | converter run 7, tt |
-| conversion | 1.5 LSB, extracted core | 1 LSB at every corner on the schematic; the core is not drawn yet | open | converter run 7, four corners |
-| power | 10 mW at tt | 1.86 mW (logic not included, since it runs in Icarus) | met | converter run 7, tt |
-| settling | 0.1% FS, extracted | 0.112% at fast_cold, 0.094% at tt | open | settling, tt and fast_cold (runs/cpu_times.md) |
-| crosstalk | 0.05% FS, extracted | 0.102% at tt; 0.082 to 0.119% at the four corners before the strobes | open | crosstalk, tt; runs/common_mode.md |
-| gain_error | 0.4%, 100 samples | 0.17% at the nominal sample at tt; 0.47% at fast_cold in 100 samples before the common-mode feedback was reworked | open | gain, tt; CI 82b6b44 |
-| stability | 55 deg | 81.8 deg (common-mode loop at slow_cold); DC gain 69.2 to 70.3 dB | met | runs/common_mode.md |
-| threshold | 60 mV, 100 samples | 38.5 mV at fast_cold, 37.5 mV at tt, 36.5 mV at slow_cold | met | CI 82b6b44 |
+| conversion_typical | 1.5 LSB | 1 LSB over 64 conversions (+1 and -1 at +-0.359 V, every other code as ideal) | met | CI f0a22b0, tt |
+| conversion | 1.5 LSB, extracted core | 1 LSB at every corner on the schematic; the core is not drawn yet | open | CI f0a22b0 |
+| power | 10 mW at tt | 1.86 mW (logic not included, since it runs in Icarus) | met | CI f0a22b0 |
+| settling | 0.1% FS, extracted | 0.112% at fast_cold; 0.076 to 0.094% elsewhere | open | CI f0a22b0 |
+| crosstalk | 0.05% FS, extracted | 0.083 to 0.120% | open | CI f0a22b0 |
+| gain_error | 0.4%, 100 samples | 0.32% | met | CI f0a22b0 |
+| stability | 55 deg | 81.8 deg (common-mode loop at slow_cold) | met | CI f0a22b0 |
+| threshold | 60 mV, 100 samples | 31.5 mV | met | CI f0a22b0 |
 | sndr, agreement | 44 dB, 1 LSB | model not built | open | |
 | test_mode, logic, flow | | not built | open | |
 
-The converter meets its row because of three repairs. Each sub-ADC and the flash is now clocked by a strobe that rises only after the top plates of the stage sampling the same node are open (doc/failures/comparator-latch-edge.md). The OTA's common-mode feedback has a refresh set for each phase and holds the outputs within about 5 mV of VCM (doc/failures/ota-common-mode.md). Stage 1's reset switches are wider, and the bench takes the ideal quantizer's input where stage 1's charge is actually frozen, found from the summing node, and prints the tracking lag as `aperture_delay_ns` (doc/failures/sampling-instant.md). A power-up path in the ladder brings the taps and VCM within 1 mV by 0.9 us after the supply ramp at every corner (startup bench, runs/startup.md).
+The converter meets its row because of three repairs. Each sub-ADC and the flash is now clocked by a strobe that rises only after the top plates of the stage sampling the same node are open (doc/failures/comparator-latch-edge.md). The OTA's common-mode feedback has a refresh set for each phase and holds the outputs within about 5 mV of VCM (doc/failures/ota-common-mode.md). Stage 1's reset switches are wider, and the bench takes the ideal quantizer's input where stage 1's charge is actually frozen, found from the summing node, and prints the tracking lag as `aperture_delay_ns`, 0.09 to 0.40 ns (doc/failures/sampling-instant.md). A power-up path in the ladder brings the taps and VCM within 1 mV by 0.9 us after the supply ramp at every corner (startup bench, runs/startup.md).
 
-One 64-conversion converter run takes 2141 to 2458 CPU-s at one corner (converter run 7, four runs at once on 8 cores). The whole sign-off's time is given below under "Setting up and running".
+One 64-conversion converter run took 2343 to 2668 CPU-s at one corner in CI f0a22b0 (2502 CPU-s at tt), and those four runs set the length of the whole sign-off. `signoff run` runs only the benches that a row uses, so the startup, phases and sampling benches are not run in CI. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
 
 Rows that are not met, and parts that are not built, are listed with their reasons in signoff/pending, which CI prints.
 

@@ -29,3 +29,4 @@ Each figure is the CPU time of one ngspice run of one bench at one corner, one t
 | gain, measured holds 0.8 us after the ramp | tt, nominal sample, on an otherwise loaded machine | 20 s | 400 |
 | settling, two-set CMFB and strobes | tt and fast_cold at VDDA 2.7 V | about 100 s | 4 |
 | sampling | tt, slow_cold, slow_hot, fast_cold | 100 to 134 s | 4 |
+| converter, 64 conversions (8.2 us) | tt, slow_cold, slow_hot, fast_cold in CI f0a22b0, whole sign-off on 8 cores | 2502, 2620, 2343, 2668 s | 4 |
