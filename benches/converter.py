@@ -29,7 +29,6 @@ INPUT_HZ = 1.0e6
 AMPLITUDE_V = 0.5 * 10 ** (-1 / 20)          # -1 dBFS, differential peak
 START_NS = 1200.0                             # supply ramp and start-up before the record
 RAMP_NS = 20.0                                # supply ramp
-TAPS_AT_VALUES = True                         # start the decoupled taps at their settled values
 
 # Step control
 # Trapezoidal integration with steps of at most 2 ns keeps OTA1's residues within 0.17 mV
@@ -121,8 +120,7 @@ def deck(settings):
         "* Start the decoupled taps at their settled values. The switch junctions still pull",
         "* VCM down while VDDA is low, and the core's start-up pulls every tap, so the ladder's",
         "* power-up path, which the startup bench checks at every corner, must settle them.",
-        *([".ic v(xadc.tap2)=1.375 v(xadc.tap3)=1.4375 v(vcm)=1.5 v(xadc.tap5)=1.5625 v(xadc.tap6)=1.625"]
-          if TAPS_AT_VALUES else []),
+        ".ic v(xadc.tap2)=1.375 v(xadc.tap3)=1.4375 v(vcm)=1.5 v(xadc.tap5)=1.5625 v(xadc.tap6)=1.625",
         "",
         "* references and input through 50 ohm",
         "vrefp refp_src 0 1.75",
