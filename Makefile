@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all tables logic test sine check clean
+.PHONY: all tables logic test sine check crossings clean
 
 all: logic
 
@@ -28,6 +28,10 @@ test: logic
 # Convert a 1 MHz sine on transistors at one corner
 sine: logic
 	$(SIGNOFF) sim signoff/napel.toml converter --corner $(CORNER)
+
+# Run each block's shortest bench at the crossing corners (not part of CI)
+crossings: logic
+	bash scripts/crossings.sh
 
 # Run the whole sign-off
 check: logic
