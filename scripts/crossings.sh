@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Napel crossings
 # Run each block's shortest bench once at each crossing corner, at that corner's
-# own supply and temperature, which override a row's `at`. Rows with mismatch
-# samples take the fewest that signoff allows (2). Logs go to build/crossings/.
+# own supply and temperature, which override a row's `at`. The benches whose rows
+# have mismatch samples take the fewest that signoff allows (2); the others run
+# once, nominal. Logs go to build/crossings/.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-2}
@@ -26,8 +27,12 @@ for entry in $corners; do
     for bench in $benches; do
         echo "crossings: $bench at $corner (VDDA $vdd V, $temp C)"
         log="$out/${corner}_${bench}.log"
+        case "$bench" in
+            comparator|gain) samples="--samples 2" ;;
+            *) samples="" ;;
+        esac
         if ! signoff sim scripts/crossings.toml "$bench" --corner "$corner" \
-                --at "vdd=$vdd" --at "temp=$temp" --samples 2 -j "$jobs" \
+                --at "vdd=$vdd" --at "temp=$temp" $samples -j "$jobs" \
                 --out "$out/$corner/$bench" > "$log" 2>&1; then
             echo "crossings: $bench at $corner did not finish; see $log"
             status=1

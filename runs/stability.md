@@ -27,3 +27,14 @@ The transient only sets the operating points at which the loops are measured. Th
 ## Planted fault
 
 The planted fault tests/faults/nmos_cascode_length.patch gives the NMOS cascodes a length of 4u/scale, which is 8 um at OTA2 and OTA3. It was run on a copy with the three-OTA bench. The least margin fell to 51.1 deg at tt (OTA3 pair 2) and 41.5 deg at fast_cold, so the fault is caught at both. At slow_hot the least margin was 62.8 deg, so it is not caught there.
+
+## Output common mode of each OTA
+
+The same runs print each OTA's output common mode, averaged over the last 42 ns of each phase of the transient's last period, 2 us after the supply ramp began. VCM is 1.5 V. Every OTA stays within 5.6 mV of VCM in both phases at every corner.
+
+| Corner | OTA1, phase 2 and 1 | OTA2 | OTA3 |
+|---|---|---|---|
+| tt | 1.5003, 1.5009 V | 1.5018, 1.5008 V | 1.5018, 1.5019 V |
+| slow_cold | 1.5034, 1.5055 V | 1.5052, 1.5049 V | 1.5052, 1.5056 V |
+| slow_hot | 1.5004, 1.5023 V | 1.5023, 1.5018 V | 1.5023, 1.5025 V |
+| fast_cold | 1.4996, 1.5002 V | 1.5012, 1.5003 V | 1.5012, 1.5011 V |
