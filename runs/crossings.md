@@ -42,4 +42,4 @@ Run on the stability branch at commit 95eff45 (three-OTA stability bench), with 
 | stage2_shortfall_mv | -0.28 | -2.35 | -1.72 | -1.01 |
 | decision_ns, sampling bench | 1.44 | 1.73 | 1.54 | 1.60 |
 
-The gain error at fast_hot_low, 0.297% with two samples, is the closest to its row's 0.4%. It comes from the cascode-node coupling of doc/failures/ota-cascode-coupling.md, and the 100-sample row is not run at this corner.
+The gain error at fast_hot_low, 0.297% with two samples, is the closest to its row's 0.4%. Its cause was not traced in this run, and the 100-sample row was not run at this corner.
