@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all tables logic test sine check clean
+.PHONY: all tables logic layout test sine check clean
 
-all: logic
+all: logic layout
 
 # Regenerate the gm/ID and delay tables from ngspice sweeps
 tables:
@@ -19,6 +19,12 @@ build/napel_logic.vvp: rtl/napel_logic.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/napel_logic.sv
 
+# Draw the front core pair from the kit's PCells (needs gdstk and KLayout)
+layout: build/gds/core_front.gds
+
+build/gds/core_front.gds: layout/core.py layout/pcell.py
+	$(PYTHON) layout/core.py
+
 # Run the logic bench and the measurement tests
 test: logic
 	iverilog -g2012 -o build/napel_logic_tb.vvp rtl/napel_logic.sv tests/napel_logic_tb.sv
@@ -30,8 +36,9 @@ sine: logic
 	$(SIGNOFF) sim signoff/napel.toml converter --corner $(CORNER)
 
 # Run the whole sign-off
-check: logic
+check: logic layout
 	$(SIGNOFF) run signoff/napel.toml
+	$(SIGNOFF) run signoff/core.toml
 
 clean:
 	rm -rf build

@@ -12,9 +12,29 @@
 *   dp, dn, dz     DAC level +1, -1, 0, already gated by hold, with complements
 *
 * Switch widths in um: sampling (wsn, wsp), loop switches (wln, wlp), reset (wrn, wrp).
+*
+* mdac is the slice with its estimated wire loads, for the stages that stay
+* schematic. mdac_slice is the bare slice, for a drawn cell, whose extraction gives
+* the wiring; its bottom-plate nodes are ports so that mdac can load them.
 
 .subckt mdac inp inn sump sumn outp outn vrefp vrefn vcm
 + top topb track trackb hold holdb dp dpb dn dnb dz dzb vdda vssa
++ params: wsn=2 wsp=4 wln=2 wlp=4 wrn=1 wrp=2
+xslice inp inn sump sumn outp outn vrefp vrefn vcm
++ top topb track trackb hold holdb dp dpb dn dnb dz dzb vdda vssa csp csn cfp cfn
++ mdac_slice wsn={wsn} wsp={wsp} wln={wln} wlp={wlp} wrn={wrn} wrp={wrp}
+
+* wire loads
+xwsp sump vssa cparasitic c=4f
+xwsn sumn vssa cparasitic c=4f
+xwcsp csp vssa cparasitic c=3f
+xwcsn csn vssa cparasitic c=3f
+xwcfp cfp vssa cparasitic c=3f
+xwcfn cfn vssa cparasitic c=3f
+.ends mdac
+
+.subckt mdac_slice inp inn sump sumn outp outn vrefp vrefn vcm
++ top topb track trackb hold holdb dp dpb dn dnb dz dzb vdda vssa csp csn cfp cfn
 + params: wsn=2 wsp=4 wln=2 wlp=4 wrn=1 wrp=2
 
 * unit capacitors, top plate (PLUS) on the summing node for the smaller parasitic
@@ -61,11 +81,4 @@ xnnpp csn dnb vrefp vdda sg13_hv_pmos w={wlp*1e-6} l=0.5u as={wlp*0.4e-12} ad={w
 xzzn csp dz csn vssa sg13_hv_nmos w={wln*1e-6} l=0.6u as={wln*0.4e-12} ad={wln*0.4e-12} ps={2*(wln+0.4)*1e-6} pd={2*(wln+0.4)*1e-6}
 xzzp csp dzb csn vdda sg13_hv_pmos w={wlp*1e-6} l=0.5u as={wlp*0.4e-12} ad={wlp*0.4e-12} ps={2*(wlp+0.4)*1e-6} pd={2*(wlp+0.4)*1e-6}
 
-* wire loads
-xwsp sump vssa cparasitic c=4f
-xwsn sumn vssa cparasitic c=4f
-xwcsp csp vssa cparasitic c=3f
-xwcsn csn vssa cparasitic c=3f
-xwcfp cfp vssa cparasitic c=3f
-xwcfn cfn vssa cparasitic c=3f
-.ends mdac
+.ends mdac_slice

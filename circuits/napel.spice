@@ -50,6 +50,9 @@ xstrobef p1h strobef vdda vssa strobe
 * core pairs
 xcore1 inp inn o1p o1n vrefp vrefn vcm p1h p1hb p2h p2hb p1dh p1dhb p2dh p2dhb en1 en2
 + dp1h dp1hb dn1h dn1hb dz1h dz1hb dp2h dp2hb dn2h dn2hb dz2h dz2hb vbn vbcp vbp vdda vssa core_front
+* output wires of the drawn front pair to the next pair and the comparators
+xwo1p o1p vssa cparasitic c=20f
+xwo1n o1n vssa cparasitic c=20f
 xcore2 o1p o1n o2p o2n vrefp vrefn vcm p1h p1hb p2h p2hb p1dh p1dhb p2dh p2dhb en1 en2
 + dp3h dp3hb dn3h dn3hb dz3h dz3hb dp4h dp4hb dn4h dn4hb dz4h dz4hb vbn vbcp vbp vdda vssa core_back
 xcore3 o2p o2n o3p o3n vrefp vrefn vcm p1h p1hb p2h p2hb p1dh p1dhb p2dh p2dhb en1 en2

@@ -4,6 +4,8 @@
 * and current except in the CMFB capacitors and switches, whose ratio sets the
 * common-mode accuracy at either scale. Densities and gm/ID are read from the hv
 * gm/ID tables.
+* The OTA holds no estimated wire loads, since OTA1 is drawn; the levels that stay
+* schematic (core_back) load outp, outn and cmfb.
 * The level above must tie cmfb to loadgate. They are two ports only so that the
 * stability bench can open the common-mode loop between them.
 .subckt ota inp1 inn1 inp2 inn2 en1 en2 outp outn vcm p1 p1b p2 p2b
@@ -127,8 +129,4 @@ xrbbpp bbp p1b vbp vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u 
 xrbbnn bbn p1 vbp vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xrbbnp bbn p1b vbp vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
-* wire loads
-xwop outp vssa cparasitic c=5f
-xwon outn vssa cparasitic c=5f
-xwcm cmfb vssa cparasitic c=3f
 .ends ota
