@@ -1,5 +1,6 @@
 # Front core layout
 
+import math
 import os
 import subprocess
 import sys
@@ -26,24 +27,28 @@ VIA = 0.19          # Via1 to Via4
 PAD = 0.4           # metal around a via; 0.16 um2 clears the 0.144 um2 minimum area
 STUB = 0.3          # vertical Metal3 from a terminal to its track
 TRACK = 0.3         # horizontal Metal4 track
-PITCH = 0.8         # track pitch
+PITCH = 0.8         # track and spine pitch
+WIDE = 2.4          # spine pitch next to a sensitive net
 GAP = 2.4           # from a device's active edge to the next device
-ROW_GAP = 2.5       # from a channel to the next row
+CENTRE = 1.2        # half the gap between the two halves of a row
+TAP_GAP = 1.5       # from a tap to the devices' active
+ROW_GAP = 3.0       # between the bands
+TAP_NET = {"nmos": "vssa", "pmos": "vdda"}
+# Sensitive nets: their tracks and spines keep a free pitch to their neighbours
+SENSITIVE = {"sop", "son", "sep", "sen", "outp", "outn"}
 
 # Devices
-# Each entry: name, kind, total width (um), length (um), fingers, nets. A MOS lists drain,
-# gate and source (the bulk is the row's tap); a capacitor lists its top plate (PLUS)
-# and bottom plate (MINUS). Devices split for matching are drawn as halves, ".a" and
-# ".b", which LVS merges back into one.
+# Each entry: name, kind, total width (um), length (um), fingers, nets. A MOS lists
+# drain, gate and source (the bulk is the row's tap); a capacitor lists its top plate
+# (PLUS) and bottom plate (MINUS). A device drawn in parts is named NAME.1 to NAME.N;
+# LVS merges the parts back into one.
 OTA = [
     ("tail", "nmos", 32, 0.6, 10, ("tail", "vbn", "vssa")),
     ("sw1", "nmos", 16, 0.6, 2, ("s1", "en1", "tail")),
     ("sw2", "nmos", 16, 0.6, 2, ("s2", "en2", "tail")),
     ("cbn", "nmos", 1.4, 4, 1, ("vbcn", "vbcn", "tail")),
     ("cbp", "pmos", 4.2, 0.5, 1, ("vbcn", "vbp", "vdda")),
-]
-# input pairs: inp1=son, inn1=sop, inp2=sen, inn2=sep at the core level
-HALVES = [
+    # input pairs: inp1=son, inn1=sop, inp2=sen, inn2=sep at the core level
     ("i1p", "nmos", 32, 0.6, 4, ("xn", "son", "s1")),
     ("i1n", "nmos", 32, 0.6, 4, ("xp", "sop", "s1")),
     ("i2p", "nmos", 32, 0.6, 4, ("xn", "sen", "s2")),
@@ -54,8 +59,6 @@ HALVES = [
     ("cpp", "pmos", 72, 0.5, 8, ("outp", "vbcp", "yp")),
     ("ldn", "pmos", 42, 0.5, 6, ("yn", "cmfb", "vdda")),
     ("ldp", "pmos", 42, 0.5, 6, ("yp", "cmfb", "vdda")),
-]
-OTA_CAPS = [
     ("cap", "cap", 5.75, 5.75, 1, ("aap", "abp")),
     ("can", "cap", 5.75, 5.75, 1, ("aan", "abn")),
     ("c1p", "cap", 4, 4, 1, ("outp", "cmfb")),
@@ -63,7 +66,7 @@ OTA_CAPS = [
     ("ccbp", "cap", 5.75, 5.75, 1, ("bap", "bbp")),
     ("ccbn", "cap", 5.75, 5.75, 1, ("ban", "bbn")),
 ]
-# CMFB transmission gates: (name, refresh node, gate, gate complement, other side)
+# CMFB transmission gates: name, refresh node, gate, gate complement, other side
 GATES = [
     ("saap", "aap", "p1", "p1b", "outp"), ("saan", "aan", "p1", "p1b", "outn"),
     ("sabp", "abp", "p1", "p1b", "cmfb"), ("sabn", "abn", "p1", "p1b", "cmfb"),
@@ -77,9 +80,6 @@ GATES = [
 for name, node, gate, complement, other in GATES:
     OTA.append((name + "n", "nmos", 0.5, 0.6, 1, (node, gate, other)))
     OTA.append((name + "p", "pmos", 0.5, 0.5, 1, (node, complement, other)))
-for name, kind, width, length, fingers, nets in HALVES:
-    OTA.append((name + ".a", kind, width / 2, length, fingers // 2, nets))
-    OTA.append((name + ".b", kind, width / 2, length, fingers // 2, nets))
 
 # MDAC slice, in the names of circuits/mdac.spice; widths name the slice's parameters
 SLICE = [
@@ -118,85 +118,168 @@ UNIT = 6  # MDAC unit capacitor, 6 x 6 um
 def slice_devices(name, widths, nets):
     """The devices of one MDAC slice with the core's nets; switches over 4 um get two fingers."""
     wiring = dict(zip(SLICE_PORTS, nets.split()))
-    found = {}
+    found = []
     for device, kind, width, ends in SLICE:
         w = widths[width]
-        found[f"{name}.{device}"] = (kind, w, 0.6 if kind == "nmos" else 0.5, 1 if w <= 4 else 2,
-                                     tuple(wiring[end] for end in ends))
+        found.append((f"{name}.{device}", kind, w, 0.6 if kind == "nmos" else 0.5, 1 if w <= 4 else 2,
+                      tuple(wiring[end] for end in ends)))
     for plate, top in (("csp", "sump"), ("cfp", "sump"), ("csn", "sumn"), ("cfn", "sumn")):
-        found[f"{name}.{plate}"] = ("cap", UNIT, UNIT, 1, (wiring[top], wiring[plate]))
+        found.append((f"{name}.{plate}", "cap", UNIT, UNIT, 1, (wiring[top], wiring[plate])))
     return found
 
 
-DEVICES = {name: (kind, w, l, ng, nets) for name, kind, w, l, ng, nets in OTA + OTA_CAPS}
+WHOLE = {entry[0]: entry[1:] for entry in OTA}
 for entry in SLICES:
-    DEVICES.update(slice_devices(*entry))
+    WHOLE.update({device[0]: device[1:] for device in slice_devices(*entry)})
+
+
+def part(name):
+    """A device, NAME, or part K of N equal parts of it, NAME.K/N, with fingers near 4 um."""
+    if "/" not in name:
+        return WHOLE[name]
+    base, count = name.rsplit("/", 1)
+    kind, w, l, _, nets = WHOLE[base.rsplit(".", 1)[0]]
+    w /= int(count)
+    return kind, w, l, max(1, round(w / 4)), nets
+
+
+def parts(name, count):
+    return [f"{name}.{k}/{count}" for k in range(1, count + 1)]
+
+
+def mirrored(names, swap):
+    """The right half's partners of the left half's devices (P side to N side)."""
+    return [swap.get(name, name) for name in names]
+
+
+# Rows: left half from the centre out, and the right half as the mirror image with
+# the P-side devices swapped for their N-side partners
+def pair_swap(pairs):
+    swap = {}
+    for p, n in pairs:
+        swap[p], swap[n] = n, p
+    return swap
+
+
+SWAP = pair_swap([("i1p", "i1n"), ("i2p", "i2n"), ("cnp", "cnn"), ("cpp", "cpn"), ("ldp", "ldn"),
+                  ("cap", "can"), ("c1p", "c1n"), ("ccbp", "ccbn"), ("sw1", "sw2")]
+                 + [(g[0] + k, h[0] + k) for g, h in zip(GATES[0::2], GATES[1::2]) for k in "np"]
+                 + [(f"{s}.{p}", f"{s}.{n}") for s, *_ in SLICES
+                    for p, n in (("rpn", "rnn"), ("rpp", "rnp"), ("tspn", "tsnn"), ("tspp", "tsnp"), ("tfpn", "tfnn"),
+                                 ("tfpp", "tfnp"), ("hpn", "hnn"), ("hpp", "hnp"), ("pppn", "pnnn"), ("pppp", "pnnp"),
+                                 ("npnn", "nnpn"), ("npnp", "nnpp"), ("csp", "csn"), ("cfp", "cfn"))])
+
+
+def swap_part(name):
+    """The partner of a part: the same part number of the partner device."""
+    if "/" in name:
+        base, count = name.rsplit("/", 1)
+        device, number = base.rsplit(".", 1)
+        return f"{SWAP.get(device, device)}.{number}/{count}"
+    return SWAP.get(name, name)
+
+
+def row(kind, left):
+    return kind, left, [swap_part(name) if name else None for name in left]
+
+
+def quarters(*names):
+    return {name: parts(name, 4) for name in names}
+
+
+# Input pairs in quarters: each device's four parts sum to the row's centre
+Q = quarters("i1p", "i1n", "i2p", "i2n")
+INPUTS = [Q["i1p"][0], Q["i2p"][0], Q["i1n"][1], Q["i2n"][1], Q["i2n"][2], Q["i1n"][2], Q["i2p"][3], Q["i1p"][3]]
+# Loads in quarters, the same way
+L = quarters("ldp", "ldn")
+LOADS = [L["ldp"][0], L["ldn"][1], L["ldn"][2], L["ldp"][3]]
+SLICE_N = ["tspn", "tfpn", "hpn", "pppn", "npnn"]
+SLICE_P = ["tspp", "tfpp", "hpp", "pppp", "npnp"]
 
 
 def slice_row(kind, first, second):
-    """One stage's switches of a kind: the first slice, then the second mirrored."""
-    names = [device for device, side, *_ in SLICE if side == kind]
-    return [f"{first}.{n}" for n in names] + [f"{second}.{n}" for n in reversed(names)]
+    devices = SLICE_N if kind == "nmos" else SLICE_P
+    zz = "zzn" if kind == "nmos" else "zzp"
+    return row(kind, [f"{first}.{zz}.1/2"] + [f"{first}.{d}" for d in devices]
+               + [f"{second}.{zz}.1/2"] + [f"{second}.{d}" for d in devices])
 
 
-def cap_array():
-    """Both stages' unit arrays, each 2 x 4 in a ring of dummies, as four rows of twelve.
+def reset_row(kind):
+    device = "rpn" if kind == "nmos" else "rpp"
+    return row(kind, [f"{s}.{device}" for s, *_ in SLICES])
 
-    Each plate kind has its two units point-symmetric about the array's centre, so
-    Cs and Cf of both sides share one centroid; P and N units alternate.
+
+def cap_rows(first, second):
+    """One stage's unit array, 2 x 4 in a ring of dummies, as two bands of two rows.
+
+    Each plate kind's two units are point-symmetric about the array's centre, so Cs
+    and Cf of both sides share one centroid, and the array is also the mirror image
+    of itself with P and N swapped.
     """
-    rows = []
-    for row in range(4):
-        units = []
-        for stage, (first, second) in (("odd", ("odd1", "odd2")), ("even", ("even1", "even2"))):
-            inner = {1: [f"{first}.csp", f"{first}.cfn", f"{first}.cfp", f"{first}.csn"],
-                     2: [f"{second}.csn", f"{second}.cfp", f"{second}.cfn", f"{second}.csp"]}
-            middle = inner.get(row, [None] * 4)
-            units += [None] + middle + [None]
-        rows.append(("cap", units))
-    return rows
+    inner = [[f"{first}.cfn", f"{first}.csp"], [f"{second}.cfp", f"{second}.csn"]]
+    return [(row("cap", [None, None, None]), row("cap", [inner[0][0], inner[0][1], None])),
+            (row("cap", [inner[1][0], inner[1][1], None]), row("cap", [None, None, None]))]
 
 
-# Rows, bottom to top; each has a wiring channel above it
-ROWS = [
-    ("nmos", ["cbn", "sw1", "tail", "sw2"]),
-    ("nmos", ["i1p.a", "i1n.a", "i2p.a", "i2n.a", "i2n.b", "i2p.b", "i1n.b", "i1p.b"]),
-    ("nmos", ["cnn.a", "cnp.a", "cnp.b", "cnn.b"]),
-    ("pmos", ["cpn.a", "cpp.a", "cpp.b", "cpn.b"]),
-    ("pmos", ["ldn.a", "ldp.a", "ldp.b", "ldn.b", "cbp"]),
-    ("nmos", [g[0] + "n" for g in GATES]),
-    ("pmos", [g[0] + "p" for g in GATES]),
-    ("nmos", slice_row("nmos", "odd1", "odd2")),
-    ("pmos", slice_row("pmos", "odd1", "odd2")),
-    ("nmos", slice_row("nmos", "even1", "even2")),
-    ("pmos", slice_row("pmos", "even1", "even2")),
-    ("cap", ["cap", "can", "c1p", "c1n", "ccbp", "ccbn"]),
-] + cap_array()
+# Bands, bottom to top: a row, its channel, and a row drawn upside down above it
+BANDS = [
+    (row("nmos", [g[0] + "n" for g in GATES[0::2]]), row("pmos", [g[0] + "p" for g in GATES[0::2]])),
+    (row("cap", ["c1p", "cap", "ccbp"]), row("pmos", LOADS + ["cbp.1/2"])),
+    (row("pmos", ["cpp"]), row("nmos", ["cnp"])),
+    (row("nmos", ["tail.1/2", "sw1", "cbn.1/2"]), row("nmos", INPUTS)),
+    (reset_row("nmos"), reset_row("pmos")),
+    *cap_rows("odd1", "odd2"),
+    (slice_row("nmos", "odd1", "odd2"), slice_row("pmos", "odd1", "odd2")),
+    *cap_rows("even1", "even2"),
+    (slice_row("nmos", "even1", "even2"), slice_row("pmos", "even1", "even2")),
+]
 
 PORTS = ("inp inn outp outn vrefp vrefn vcm p1 p1b p2 p2b p1d p1db p2d p2db en1 en2 "
          "odp odpb odn odnb odz odzb edp edpb edn ednb edz edzb vbn vbcp vbp vdda vssa").split()
 
 
 # Kit PCells
-def pcell_name(kind, w, l, ng):
-    return f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
-
-
-def make_pcell(key):
+def run_pcell(device, params, name):
     """Run KLayout on one PCell, unless its GDS is there already."""
-    kind, w, l, ng = key
-    name = pcell_name(*key)
     out = PCELLS / f"{name}.gds"
     if not out.exists():
-        device = {"nmos": "nmosHV", "pmos": "pmosHV", "cap": "cmim"}[kind]
         command = ["klayout", "-zz", "-nn", str(KLAYOUT / "tech" / "sg13g2.lyt"), "-r", str(ROOT / "layout" / "pcell.py"),
-                   "-rd", f"device={device}", "-rd", f"w={w}e-6", "-rd", f"l={l}e-6", "-rd", f"ng={ng}",
+                   "-rd", f"device={device}", *[arg for key, value in params.items() for arg in ("-rd", f"{key}={value}")],
                    "-rd", f"name={name}", "-rd", f"out={out}"]
         run = subprocess.run(command, env=os.environ | {"KLAYOUT_PATH": str(KLAYOUT)}, capture_output=True, text=True)
         if run.returncode or not out.exists():
             sys.exit(f"core: KLayout failed on {name}:\n{run.stdout}{run.stderr}")
         print(f"core: made PCell {name}")
-    return name, out
+    return out
+
+
+def device_pcell(key):
+    kind, w, l, ng = key
+    name = f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+    device = {"nmos": "nmosHV", "pmos": "pmosHV", "cap": "cmim"}[kind]
+    return run_pcell(device, {"w": f"{w:.4g}e-6", "l": f"{l:.4g}e-6", "ng": ng}, name)
+
+
+def tap_pcell(key):
+    kind, length = key
+    name = f"{kind}_{length:g}".replace(".", "p")
+    height = 0.78 if kind == "ptap" else 1.0
+    return run_pcell("ptap1" if kind == "ptap" else "ntap1", {"w": f"{length:.4g}e-6", "l": f"{height}e-6", "ng": 1}, name)
+
+
+class Frame:
+    """Place local coordinates: x0 + sx * u, y0 + sy * v."""
+
+    def __init__(self, x0, y0, sx=1, sy=1):
+        self.x0, self.y0, self.sx, self.sy = x0, y0, sx, sy
+
+    def point(self, u, v):
+        return self.x0 + self.sx * u, self.y0 + self.sy * v
+
+    def reference(self, cell):
+        rotation = math.pi if self.sx < 0 else 0
+        reflect = (self.sx < 0) != (self.sy < 0)
+        return gdstk.Reference(cell, (self.x0, self.y0), rotation=rotation, x_reflection=reflect)
 
 
 class Layout:
@@ -206,31 +289,49 @@ class Layout:
         self.library = gdstk.Library("napel", unit=1e-6, precision=1e-9)
         self.top = self.library.new_cell("core_front")
         self.cells = {}
-        self.stubs = []     # (channel, net, x, y): a Metal3 stub from (x, y) up to the net's track
-        self.channels = []  # (y of the first track, [nets])
+        self.stubs = []     # (channel, net, x, y, metal): a stub from (x, y) to the net's track
+        self.channels = []  # [(net, y of its track)] for each channel
 
-    def box(self, layer, x0, y0, x1, y1):
-        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=LAYER[layer]))
+    def box(self, layer, x0, y0, x1, y1, frame=None):
+        if frame:
+            (x0, y0), (x1, y1) = frame.point(x0, y0), frame.point(x1, y1)
+        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=LAYER[layer]))
 
-    def square(self, layer, x, y, size):
+    def square(self, layer, x, y, size, frame=None):
+        if frame:
+            x, y = frame.point(x, y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def via(self, lower, x, y):
+    def via(self, lower, x, y, frame=None):
         """A via from Metal<lower> to the metal above, with pads on both."""
-        names = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+        if frame:
+            x, y = frame.point(x, y)
+        metals = ["metal1", "metal2", "metal3", "metal4", "metal5"]
         self.square(f"via{lower}", x, y, VIA)
-        for metal in (names[lower - 1], names[lower]):
+        for metal in (metals[lower - 1], metals[lower]):
             self.square(metal, x, y, PAD)
 
+    def via_on_track(self, metal, x, y):
+        """A via from a Metal4 track to Metal3 or Metal5, with a pad on that side only.
 
-def load_pcells(layout, keys):
-    """Make the PCells two at a time and read them in."""
-    with ThreadPoolExecutor(2) as pool:
-        made = list(pool.map(make_pcell, keys))
-    for key, (name, path) in zip(keys, made):
+        A Metal4 pad would stand out of the track and leave notches between two
+        stubs of the same net.
+        """
+        self.square("via3" if metal == 3 else "via4", x, y, VIA)
+        self.square(f"metal{metal}", x, y, PAD)
+
+    def stub(self, channel, net, u, v, frame, flipped=None):
+        """A terminal at (u, v): Metal3 from an upright row, Metal5 from a row upside down."""
+        metal = 5 if (frame.sy < 0 if flipped is None else flipped) else 3
+        if metal == 5:
+            self.via(3, u, v, frame)
+            self.via(4, u, v, frame)
+        self.stubs.append((channel, net, *frame.point(u, v), metal))
+
+    def read(self, key, path):
         cell = gdstk.read_gds(str(path)).cells[0]
-        layout.library.add(cell)
-        layout.cells[key] = cell
+        self.library.add(cell)
+        self.cells[key] = cell
 
 
 def shapes(cell, layer):
@@ -239,148 +340,247 @@ def shapes(cell, layer):
     return sorted(boxes, key=lambda box: box[0][0])
 
 
-# Place and wire
-def mos(layout, channel, kind, w, l, ng, nets, x, y):
-    """Draw one transistor at (x, y); return its right edge.
+def active(cell):
+    return max(shapes(cell, "activ"), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+
+
+# Devices
+def mos_size(layout, key):
+    """(width of the drawn device to its gate stub, height to its gate bar) in local um."""
+    box = active(layout.cells[key])
+    return box[1][0] + 0.8, box[1][1] + 0.85
+
+
+def mos(layout, channel, key, nets, frame):
+    """Draw one transistor in its frame, local origin at its active's lower left.
 
     The PCell's drain and source stripes alternate; even stripes are the drain.
-    Each terminal's stripes join on a Metal2 strap, and a Metal3 stub rises from the
-    first stripe. The gates join on a poly bar above the active with Metal1 over it,
-    and the gate's stub rises beside the device.
+    Each terminal's stripes join on a Metal2 strap, and a Metal3 stub leaves from the
+    first stripe. The gates join on a poly bar beyond the active with Metal1 over it,
+    and the gate's stub leaves beside the device.
     """
-    cell = layout.cells[(kind, w, l, ng)]
-    layout.top.add(gdstk.Reference(cell, (x, y)))
+    kind, w, l, ng = key
+    cell = layout.cells[key]
+    layout.top.add(frame.reference(cell))
     stripes = [(box[0][0] + box[1][0]) / 2 for box in shapes(cell, "metal1")]
     fingers = shapes(cell, "poly")
-    active = max(shapes(cell, "activ"), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
-    height = active[1][1] - active[0][1]
-    right = x + active[1][0]
+    right, height = active(cell)[1]
     drain, gate, source = nets
 
     # Source and drain straps
     for parity, net in ((0, drain), (1, source)):
-        level = y + (height * (0.75 if parity == 0 else 0.25) if ng > 1 else height / 2)
-        own = [x + stripe for stripe in stripes[parity::2]]
+        level = height * (0.75 if parity == 0 else 0.25) if ng > 1 else height / 2
+        own = stripes[parity::2]
         for stripe in own:
-            layout.box("metal1", stripe - 0.15, level - PAD / 2, stripe + 0.15, level + PAD / 2)
-            layout.square("via1", stripe, level, VIA)
-        layout.box("metal2", own[0] - PAD / 2, level - PAD / 2, own[-1] + PAD / 2, level + PAD / 2)
-        layout.via(2, own[0], level)
-        layout.stubs.append((channel, net, own[0], level))
+            layout.box("metal1", stripe - 0.15, level - PAD / 2, stripe + 0.15, level + PAD / 2, frame)
+            layout.square("via1", stripe, level, VIA, frame)
+        layout.box("metal2", own[0] - PAD / 2, level - PAD / 2, own[-1] + PAD / 2, level + PAD / 2, frame)
+        layout.via(2, own[0], level, frame)
+        layout.stub(channel, net, own[0], level, frame)
 
     # Gate bar, its contacts and its stub
-    bar = y + height + 0.40
-    layout.box("poly", x + fingers[0][0][0], y + height + 0.18, x + fingers[-1][1][0], y + height + 0.62)
+    bar = height + 0.40
+    layout.box("poly", fingers[0][0][0], height + 0.18, fingers[-1][1][0], height + 0.62, frame)
     for finger in fingers:
-        layout.square("cont", x + (finger[0][0] + finger[1][0]) / 2, bar, 0.16)
+        layout.square("cont", (finger[0][0] + finger[1][0]) / 2, bar, 0.16, frame)
     side = right + 0.6
-    layout.box("metal1", x + (fingers[0][0][0] + fingers[0][1][0]) / 2 - 0.2, bar - 0.15, side + 0.2, bar + 0.15)
-    layout.via(1, side, bar)
-    layout.via(2, side, bar)
-    layout.stubs.append((channel, gate, side, bar))
+    layout.box("metal1", (fingers[0][0][0] + fingers[0][1][0]) / 2 - 0.2, bar - 0.15, side + 0.2, bar + 0.15, frame)
+    layout.via(1, side, bar, frame)
+    layout.via(2, side, bar, frame)
+    layout.stub(channel, gate, side, bar, frame)
 
     # Implant over the PMOS gate bar
     if kind == "pmos":
-        layout.box("psd", x + active[0][0] - 0.18, y - 0.4, x + active[1][0] + 0.18, y + height + 0.85)
-    return side + 0.2, y + height + 0.85
+        layout.box("psd", -0.18, -0.4, right + 0.18, height + 0.85, frame)
 
 
-def capacitor(layout, channel, a, nets, x, y):
-    """Draw one MIM unit with its lower left MIM corner at (x, y); return its right edge.
+def capacitor(layout, channel, key, nets, frame):
+    """Draw one MIM unit in its frame, local origin at the MIM's lower left.
 
     The top plate leaves on a TopMetal1 tab at the upper right and drops through
     TopVia1 to a Metal5 pad; the bottom plate leaves on a Metal5 tab at the upper left.
     Both reach Metal3 stubs through Via4 and Via3.
     """
-    cell = layout.cells[("cap", a, a, 1)]
-    layout.top.add(gdstk.Reference(cell, (x, y)))
+    a = key[1]
+    layout.top.add(frame.reference(layout.cells[key]))
     top, bottom = nets
 
     # Bottom plate tab
-    layout.box("metal5", x, y + a + 0.5, x + 1.0, y + a + 2.2)
-    layout.via(4, x + 0.5, y + a + 1.7)
-    layout.via(3, x + 0.5, y + a + 1.7)
-    layout.stubs.append((channel, bottom, x + 0.5, y + a + 1.7))
+    layout.box("metal5", 0, a + 0.5, 1.0, a + 2.2, frame)
+    layout.via(4, 0.5, a + 1.7, frame)
+    layout.via(3, 0.5, a + 1.7, frame)
+    layout.stub(channel, bottom, 0.5, a + 1.7, frame)
 
     # Top plate tab
-    middle = x + a - 1.3
-    layout.box("topmetal1", middle - 0.82, y + a - 1.0, middle + 0.82, y + a + 3.6)
-    layout.square("topvia1", middle, y + a + 2.8, 0.42)
-    layout.box("metal5", middle - 0.5, y + a + 1.6, middle + 0.5, y + a + 3.3)
-    layout.via(4, middle, y + a + 1.9)
-    layout.via(3, middle, y + a + 1.9)
-    layout.stubs.append((channel, top, middle, y + a + 1.9))
-    return x + a + 0.6, y + a + 3.6
+    middle = a - 1.3
+    layout.box("topmetal1", middle - 0.82, a - 1.0, middle + 0.82, a + 3.6, frame)
+    layout.square("topvia1", middle, a + 2.8, 0.42, frame)
+    layout.box("metal5", middle - 0.5, a + 1.6, middle + 0.5, a + 3.3, frame)
+    layout.via(4, middle, a + 1.9, frame)
+    layout.via(3, middle, a + 1.9, frame)
+    layout.stub(channel, top, middle, a + 1.9, frame)
 
 
-def tap(layout, channel, kind, x0, x1, y):
-    """A substrate or well tap along the row, wired to VSSA or VDDA at its left end."""
-    length = round(x1 - x0, 2)
-    key = ("ptap" if kind == "nmos" else "ntap", length)
-    cell = layout.cells[key]
-    layout.top.add(gdstk.Reference(cell, (x0, y)))
+# Rows
+def key_of(name):
+    if name is None:
+        return ("cap", UNIT, UNIT, 1)
+    kind, w, l, ng, _ = part(name)
+    return (kind, w, l, ng)
+
+
+def nets_of(name):
+    return ("vssa", "vssa") if name is None else part(name)[4]
+
+
+def size_of(layout, kind, name):
+    """(width, height) of one device of a row, in local um from its origin."""
+    key = key_of(name)
+    if kind == "cap":
+        return key[1] + 1.2, key[1] + 3.6
+    return mos_size(layout, key)
+
+
+def half_width(layout, kind, left):
+    step = GAP - 0.8 if kind != "cap" else 2.0
+    return CENTRE + sum(size_of(layout, kind, name)[0] + step for name in left)
+
+
+def draw_row(layout, channel, kind, left, right, base, flipped):
+    """Draw a row whose device edge nearest the channel lies at base; return its far edge.
+
+    A row below its channel stands upright and has its tap below the devices; a row
+    above its channel is drawn upside down, with its tap above.
+    """
+    sy = -1 if flipped else 1
+    heights = [size_of(layout, kind, name)[1] for name in left + right]
+    step = GAP - 0.8 if kind != "cap" else 2.0
+    far = base - sy * max(heights)
+    if kind == "cap":
+        margin = 0.6
+    else:
+        margin = TAP_GAP
+    for side, names in ((-1, left), (1, right)):
+        x = CENTRE
+        for name in names:
+            width, height = size_of(layout, kind, name)
+            # The device's local origin sits so that its channel edge is at base
+            origin_v = base - sy * height
+            if kind == "cap":
+                capacitor(layout, channel, key_of(name), nets_of(name), Frame(side * (x + 0.6), origin_v, side, sy))
+            else:
+                mos(layout, channel, key_of(name), nets_of(name), Frame(side * x, origin_v, side, sy))
+            x += width + step
+    if kind == "cap":
+        return far - sy * margin
+    span = half_width(layout, kind, left) + 1.0
+    # Tap along the whole row, wired at its left end
+    tap_y = far - sy * margin
+    kind_tap = "ptap" if kind == "nmos" else "ntap"
+    length = round(2 * span, 2)
     height = 0.78 if kind == "nmos" else 1.0
-    layout.via(1, x0 + 1.0, y + height / 2)
-    layout.via(2, x0 + 1.0, y + height / 2)
-    layout.stubs.append((channel, "vssa" if kind == "nmos" else "vdda", x0 + 1.0, y + height / 2))
-    return y + height
+    low = tap_y - height if not flipped else tap_y
+    layout.top.add(gdstk.Reference(layout.cells[(kind_tap, length)], (-span, low)))
+    layout.via(1, -span + 1.0, low + height / 2)
+    layout.via(2, -span + 1.0, low + height / 2)
+    layout.stub(channel, "vssa" if kind == "nmos" else "vdda", -span + 1.0, low + height / 2, Frame(0, 0), flipped)
+    edge = low if not flipped else low + height
+    # Thick oxide over the devices, and the well over a PMOS row and its tap
+    inner, outer = sorted((base + sy * 0.4, far - sy * 0.8))
+    layout.box("thickox", -span - 0.8, inner, span + 0.8, outer)
+    if kind == "pmos":
+        inner, outer = sorted((base + sy * 0.6, edge - sy * 0.8))
+        layout.box("nwell", -span - 0.8, inner, span + 0.8, outer)
+    return edge
+
+
+def tap_keys(layout):
+    keys = set()
+    for band in BANDS:
+        for kind, left, _ in band:
+            if kind != "cap":
+                keys.add(("ptap" if kind == "nmos" else "ntap", round(2 * (half_width(layout, kind, left) + 1.0), 2)))
+    return sorted(keys)
 
 
 def place(layout):
-    """Place the rows bottom up, each with its channel of tracks above it."""
+    """Place the bands bottom up: a row, its channel of tracks, and a row upside down."""
     y = 0.0
-    for channel, (kind, names) in enumerate(ROWS):
+    for channel, (lower, upper) in enumerate(BANDS):
         first = len(layout.stubs)
-        if kind in ("nmos", "pmos"):
-            widths = [DEVICES[name][1] / DEVICES[name][3] for name in names]
-            length = sum(layout.cells[DEVICES[n][:4]].bounding_box()[1][0] + GAP for n in names) + 4
-            base = tap(layout, channel, kind, -3.0, -3.0 + length, y)
-            devices = base + 1.5
-            x, top = 0.0, devices
-            for name in names:
-                _, w, l, ng, nets = DEVICES[name]
-                x, high = mos(layout, channel, kind, w, l, ng, nets, x, devices)
-                x += GAP - 0.8
-                top = max(top, high)
-            if kind == "pmos":
-                layout.box("nwell", -3.8, y - 0.8, x + 1.0, top + 0.6)
-            layout.box("thickox", -3.8, devices - 0.8, x + 1.0, top + 0.4)
-            y = top
-        else:
-            x, top = 0.0, y
-            for name in names:
-                a = DEVICES[name][1] if name else UNIT
-                nets = DEVICES[name][4] if name else ("vssa", "vssa")
-                right, high = capacitor(layout, channel, a, nets, x + 0.6, y + 0.6)
-                x = right + 2.0
-                top = max(top, high)
-            y = top
-        # Tracks in order of first use
-        nets = list(dict.fromkeys(net for _, net, *_ in layout.stubs[first:]))
-        layout.channels.append((y + 1.0, nets))
-        y += 1.0 + PITCH * len(nets) + ROW_GAP
+        kind, left, right = lower
+        heights = [size_of(layout, kind, name)[1] for name in left + right]
+        reach = max(heights) + (TAP_GAP + 0.78 + 0.2 if kind != "cap" else 0.6)
+        base = y + reach
+        draw_row(layout, channel, kind, left, right, base, flipped=False)
+        # Count the channel's tracks from both rows' nets before drawing the upper row
+        nets = [net for name in left + right for net in nets_of(name)]
+        nets += [net for name in upper[1] + upper[2] for net in nets_of(name)]
+        nets += [TAP_NET[row_kind] for row_kind in (kind, upper[0]) if row_kind in TAP_NET]
+        order = list(dict.fromkeys(nets))
+        tracks, level = [], base + 1.2
+        for net in order:
+            if net in SENSITIVE:
+                level += PITCH
+            tracks.append((net, level))
+            level += PITCH * (2 if net in SENSITIVE else 1)
+        layout.channels.append(tracks)
+        upper_base = level + 0.4
+        y = draw_row(layout, channel, upper[0], upper[1], upper[2], upper_base, flipped=True) + ROW_GAP
+        if not {net for _, net, *_ in layout.stubs[first:]} <= set(order):
+            sys.exit(f"core: band {channel} has a stub with no track")
 
 
 def wire(layout):
-    """Run each stub up to its track, and join a net's tracks in several channels by a spine."""
-    right = max(x for _, _, x, _ in layout.stubs) + 3.0
+    """Run each stub to its track, and join a net's tracks in several channels by a spine.
+
+    P-side nets have their spines left of the rows, their N-side partners the mirror
+    image on the right; nets that both sides share have theirs further right.
+    """
+    edge = max(abs(x) for _, _, x, _, _ in layout.stubs) + 3.0
     where = {}
-    for channel, (base, nets) in enumerate(layout.channels):
-        for index, net in enumerate(nets):
-            where.setdefault(net, []).append((channel, base + PITCH * index))
-    spines = {net: right + PITCH * n for n, net in enumerate(sorted(net for net, places in where.items() if len(places) > 1))}
+    for channel, tracks in enumerate(layout.channels):
+        for net, level in tracks:
+            where.setdefault(net, []).append((channel, level))
+    # Partner nets from the mirrored stubs
+    mirror, sides = {}, {}
+    by_place = {(round(x, 3), round(y, 3)): net for _, net, x, y, _ in layout.stubs}
+    for (x, y), net in by_place.items():
+        sides.setdefault(net, []).append(x)
+        other = by_place.get((round(-x, 3), y))
+        if other and other != net:
+            if mirror.setdefault(net, other) != other:
+                sys.exit(f"core: {net} mirrors both {mirror[net]} and {other}")
+    spread = sorted((net for net, places in where.items() if len(places) > 1), key=lambda n: (n not in SENSITIVE, n))
+    spines, offset = {}, 0.0
+    for net in spread:
+        if net in spines or net not in mirror:
+            continue
+        offset += WIDE if net in SENSITIVE else PITCH
+        side = -1 if sum(sides[net]) < 0 else 1
+        spines[net] = side * (edge + offset)
+        spines[mirror[net]] = -side * (edge + offset)
+        if net in SENSITIVE:
+            offset += WIDE - PITCH
+    offset += WIDE
+    for net in spread:
+        if net not in spines:
+            offset += PITCH
+            spines[net] = edge + offset
     reach = {}
-    for channel, net, x, y in layout.stubs:
+    for channel, net, x, y, metal in layout.stubs:
         track = dict(where[net])[channel]
-        layout.box("metal3", x - STUB / 2, y, x + STUB / 2, track)
-        layout.via(3, x, track)
+        layout.box(f"metal{metal}", x - STUB / 2, y, x + STUB / 2, track)
+        layout.via_on_track(metal, x, track)
         low, high = reach.get((channel, net), (x, x))
         reach[(channel, net)] = (min(low, x), max(high, x))
     for (channel, net), (low, high) in reach.items():
         track = dict(where[net])[channel]
         if net in spines:
-            high = spines[net]
-            layout.via(3, high, track)
+            low, high = min(low, spines[net]), max(high, spines[net])
+            layout.via_on_track(3, spines[net], track)
+        # Keep a lone stub's track over the minimum area
+        high = max(high, low + 0.4)
         layout.box("metal4", low - PAD / 2, track - TRACK / 2, high + PAD / 2, track + TRACK / 2)
     for net, x in spines.items():
         levels = [track for _, track in where[net]]
@@ -393,46 +593,31 @@ def wire(layout):
         channel, track = where[net][0]
         low, _ = reach[(channel, net)]
         layout.top.add(gdstk.Label(net, (low, track), layer=LABEL[0], texttype=LABEL[1]))
-    print(f"core: {len(layout.stubs)} stubs, {sum(len(n) for _, n in layout.channels)} tracks, {len(spines)} spines")
+    print(f"core: {len(layout.stubs)} stubs, {sum(map(len, layout.channels))} tracks, {len(spines)} spines")
 
 
 def main():
+    PCELLS.mkdir(parents=True, exist_ok=True)
     layout = Layout()
 
-    # Collect the PCells: each device size, and a tap for each row's length
-    keys = sorted({DEVICES[name][:4] for _, names in ROWS for name in names if name} | {("cap", UNIT, UNIT, 1)})
-    load_pcells(layout, keys)
-    taps = []
-    for kind, names in ROWS:
-        if kind in ("nmos", "pmos"):
-            length = round(sum(layout.cells[DEVICES[n][:4]].bounding_box()[1][0] + GAP for n in names) + 4, 2)
-            taps.append(("ptap" if kind == "nmos" else "ntap", length))
-    for key in sorted(set(taps)):
-        name = f"{key[0]}_{key[1]:g}".replace(".", "p")
-        out = PCELLS / f"{name}.gds"
-        if not out.exists():
-            device = "ptap1" if key[0] == "ptap" else "ntap1"
-            height = 0.78 if key[0] == "ptap" else 1.0
-            command = ["klayout", "-zz", "-nn", str(KLAYOUT / "tech" / "sg13g2.lyt"), "-r", str(ROOT / "layout" / "pcell.py"),
-                       "-rd", f"device={device}", "-rd", f"w={key[1]}e-6", "-rd", f"l={height}e-6", "-rd", "ng=1",
-                       "-rd", f"name={name}", "-rd", f"out={out}"]
-            run = subprocess.run(command, env=os.environ | {"KLAYOUT_PATH": str(KLAYOUT)}, capture_output=True, text=True)
-            if run.returncode or not out.exists():
-                sys.exit(f"core: KLayout failed on {name}:\n{run.stdout}{run.stderr}")
-            print(f"core: made PCell {name}")
-        cell = gdstk.read_gds(str(out)).cells[0]
-        layout.library.add(cell)
-        layout.cells[key] = cell
+    # Make the device PCells two at a time, then the taps, whose lengths follow the rows
+    keys = sorted({key_of(name) for band in BANDS for _, left, right in band for name in left + right})
+    with ThreadPoolExecutor(2) as pool:
+        for key, path in zip(keys, pool.map(device_pcell, keys)):
+            layout.read(key, path)
+    taps = tap_keys(layout)
+    with ThreadPoolExecutor(2) as pool:
+        for key, path in zip(taps, pool.map(tap_pcell, taps)):
+            layout.read(key, path)
 
     # Place, wire and write
     place(layout)
     wire(layout)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.library.write_gds(str(OUTPUT))
-    (low, high) = layout.top.bounding_box()
+    low, high = layout.top.bounding_box()
     print(f"core: wrote {OUTPUT.relative_to(ROOT)}, {high[0] - low[0]:.1f} x {high[1] - low[1]:.1f} um")
 
 
 if __name__ == "__main__":
-    PCELLS.mkdir(parents=True, exist_ok=True)
     main()
