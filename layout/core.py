@@ -35,7 +35,10 @@ TAP_GAP = 1.5       # from a tap to the devices' active
 ROW_GAP = 3.0       # between the bands
 TAP_NET = {"nmos": "vssa", "pmos": "vdda"}
 # Sensitive nets: their tracks and spines keep a free pitch to their neighbours
-SENSITIVE = {"sop", "son", "sep", "sen", "outp", "outn"}
+SENSITIVE = {"sop", "son", "sep", "sen", "outp", "outn", "cmfb"}
+# Switch phases and DAC levels, which swing the full VDDA: kept apart from the signals
+CLOCKS = set("p1 p1b p2 p2b p1d p1db p2d p2db en1 en2 odp odpb odn odnb odz odzb "
+             "edp edpb edn ednb edz edzb".split())
 
 # Devices
 # Each entry: name, kind, total width (um), length (um), fingers, nets. A MOS lists
@@ -518,12 +521,17 @@ def place(layout):
         nets += [net for name in upper[1] + upper[2] for net in nets_of(name)]
         nets += [TAP_NET[row_kind] for row_kind in (kind, upper[0]) if row_kind in TAP_NET]
         order = list(dict.fromkeys(nets))
+        # Signals first, then the supplies as a shield, then the switch phases
+        groups = [[n for n in order if n not in CLOCKS and n not in TAP_NET.values()],
+                  [n for n in order if n in TAP_NET.values()], [n for n in order if n in CLOCKS]]
         tracks, level = [], base + 1.2
-        for net in order:
-            if net in SENSITIVE:
-                level += PITCH
-            tracks.append((net, level))
-            level += PITCH * (2 if net in SENSITIVE else 1)
+        for group in groups:
+            for net in group:
+                if net in SENSITIVE:
+                    level += PITCH
+                tracks.append((net, level))
+                level += PITCH * (2 if net in SENSITIVE else 1)
+            level += PITCH
         layout.channels.append(tracks)
         upper_base = level + 0.4
         y = draw_row(layout, channel, upper[0], upper[1], upper[2], upper_base, flipped=True) + ROW_GAP
@@ -551,10 +559,12 @@ def wire(layout):
         if other and other != net:
             if mirror.setdefault(net, other) != other:
                 sys.exit(f"core: {net} mirrors both {mirror[net]} and {other}")
-    spread = sorted((net for net, places in where.items() if len(places) > 1), key=lambda n: (n not in SENSITIVE, n))
+    # Quiet nets nearest the rows, then the supplies, then the switch phases
+    spread = sorted((net for net, places in where.items() if len(places) > 1),
+                    key=lambda n: (n in CLOCKS, n in TAP_NET.values(), n not in SENSITIVE, n))
     spines, offset = {}, 0.0
     for net in spread:
-        if net in spines or net not in mirror:
+        if net in spines or net not in mirror or net in CLOCKS:
             continue
         offset += WIDE if net in SENSITIVE else PITCH
         side = -1 if sum(sides[net]) < 0 else 1
@@ -565,8 +575,10 @@ def wire(layout):
     offset += WIDE
     for net in spread:
         if net not in spines:
-            offset += PITCH
+            offset += WIDE if net in SENSITIVE else PITCH
             spines[net] = edge + offset
+            if net in SENSITIVE:
+                offset += WIDE - PITCH
     reach = {}
     for channel, net, x, y, metal in layout.stubs:
         track = dict(where[net])[channel]
