@@ -521,6 +521,13 @@ def place(layout):
         nets += [net for name in upper[1] + upper[2] for net in nets_of(name)]
         nets += [TAP_NET[row_kind] for row_kind in (kind, upper[0]) if row_kind in TAP_NET]
         order = list(dict.fromkeys(nets))
+        # Give each P-side net's partner the next track
+        paired = []
+        for net in order:
+            for one in (net, PARTNER.get(net)):
+                if one in order and one not in paired:
+                    paired.append(one)
+        order = paired
         # Signals first, then the supplies as a shield, then the switch phases
         groups = [[n for n in order if n not in CLOCKS and n not in TAP_NET.values()],
                   [n for n in order if n in TAP_NET.values()], [n for n in order if n in CLOCKS]]
@@ -539,46 +546,63 @@ def place(layout):
             sys.exit(f"core: band {channel} has a stub with no track")
 
 
-def wire(layout):
-    """Run each stub to its track, and join a net's tracks in several channels by a spine.
+def partners():
+    """Each P-side net and its N-side partner, both ways, from the mirrored rows."""
+    found = {}
+    for band in BANDS:
+        for _, left, right in band:
+            for one, other in zip(left, right):
+                for net, mirror in zip(nets_of(one), nets_of(other)):
+                    if net != mirror and net not in CLOCKS:
+                        for one, two in ((net, mirror), (mirror, net)):
+                            if found.setdefault(one, two) != two:
+                                sys.exit(f"core: {one} mirrors both {found[one]} and {two}")
+    return found
 
-    P-side nets have their spines left of the rows, their N-side partners the mirror
-    image on the right; nets that both sides share have theirs further right.
+
+PARTNER = partners()
+
+
+def spine_places(layout, where):
+    """Place the spines, each as near the rows as the bands that it passes allow.
+
+    A spine stands at the mirror place of its partner's, or of itself for a shared
+    net, so that both sides see the same wiring. Two spines whose spans overlap
+    keep a pitch, a wide one next to a sensitive net. The quiet nets come nearest,
+    then the supplies, then the switch phases.
     """
-    edge = max(abs(x) for _, _, x, _, _ in layout.stubs) + 3.0
+    reach = [0.0] * len(layout.channels)
+    for channel, _, x, _, _ in layout.stubs:
+        reach[channel] = max(reach[channel], abs(x) + 1.0)
+    spread = sorted((net for net, places in where.items() if len(places) > 1),
+                    key=lambda n: (n in CLOCKS, n in TAP_NET.values(), n not in SENSITIVE, n))
+    spines, placed = {}, []
+    for net in spread:
+        if net in spines:
+            continue
+        channels = [channel for channel, _ in where[net]]
+        low, high = min(level for _, level in where[net]) - 1.0, max(level for _, level in where[net]) + 1.0
+        x = max(reach[min(channels):max(channels) + 1]) + 1.0
+        while any(low < top and bottom < high and abs(x - other) < (WIDE if net in SENSITIVE or name in SENSITIVE else PITCH)
+                  for other, bottom, top, name in placed):
+            x += 0.1
+        x = round(x, 2)
+        placed.append((x, low, high, net))
+        mirror = PARTNER.get(net, net)
+        left = net if mirror == net or sum(s[2] for s in layout.stubs if s[1] == net) < 0 else mirror
+        right = mirror if left == net else net
+        spines.setdefault(left, []).append(-x)
+        spines.setdefault(right, []).append(x)
+    return spines
+
+
+def wire(layout):
+    """Run each stub to its track, and join a net's tracks in several channels by spines."""
     where = {}
     for channel, tracks in enumerate(layout.channels):
         for net, level in tracks:
             where.setdefault(net, []).append((channel, level))
-    # Partner nets from the mirrored stubs
-    mirror, sides = {}, {}
-    by_place = {(round(x, 3), round(y, 3)): net for _, net, x, y, _ in layout.stubs}
-    for (x, y), net in by_place.items():
-        sides.setdefault(net, []).append(x)
-        other = by_place.get((round(-x, 3), y))
-        if other and other != net:
-            if mirror.setdefault(net, other) != other:
-                sys.exit(f"core: {net} mirrors both {mirror[net]} and {other}")
-    # Quiet nets nearest the rows, then the supplies, then the switch phases
-    spread = sorted((net for net, places in where.items() if len(places) > 1),
-                    key=lambda n: (n in CLOCKS, n in TAP_NET.values(), n not in SENSITIVE, n))
-    spines, offset = {}, 0.0
-    for net in spread:
-        if net in spines or net not in mirror or net in CLOCKS:
-            continue
-        offset += WIDE if net in SENSITIVE else PITCH
-        side = -1 if sum(sides[net]) < 0 else 1
-        spines[net] = side * (edge + offset)
-        spines[mirror[net]] = -side * (edge + offset)
-        if net in SENSITIVE:
-            offset += WIDE - PITCH
-    offset += WIDE
-    for net in spread:
-        if net not in spines:
-            offset += WIDE if net in SENSITIVE else PITCH
-            spines[net] = edge + offset
-            if net in SENSITIVE:
-                offset += WIDE - PITCH
+    spines = spine_places(layout, where)
     reach = {}
     for channel, net, x, y, metal in layout.stubs:
         track = dict(where[net])[channel]
@@ -588,15 +612,16 @@ def wire(layout):
         reach[(channel, net)] = (min(low, x), max(high, x))
     for (channel, net), (low, high) in reach.items():
         track = dict(where[net])[channel]
-        if net in spines:
-            low, high = min(low, spines[net]), max(high, spines[net])
-            layout.via_on_track(3, spines[net], track)
+        for x in spines.get(net, []):
+            low, high = min(low, x), max(high, x)
+            layout.via_on_track(3, x, track)
         # Keep a lone stub's track over the minimum area
         high = max(high, low + 0.4)
         layout.box("metal4", low - PAD / 2, track - TRACK / 2, high + PAD / 2, track + TRACK / 2)
-    for net, x in spines.items():
+    for net, places in spines.items():
         levels = [track for _, track in where[net]]
-        layout.box("metal3", x - STUB / 2, min(levels) - PAD / 2, x + STUB / 2, max(levels) + PAD / 2)
+        for x in places:
+            layout.box("metal3", x - STUB / 2, min(levels) - PAD / 2, x + STUB / 2, max(levels) + PAD / 2)
 
     # Port labels on each port's first track
     for net in PORTS:
@@ -605,7 +630,7 @@ def wire(layout):
         channel, track = where[net][0]
         low, _ = reach[(channel, net)]
         layout.top.add(gdstk.Label(net, (low, track), layer=LABEL[0], texttype=LABEL[1]))
-    print(f"core: {len(layout.stubs)} stubs, {sum(map(len, layout.channels))} tracks, {len(spines)} spines")
+    print(f"core: {len(layout.stubs)} stubs, {sum(map(len, layout.channels))} tracks, {sum(map(len, spines.values()))} spines")
 
 
 def main():
