@@ -16,7 +16,7 @@ Napel is an 8-bit, 10 MS/s pipelined ADC hard macro for a general-purpose microc
 
 ## Results
 
-No layout and no model exist yet, so every figure below is from the schematic. The figures come from the whole sign-off of commit f0a22b0 on a clean clone ("CI f0a22b0"), which took 2985 s on 8 cores, unless the row names another run. A figure is the worst over the corners and, where the row takes them, over its 100 mismatch samples.
+The front core pair is drawn (doc/core.md), but signoff/napel.toml still simulates its schematic, and no model exists yet, so every figure below is from the schematic. The figures come from the whole sign-off of commit f0a22b0 on a clean clone ("CI f0a22b0"), which took 2985 s on 8 cores, unless the row names another run. A figure is the worst over the corners and, where the row takes them, over its 100 mismatch samples.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ Rows that are not met, and parts that are not built, are listed with their reaso
 
 ## Setting up and running
 
-You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's locked rows. Only a run whose last line reads SIGNOFF PASS is signed off.
+You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, KLayout, Magic and netgen, Python 3 with NumPy, pytest and gdstk, and the sign-off command `signoff`. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's locked rows. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 Convert a 1 MHz sine on transistors at the typical corner:
 
@@ -53,6 +53,13 @@ Run the tests (the logic bench in Icarus and the measurement code's tests):
 make test
 ```
 
+Draw the front core pair (needs gdstk and KLayout with the kit), then check it:
+
+```
+make layout
+signoff run signoff/core.toml --only drc,lvs
+```
+
 `make check` runs the whole sign-off, as CI does with `.ci/run`.
 
 ## Layout of the repository
@@ -61,6 +68,7 @@ make test
 |---|---|
 | circuits/ | One SPICE subcircuit a block; circuits/napel.spice is the top |
 | benches/ | ngspice decks and the converter bench script |
+| layout/ | The layout script of the front core pair and its picture script |
 | rtl/ | Correction and test-mode logic in SystemVerilog |
 | measure/ | Python measurement code (ideal quantizer, SNDR, gain) |
 | scripts/ | Generators, such as the gm/ID and delay tables |
