@@ -528,9 +528,19 @@ def place(layout):
                 if one in order and one not in paired:
                     paired.append(one)
         order = paired
-        # Signals first, then the supplies as a shield, then the switch phases
-        groups = [[n for n in order if n not in CLOCKS and n not in TAP_NET.values()],
-                  [n for n in order if n in TAP_NET.values()], [n for n in order if n in CLOCKS]]
+        # The lower row's phases, its supply as a shield, the signals, the upper row's
+        # supply and its phases. Each transmission gate's NMOS and PMOS halves then see
+        # the same crossings between their phase stubs and the signal tracks.
+        below = {net for name in left + right for net in nets_of(name)}
+        above = {net for name in upper[1] + upper[2] for net in nets_of(name)}
+        supplies = [TAP_NET.get(kind), TAP_NET.get(upper[0])]
+        supplies[0:1] = [supplies[0]] + [n for n in order if n in TAP_NET.values() and n not in supplies]
+        groups = [[n for n in order if n in CLOCKS and n in below], supplies[:-1],
+                  [n for n in order if n not in CLOCKS and n not in TAP_NET.values()],
+                  supplies[1:], [n for n in order if n in CLOCKS and n in above and n not in below]]
+        groups = [[n for n in group if n] for group in groups]
+        seen = set()
+        groups = [[n for n in group if not (n in seen or seen.add(n))] for group in groups]
         tracks, level = [], base + 1.2
         for group in groups:
             for net in group:
