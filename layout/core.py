@@ -150,11 +150,6 @@ def parts(name, count):
     return [f"{name}.{k}/{count}" for k in range(1, count + 1)]
 
 
-def mirrored(names, swap):
-    """The right half's partners of the left half's devices (P side to N side)."""
-    return [swap.get(name, name) for name in names]
-
-
 # Rows: left half from the centre out, and the right half as the mirror image with
 # the P-side devices swapped for their N-side partners
 def pair_swap(pairs):
@@ -183,6 +178,7 @@ def swap_part(name):
 
 
 def row(kind, left):
+    """A row: its kind, its left half from the centre out, and the right half."""
     return kind, left, [swap_part(name) if name else None for name in left]
 
 
@@ -358,7 +354,7 @@ def mos(layout, channel, key, nets, frame):
     """Draw one transistor in its frame, local origin at its active's lower left.
 
     The PCell's drain and source stripes alternate; even stripes are the drain.
-    Each terminal's stripes join on a Metal2 strap, and a Metal3 stub leaves from the
+    Each terminal's stripes join on a Metal2 strap, and its stub leaves from the
     first stripe. The gates join on a poly bar beyond the active with Metal1 over it,
     and the gate's stub leaves beside the device.
     """
@@ -402,7 +398,7 @@ def capacitor(layout, channel, key, nets, frame):
 
     The top plate leaves on a TopMetal1 tab at the upper right and drops through
     TopVia1 to a Metal5 pad; the bottom plate leaves on a Metal5 tab at the upper left.
-    Both reach Metal3 stubs through Via4 and Via3.
+    Both reach their stubs through Via4 and Via3.
     """
     a = key[1]
     layout.top.add(frame.reference(layout.cells[key]))
