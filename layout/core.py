@@ -25,11 +25,11 @@ LABEL = (50, 25)
 # Wiring sizes in um
 VIA = 0.19          # Via1 to Via4
 PAD = 0.4           # metal around a via; 0.16 um2 clears the 0.144 um2 minimum area
-STUB = 0.3          # vertical Metal3 from a terminal to its track
-TRACK = 0.3         # horizontal Metal4 track
+STUB = 0.2          # vertical Metal3 or Metal5 from a terminal to its track
+TRACK = 0.2         # horizontal Metal4 track
 PITCH = 0.8         # track and spine pitch
 WIDE = 2.4          # spine pitch next to a sensitive net
-GAP = 2.4           # from a device's active edge to the next device
+GAP = 2.0           # from a device's active edge to the next device
 CENTRE = 1.2        # half the gap between the two halves of a row
 TAP_GAP = 1.5       # from a tap to the devices' active
 ROW_GAP = 3.0       # between the bands
@@ -136,14 +136,20 @@ for entry in SLICES:
     WHOLE.update({device[0]: device[1:] for device in slice_devices(*entry)})
 
 
+# Parts drawn as one finger: each input quarter is then one narrow 8 um finger, which
+# keeps the input row, and with it the summing nodes' tracks, short
+ONE_FINGER = {"i1p", "i1n", "i2p", "i2n"}
+
+
 def part(name):
     """A device, NAME, or part K of N equal parts of it, NAME.K/N, with fingers near 4 um."""
     if "/" not in name:
         return WHOLE[name]
     base, count = name.rsplit("/", 1)
-    kind, w, l, _, nets = WHOLE[base.rsplit(".", 1)[0]]
+    device = base.rsplit(".", 1)[0]
+    kind, w, l, _, nets = WHOLE[device]
     w /= int(count)
-    return kind, w, l, max(1, round(w / 4)), nets
+    return kind, w, l, 1 if device in ONE_FINGER else max(1, round(w / 4)), nets
 
 
 def parts(name, count):
@@ -517,10 +523,11 @@ def place(layout):
         nets += [net for name in upper[1] + upper[2] for net in nets_of(name)]
         nets += [TAP_NET[row_kind] for row_kind in (kind, upper[0]) if row_kind in TAP_NET]
         order = list(dict.fromkeys(nets))
-        # Give each P-side net's partner the next track
+        # Give each P-side net's partner the next track, below it in every other
+        # channel, so that both see the same neighbours over the cell
         paired = []
         for net in order:
-            for one in (net, PARTNER.get(net)):
+            for one in (net, PARTNER.get(net))[::1 if channel % 2 else -1]:
                 if one in order and one not in paired:
                     paired.append(one)
         order = paired
