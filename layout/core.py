@@ -36,6 +36,8 @@ ROW_GAP = 3.0       # between the bands
 TAP_NET = {"nmos": "vssa", "pmos": "vdda"}
 # Sensitive nets: their tracks and spines keep a free pitch to their neighbours
 SENSITIVE = {"sop", "son", "sep", "sen", "outp", "outn", "cmfb"}
+# Sensitive spines from the rows outwards: one net of each P and N pair, then cmfb
+SPINE_ORDER = ["sop", "sep", "outp", "cmfb"]
 # Switch phases and DAC levels, which swing the full VDDA: kept apart from the signals
 CLOCKS = set("p1 p1b p2 p2b p1d p1db p2d p2db en1 en2 odp odpb odn odnb odz odzb "
              "edp edpb edn ednb edz edzb".split())
@@ -581,14 +583,20 @@ def spine_places(layout, where):
 
     A spine stands at the mirror place of its partner's, or of itself for a shared
     net, so that both sides see the same wiring. Two spines whose spans overlap
-    keep a pitch, a wide one next to a sensitive net. The quiet nets come nearest,
-    then the supplies, then the switch phases.
+    keep a pitch, a wide one next to a sensitive net. The sensitive nets come
+    nearest, each followed by a supply spine as a shield, then the quiet nets, then
+    the other supplies, then the switch phases.
     """
     reach = [0.0] * len(layout.channels)
     for channel, _, x, _, _ in layout.stubs:
         reach[channel] = max(reach[channel], abs(x) + 1.0)
     spread = sorted((net for net, places in where.items() if len(places) > 1),
                     key=lambda n: (n in CLOCKS, n in TAP_NET.values(), n not in SENSITIVE, n))
+    # Shield each sensitive spine from the next with a supply spine
+    sensitive = [n for n in SPINE_ORDER if n in spread]
+    shields = [n for n in ("vssa", "vdda", "vcm") if n in spread]
+    first = [n for pair in zip(sensitive, shields + [None] * len(sensitive)) for n in pair if n]
+    spread = first + [n for n in spread if n not in first]
     spines, placed = {}, []
     for net in spread:
         if net in spines:
