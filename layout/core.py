@@ -35,7 +35,7 @@ TAP_GAP = 1.5       # from a tap to the devices' active
 ROW_GAP = 3.0       # between the bands
 TAP_NET = {"nmos": "vssa", "pmos": "vdda"}
 # Sensitive nets: their tracks and spines keep a free pitch to their neighbours
-SENSITIVE = {"sop", "son", "sep", "sen", "outp", "outn", "cmfb"}
+SENSITIVE = {"sop", "son", "sep", "sen", "outp", "outn", "cmfb", "xn", "xp"}
 # Sensitive spines from the rows outwards: one net of each P and N pair, then cmfb
 SPINE_ORDER = ["sop", "sep", "outp", "cmfb"]
 # Switch phases and DAC levels, which swing the full VDDA: kept apart from the signals
