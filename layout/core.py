@@ -8,7 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
-import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 PCELLS = ROOT / "build" / "layout" / "pcells"
@@ -533,7 +532,7 @@ def place(layout):
             for one in (net, PARTNER.get(net))[::1 if channel % 2 else -1]:
                 if one in order and one not in paired:
                     paired.append(one)
-        signals = [n for n in paired if n not in CLOCKS and n not in TAP_NET.values()]
+        order = paired
         # The lower row's phases, its supply as a shield, the signals, the upper row's
         # supply and its phases. Each transmission gate's NMOS and PMOS halves then see
         # the same crossings between their phase stubs and the signal tracks.
@@ -542,7 +541,7 @@ def place(layout):
         supplies = [TAP_NET.get(kind), TAP_NET.get(upper[0])]
         supplies[0:1] = [supplies[0]] + [n for n in order if n in TAP_NET.values() and n not in supplies]
         groups = [[n for n in order if n in CLOCKS and n in below], supplies[:-1],
-                  signals,
+                  [n for n in order if n not in CLOCKS and n not in TAP_NET.values()],
                   supplies[1:], [n for n in order if n in CLOCKS and n in above and n not in below]]
         groups = [[n for n in group if n] for group in groups]
         seen = set()
@@ -580,60 +579,41 @@ PARTNER = partners()
 
 
 def spine_places(layout, where):
-    """Place the spines where they add the least track, in the free space between stubs.
+    """Place the spines, each as near the rows as the bands that it passes allow.
 
-    A spine may pass through a row wherever no stub of that band stands within a
-    pad and a space of it. It stands at the mirror place of its partner's, or, for
-    a shared net, has a twin at its own mirror place, so that both sides see the
-    same wiring. Two spines whose spans overlap keep a pitch, a wide one next to a
-    sensitive net. The sensitive nets are placed first, the switch phases last.
+    A spine stands at the mirror place of its partner's, or of itself for a shared
+    net, so that both sides see the same wiring. Two spines whose spans overlap
+    keep a pitch, a wide one next to a sensitive net. The sensitive nets come
+    nearest, each followed by a supply spine as a shield, then the quiet nets, then
+    the other supplies, then the switch phases.
     """
-    clear = PAD + 0.21
-    occupied = [[] for _ in layout.channels]
+    reach = [0.0] * len(layout.channels)
     for channel, _, x, _, _ in layout.stubs:
-        occupied[channel].append(x)
-    occupied = [numpy.array(xs or [1e9]) for xs in occupied]
-    width = max(abs(x) for _, _, x, _, _ in layout.stubs) + 12.0
-    grid = numpy.round(numpy.arange(0.0, width, 0.05), 2)
-    spans = {}
-    for channel, net, x, _, _ in layout.stubs:
-        low, high = spans.get((channel, net), (x, x))
-        spans[(channel, net)] = (min(low, x), max(high, x))
+        reach[channel] = max(reach[channel], abs(x) + 1.0)
     spread = sorted((net for net, places in where.items() if len(places) > 1),
                     key=lambda n: (n in CLOCKS, n in TAP_NET.values(), n not in SENSITIVE, n))
+    # Shield each sensitive spine from the next with a supply spine
+    sensitive = [n for n in SPINE_ORDER if n in spread]
+    shields = [n for n in ("vssa", "vdda", "vcm") if n in spread]
+    first = [n for pair in zip(sensitive, shields + [None] * len(sensitive)) for n in pair if n]
+    spread = first + [n for n in spread if n not in first]
     spines, placed = {}, []
     for net in spread:
         if net in spines:
             continue
-        mirror = PARTNER.get(net, net)
         channels = [channel for channel, _ in where[net]]
         low, high = min(level for _, level in where[net]) - 1.0, max(level for _, level in where[net]) + 1.0
-        side = -1 if mirror == net or sum(s[2] for s in layout.stubs if s[1] == net) < 0 else 1
-        # Both places of a candidate must clear every stub of the bands passed
-        free = numpy.ones(grid.size, bool)
-        for channel in range(min(channels), max(channels) + 1):
-            for sign in (1, -1):
-                free &= numpy.min(numpy.abs(sign * grid[:, None] - occupied[channel][None, :]), axis=1) >= clear
-        for other, bottom, top, name in placed:
-            if low < top and bottom < high:
-                pitch = WIDE if net in SENSITIVE or name in SENSITIVE else PITCH
-                free &= numpy.abs(grid - abs(other)) >= pitch
-        # Keep a pair's two spines apart across the centre
-        free &= 2 * grid >= (4 * WIDE if net in SENSITIVE else 2 * PITCH)
-        # Cost: the track that each channel adds to reach the spine (both spines of a shared net)
-        cost = numpy.zeros(grid.size)
-        for channel in channels:
-            first, last = spans[(channel, net)]
-            places = [side * grid] if mirror != net else [grid, -grid]
-            for place in places:
-                cost += numpy.maximum(0, first - place) + numpy.maximum(0, place - last)
-        cost[~free] = numpy.inf
-        x = float(grid[int(numpy.argmin(cost))])
-        if not numpy.isfinite(cost.min()):
-            sys.exit(f"core: no place for the spine of {net}")
+        x = max(reach[min(channels):max(channels) + 1]) + 1.0
+        while any(low < top and bottom < high and abs(x - other) < (WIDE if net in SENSITIVE or name in SENSITIVE else PITCH)
+                  for other, bottom, top, name in placed):
+            x += 0.1
+        x = round(x, 2)
         placed.append((x, low, high, net))
-        spines.setdefault(net, []).append(side * x)
-        spines.setdefault(mirror, []).append(-side * x)
+        mirror = PARTNER.get(net, net)
+        left = net if mirror == net or sum(s[2] for s in layout.stubs if s[1] == net) < 0 else mirror
+        right = mirror if left == net else net
+        spines.setdefault(left, []).append(-x)
+        spines.setdefault(right, []).append(x)
     return spines
 
 
