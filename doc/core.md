@@ -31,7 +31,9 @@ Each stage's eight 6 x 6 um units (two slices, Cs and Cf on each side) sit in a 
 
 Each input device is drawn as four quarters, and each pair's quarters lie so that both devices of both pairs have their centroid on the centre line. The loads are drawn the same way.
 
-A terminal reaches its track on a vertical stub, Metal3 from a row below the channel and Metal5 from a row above it. A net in several bands has a vertical Metal3 spine beside the rows: P-side nets on the left, their N-side partners at the mirror place on the right, shared nets further right. In each channel the signals come first, then the supply tracks as a shield, then the switch phases and DAC levels; the summing nodes, the outputs and the CMFB node keep a free track and a wide spine pitch on each side.
+A terminal reaches its track on a vertical stub, Metal3 from a row below the channel and Metal5 from a row above it. A net in several bands has vertical Metal3 spines beside the rows, each as near the rows as the bands that it passes allow: a P-side net's spine on the left and its N-side partner's at the mirror place on the right, and a shared net's on both sides. The summing nodes, the outputs and the CMFB node have their spines nearest the rows, each separated from the next by a supply spine.
+
+In each channel the tracks run in five groups: the lower row's switch phases, its supply, the signals, the upper row's supply and its phases. The NMOS and PMOS halves of each transmission gate then see the same crossings, so the phases' coupling onto the switched nodes is balanced. Each P-side track has its N-side partner as its neighbour, below it in every other channel. The summing nodes, the outputs, the CMFB node and the cascode nodes keep a free track on each side.
 
 ## Ports
 
@@ -61,8 +63,17 @@ signoff extract signoff/core.toml core_front
 signoff sim signoff/core.toml settling --corner tt
 ```
 
-`make layout` runs KLayout once for each PCell size (about 40 runs the first time, kept in build/layout/pcells) and writes build/gds/core_front.gds. The settling bench of signoff/core.toml, benches/core_settling.sp, is the settling bench of signoff/napel.toml with the core alone: it reads the other blocks' schematics itself, and carries the 20 fF output wires that stand outside the drawn cell. It does not print the tail headroom, since the extraction renumbers the devices.
+Redraw doc/core.png with `$PYTHON_EXE layout/plot.py`, which needs the klayout Python module. `make layout` runs KLayout once for each PCell size (about 30 runs the first time, kept in build/layout/pcells) and writes build/gds/core_front.gds. The settling bench of signoff/core.toml, benches/core_settling.sp, is the settling bench of signoff/napel.toml with the core alone: it reads the other blocks' schematics itself, and carries the 20 fF output wires that stand outside the drawn cell. It does not print the tail headroom, since the extraction renumbers the devices.
 
 ## Results
 
-The figures are in runs/core.md.
+The figures are from the extracted layout of commit 168cef7 (ac65c48 draws the same), at VDDA 2.7 V for the settling row. runs/core.md has every run and its CPU time.
+
+| Check or row | Limit | Figure | Status |
+|---|---|---|---|
+| drc | 0 errors | 0 errors | met |
+| lvs | match | match | met |
+| core_front.area_um2 | | 53992 um2 (119.0 x 453.9 um) | |
+| settling | 0.1% FS | 0.0831% at tt, 0.0707% at slow_cold, 0.0893% at fast_cold, 0.1137% at slow_hot | missed at slow_hot |
+
+The wiring puts 49 to 55 fF on each summing node, 102 fF on each output and 20 to 53 fF on each bottom plate, far above the schematic's estimates (doc/failures/core-extracted-settling.md). The output common mode ends 13 to 23 mV from VCM on the extracted core, against 0.6 mV on the schematic.

@@ -1,36 +1,54 @@
 # Drawn core runs
 
-Each row is a run of signoff/core.toml on this branch, at the commit named, with the layout that `make layout` drew there. The settling rows are `signoff sim signoff/core.toml settling --corner tt` (VDDA 2.7 V), on the extracted core unless the row says schematic. CPU times are for one ngspice run on one thread, on an 8-core machine shared with other runs. Wiring figures are Magic's capacitance from `signoff extract signoff/core.toml core_front`, summed over every element on the net.
+Each row is a run of signoff/core.toml on this branch, with the layout that `make layout` drew at the commit named. The settling rows are `signoff sim signoff/core.toml settling --corner CORNER` at VDDA 2.7 V, on the extracted core unless the row says schematic. CPU times are for one ngspice run on one thread, on an 8-core machine shared with other runs. Wiring figures are Magic's capacitance from `signoff extract signoff/core.toml core_front`, summed over every element on the net. Commit ac65c48 draws the same layout as 168cef7.
 
 ## Checks
 
 | Commit | Run | Result | Time |
 |---|---|---|---|
 | 9af0482 | `--only drc,lvs` | DRC 0 errors; LVS match; area 54972 um2 | 10 s, 2 s |
-| 7ce13f2 | `--only drc,lvs` | DRC 0 errors; LVS match; area 52706 um2, 123.8 x 425.9 um | 11 s, 3 s |
-| 7ce13f2 | `--only lock,pex,lef` | pex passed; lock and lef not applicable (no ../shared/lock in the worktree, no LEF) | 2 s |
+| 7ce13f2 | `--only lock,pex,lef` | pex passed; lock and lef not applicable (no ../shared/lock beside the worktree, no LEF) | 2 s |
+| 168cef7, ac65c48 | `--only drc,lvs` | DRC 0 errors; LVS match; area 53992 um2, 119.0 x 453.9 um | 10 s, 3 s |
+
+Every commit in the tables below passed DRC and LVS before its runs.
 
 ## Wiring capacitance
 
-| Commit | Floorplan | Summing nodes (sop, son, sep, sen) | Outputs (outp, outn) | cmfb | Whole cell |
+| Commit | Change | Summing nodes (sop, son, sep, sen) | Outputs (outp, outn) | cmfb | Whole cell |
 |---|---|---|---|---|---|
 | 9af0482 | one row a kind, spines on the right | 199, 207, 176, 166 fF | 302, 309 fF | 143 fF | 3315 fF |
 | 6f9511f | mirrored bands, shared channels | 55, 60, 56, 61 fF | 108, 111 fF | 68 fF | 2013 fF |
 | 0869c76 | phases behind a supply track | 59, 62, 60, 64 fF | 115, 121 fF | 64 fF | 2131 fF |
 | 7ce13f2 | spines near the rows, paired P and N tracks | 53, 56, 59, 60 fF | 109, 111 fF | 63 fF | 2170 fF |
+| 74158aa | each row's phases on its own side of the channel | 52, 55, 58, 59 fF | 109, 109 fF | 60 fF | 2031 fF |
+| 9e6faf9 | minimum-width wiring, single-finger input quarters | 49, 50, 53, 55 fF | 100, 100 fF | 56 fF | not read |
+| 168cef7 | supply spines between the sensitive spines, free tracks by the cascode nodes | 49, 49, 53, 55 fF | 102, 103 fF | 57 fF | 1735 fF |
+| 1778834 | spines between the stubs (undone in ac65c48) | 48, 49, 52, 54 fF | 100, 101 fF | 56 fF | 1723 fF |
 
-The schematic estimated 8 fF on each summing node (4 fF a slice) and 25 fF on each output (5 fF in the OTA and 20 fF of wires outside the core).
+The schematic estimated 8 fF on each summing node (4 fF a slice), 25 fF on each output (5 fF in the OTA and 20 fF of wires outside the core), and 3 fF on each bottom plate. At 168cef7 the bottom plates hold 20 to 53 fF each. Each output couples to the stage-2 summing node on its side by 4.1 fF at 9e6faf9 and 1778834, and by 0.03 fF at 168cef7.
 
 ## Settling
 
-| Commit | Netlist | error_pct_fs | cm_offset_mv | cm_settle_us | CPU time |
-|---|---|---|---|---|---|
-| 9af0482 | extracted | 1.759 and 3.001 | 44.2 | 1.399 | 194 s |
-| 6f9511f | extracted | 0.322 and 0.329 | 150.2 | none (still outside 20 mV) | 211 s |
-| 0869c76 | extracted | 0.313 and 0.318 | 24.8 | 1.349 | 163 s |
-| 0869c76 | schematic (`--schematic`) | 0.0934 and 0.0937 | 0.59 | 0.249 | 154 s |
-| 7ce13f2 | extracted | 0.0817 and 0.0825 | 18.6 | 0.349 | 195 s |
+| Commit | Corner | Netlist | error_pct_fs | cm_offset_mv | cm_settle_us | CPU time |
+|---|---|---|---|---|---|---|
+| 9af0482 | tt | extracted | 1.759 and 3.001 | 44.2 | 1.399 | 194 s |
+| 6f9511f | tt | extracted | 0.322 and 0.329 | 150.2 | none | 211 s |
+| 0869c76 | tt | extracted | 0.313 and 0.318 | 24.8 | 1.349 | 163 s |
+| 0869c76 | tt | schematic (`--schematic`) | 0.0934 and 0.0937 | 0.59 | 0.249 | 154 s |
+| 7ce13f2 | tt | extracted | 0.0817 and 0.0825 | 18.6 | 0.349 | 195 s |
+| 7ce13f2 | slow_cold | extracted | 0.0676 and 0.0711 | 25.5 | none | 194 s |
+| 7ce13f2 | fast_cold | extracted | 0.0858 and 0.0868 | 22.7 | none | 200 s |
+| 74158aa | tt | extracted | 0.0796 and 0.0803 | 15.2 | 0.349 | 172 s |
+| 74158aa | slow_hot | extracted | 0.1158 and 0.1168 | 12.0 | 0.299 | 170 s |
+| 9e6faf9 | tt | extracted | 0.0811 and 0.0813 | 14.2 | 0.349 | 132 s |
+| 9e6faf9 | slow_hot | extracted | 0.1110 and 0.1112 | 11.2 | 0.299 | 143 s |
+| 168cef7 | tt | extracted | 0.0831 and 0.0831 | 16.2 | 0.349 | 157 s |
+| 168cef7 | slow_cold | extracted | 0.0706 and 0.0707 | 23.2 | none | 156 s |
+| 168cef7 | slow_hot | extracted | 0.1131 and 0.1137 | 13.5 | 0.299 | 124 s |
+| 168cef7 | fast_cold | extracted | 0.0890 and 0.0893 | 20.4 | none | 139 s |
+| 1778834 | tt | extracted | 0.0832 and 0.0840 | 14.5 | 0.349 | 133 s |
+| 1778834 | slow_hot | extracted | 0.1152 and 0.1154 | 11.5 | 0.299 | 143 s |
 
-The row's limit is 0.1% of full scale. At 7ce13f2 the falling step reached -0.47843 V against -0.47925 V settled, and the rising step 0.47557 V against 0.47639 V. The schematic reached -0.47934 V against -0.48028 V and 0.47934 V against 0.48028 V. The other corners have not been run on the extracted core.
+The row's limit is 0.1% of full scale, so the layout of 168cef7 meets it at tt, slow_cold and fast_cold and misses it at slow_hot (doc/failures/core-extracted-settling.md). A cm_settle_us of "none" means that the output common mode was more than 20 mV from VCM at the last hold of a phase. The output common mode ends 13 to 23 mV from VCM on the extracted core, against 0.6 mV on the schematic; the row does not bind it.
 
-The schematic run is the same deck on circuits/core_front.spice, which has no wire loads; the settling bench of signoff/napel.toml gave 0.0932 and 0.0934% at tt with the loads (runs/common_mode.md).
+At 168cef7 and slow_hot the falling step reached -0.47972 V against -0.48086 V settled, and the rising step 0.47510 V against 0.47623 V. The schematic run at tt is the same deck on circuits/core_front.spice, which has no wire loads; the settling bench of signoff/napel.toml gave 0.0932 and 0.0934% at tt with the loads (runs/common_mode.md).
