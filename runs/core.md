@@ -52,3 +52,12 @@ The schematic estimated 8 fF on each summing node (4 fF a slice), 25 fF on each 
 The row's limit is 0.1% of full scale, so the layout of 168cef7 meets it at tt, slow_cold and fast_cold and misses it at slow_hot (doc/failures/core-extracted-settling.md). A cm_settle_us of "none" means that the output common mode was more than 20 mV from VCM at the last hold of a phase. The output common mode ends 13 to 23 mV from VCM on the extracted core, against 0.6 mV on the schematic; the row does not bind it.
 
 At 168cef7 and slow_hot the falling step reached -0.47972 V against -0.48086 V settled, and the rising step 0.47510 V against 0.47623 V. The schematic run at tt is the same deck on circuits/core_front.spice, which has no wire loads; the settling bench of signoff/napel.toml gave 0.0932 and 0.0934% at tt with the loads (runs/common_mode.md).
+
+## Schematic benches after the restructure
+
+core_front lost its wire loads and the OTA its own three, so two benches of signoff/napel.toml were run again on the schematic at commit ac65c48, with `signoff sim signoff/napel.toml BENCH --corner tt`.
+
+| Bench | Corner | Figures | Before (runs/common_mode.md) | CPU time |
+|---|---|---|---|---|
+| stability | tt | pm_deg 83.8 to 88.5; dc_gain_db 69.8; gbw_mhz 165.6; tail_headroom_mv 389 | pairs 88.4 and 87.4 deg, CM 86.0 and 83.8 deg; 69.8 dB | 38 s |
+| settling | tt, VDDA 2.7 V | error_pct_fs 0.0932 and 0.0935; tail_headroom_mv 353; cm_offset_mv 0.59; cm_settle_us 0.249 | 0.0932 and 0.0934; 345 mV; 1.44 mV; 0.249 | 123 s |
