@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all tables logic test sine check crossings clean
+.PHONY: all tables logic layout test sine check crossings clean
 
-all: logic
+all: logic layout
 
 # Regenerate the gm/ID and delay tables from ngspice sweeps
 tables:
@@ -18,6 +18,12 @@ logic: build/napel_logic.vvp
 build/napel_logic.vvp: rtl/napel_logic.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/napel_logic.sv
+
+# Draw the front core pair from the kit's PCells (needs gdstk and KLayout)
+layout: build/gds/core_front.gds
+
+build/gds/core_front.gds: layout/core.py layout/pcell.py
+	$(PYTHON) layout/core.py
 
 # Run the logic bench and the measurement tests
 test: logic
@@ -34,8 +40,9 @@ crossings: logic
 	bash scripts/crossings.sh
 
 # Run the whole sign-off
-check: logic
+check: logic layout
 	$(SIGNOFF) run signoff/napel.toml
+	$(SIGNOFF) run signoff/core.toml
 
 clean:
 	rm -rf build
