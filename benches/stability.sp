@@ -71,6 +71,11 @@ iinj2n gate2n 0 dc 0 ac 0
 vinjcm loadgate cmfb dc 0 ac 0
 iinjcm 0 loadgate dc 0 ac 0
 
+* the OTA's own wiring, which core_back adds at its level
+xwotap outp vssa cparasitic c=5f
+xwotan outn vssa cparasitic c=5f
+xwotacm cmfb vssa cparasitic c=3f
+
 * comparators on the output, and the output wire
 xcmpp outp vssa cparasitic c={cload}
 xcmpn outn vssa cparasitic c={cload}
