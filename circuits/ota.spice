@@ -1,9 +1,10 @@
 * Shared two-pair OTA
 
 * Sizes below are for scale=1 (OTA1, 100 uA tail); scale=0.5 halves every width
-* and current except in the CMFB capacitors and switches, whose ratio sets the
-* common-mode accuracy at either scale. Densities and gm/ID are read from the hv
-* gm/ID tables.
+* and current and the neutralization capacitors' area, which track the input
+* devices' overlap. The CMFB capacitors and switches keep their sizes, since their
+* ratio sets the common-mode accuracy at either scale. Densities and gm/ID are read
+* from the hv gm/ID tables.
 * The level above must tie cmfb to loadgate. They are two ports only so that the
 * stability bench can open the common-mode loop between them.
 .subckt ota inp1 inn1 inp2 inn2 en1 en2 outp outn vcm p1 p1b p2 p2b
@@ -31,6 +32,19 @@ xi2p xn inp2 s2 vssa sg13_hv_nmos w={32u*scale} l=0.6u ng={4*scale}
 + as={32*scale*0.4p} ad={32*scale*0.4p} ps={2*(32*scale+4*scale*0.4)*1u} pd={2*(32*scale+4*scale*0.4)*1u}
 xi2n xp inn2 s2 vssa sg13_hv_nmos w={32u*scale} l=0.6u ng={4*scale}
 + as={32*scale*0.4p} ad={32*scale*0.4p} ps={2*(32*scale+4*scale*0.4)*1u} pd={2*(32*scale+4*scale*0.4)*1u}
+
+* neutralization capacitors
+* Cancel the input devices' gate-drain overlap, which couples each summing node to the
+* cascode node that moves with the output (doc/failures/ota-cascode-coupling.md). Each
+* gate gets a capacitor to the opposite cascode node, so the two charges cancel.
+* 2.56u square is 10.2 fF; area follows scale, so OTA2 and OTA3 get 5.2 fF.
+* Top plate on the gate: the bottom plate's parasitic then lands on the low-impedance
+* cascode node, beside the junctions of four drains and a source, and not on the
+* summing node, where it would lower the feedback factor.
+xneutral1p inp1 xp cap_cmim w={2.56u*sqrt(scale)} l={2.56u*sqrt(scale)}
+xneutral1n inn1 xn cap_cmim w={2.56u*sqrt(scale)} l={2.56u*sqrt(scale)}
+xneutral2p inp2 xp cap_cmim w={2.56u*sqrt(scale)} l={2.56u*sqrt(scale)}
+xneutral2n inn2 xn cap_cmim w={2.56u*sqrt(scale)} l={2.56u*sqrt(scale)}
 
 * NMOS cascodes
 * gm/ID 12 at 0.94 uA/um; L 1u for gm/gds near 70 at the 0.5 V it gets, which sets the DC gain
@@ -131,4 +145,7 @@ xrbbnp bbn p1b vbp vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u 
 xwop outp vssa cparasitic c=5f
 xwon outn vssa cparasitic c=5f
 xwcm cmfb vssa cparasitic c=3f
+* Estimate two bottom plates and their wiring on each cascode node.
+xwxn xn vssa cparasitic c=2f
+xwxp xp vssa cparasitic c=2f
 .ends ota

@@ -23,13 +23,15 @@ No layout and no model exist yet, so every figure below is from the schematic. T
 | conversion_typical | 1.5 LSB | 1 LSB over 64 conversions (+1 and -1 at +-0.359 V, every other code as ideal) | met | CI f0a22b0, tt |
 | conversion | 1.5 LSB, extracted core | 1 LSB at every corner on the schematic; the core is not drawn yet | open | CI f0a22b0 |
 | power | 10 mW at tt | 1.86 mW (logic not included, since it runs in Icarus) | met | CI f0a22b0 |
-| settling | 0.1% FS, extracted | 0.112% at fast_cold; 0.076 to 0.094% elsewhere | open | CI f0a22b0 |
-| crosstalk | 0.05% FS, extracted | 0.083 to 0.120% | open | CI f0a22b0 |
-| gain_error | 0.4%, 100 samples | 0.32% | met | CI f0a22b0 |
-| stability | 55 deg | 81.8 deg (common-mode loop at slow_cold) | met | CI f0a22b0 |
+| settling | 0.1% FS, extracted | 0.0144% at fast_cold; 0.0016 to 0.0129% elsewhere; the core is not drawn yet | open | runs/neutralization.md, runs 11 to 14 |
+| crosstalk | 0.05% FS, extracted | 0.0145% at slow_hot; 0.0027 to 0.0133% elsewhere; the core is not drawn yet | open | runs/neutralization.md, runs 7 to 10 |
+| gain_error | 0.4%, 100 samples | 0.233% at fast_cold; nominal 0.075 to 0.087% at every corner | met | runs/neutralization.md, runs 15 to 18 and 23 |
+| stability | 55 deg | 82.0 deg (common-mode loop at slow_cold) | met | runs/neutralization.md, runs 19 to 22 |
 | threshold | 60 mV, 100 samples | 31.5 mV | met | CI f0a22b0 |
 | sndr, agreement | 44 dB, 1 LSB | model not built | open | |
 | test_mode, logic, flow | | not built | open | |
+
+Each OTA has cross-coupled neutralization capacitors that cancel the input devices' gate-drain overlap to the shared cascode nodes. Before them, that overlap carried about 0.1% of the sharing stage's residue into each hold, which missed the crosstalk row at every corner and the settling row at fast_cold (doc/failures/ota-cascode-coupling.md). The converter rows are from CI f0a22b0, before the capacitors, and have not been rerun with them.
 
 The converter meets its row because of three repairs. Each sub-ADC and the flash is now clocked by a strobe that rises only after the top plates of the stage sampling the same node are open (doc/failures/comparator-latch-edge.md). The OTA's common-mode feedback has a refresh set for each phase and holds the outputs within about 5 mV of VCM (doc/failures/ota-common-mode.md). Stage 1's reset switches are wider, and the bench takes the ideal quantizer's input where stage 1's charge is actually frozen, found from the summing node, and prints the tracking lag as `aperture_delay_ns`, 0.09 to 0.40 ns (doc/failures/sampling-instant.md). A power-up path in the ladder brings the taps and VCM within 1 mV by 0.9 us after the supply ramp at every corner (startup bench, runs/startup.md).
 

@@ -30,3 +30,7 @@ Each figure is the CPU time of one ngspice run of one bench at one corner, one t
 | settling, two-set CMFB and strobes | tt and fast_cold at VDDA 2.7 V | about 100 s | 4 |
 | sampling | tt, slow_cold, slow_hot, fast_cold | 100 to 134 s | 4 |
 | converter, 64 conversions (8.2 us) | tt, slow_cold, slow_hot, fast_cold in CI f0a22b0, whole sign-off on 8 cores | 2502, 2620, 2343, 2668 s | 4 |
+| crosstalk, with the neutralization capacitors | tt, slow_cold, slow_hot, fast_cold at VDDA 2.7 V (runs/neutralization.md) | 116 to 166 s | 4 |
+| settling, with the neutralization capacitors | tt, slow_cold, slow_hot, fast_cold at VDDA 2.7 V | 140 to 167 s | 4 |
+| gain, nominal sample, with the neutralization capacitors | tt, slow_cold, slow_hot, fast_cold, with other helpers' runs on the machine | 35 to 50 s | 400 |
+| stability, with the neutralization capacitors | tt, slow_cold, slow_hot, fast_cold | 47 to 57 s | 4 |
