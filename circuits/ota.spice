@@ -1,11 +1,13 @@
 * Shared two-pair OTA
 
 * Sizes below are for scale=1 (OTA1, 100 uA tail); scale=0.5 halves every width
-* and current except in the CMFB capacitors and switches, whose ratio sets the
-* common-mode accuracy at either scale. Densities and gm/ID are read from the hv
-* gm/ID tables.
+* and current and the neutralization capacitors' area, which track the input
+* devices' overlap. The CMFB capacitors and switches keep their sizes, since their
+* ratio sets the common-mode accuracy at either scale. Densities and gm/ID are read
+* from the hv gm/ID tables.
 * The OTA holds no estimated wire loads, since OTA1 is drawn; the levels that stay
-* schematic (core_back) load outp, outn and cmfb.
+* schematic (core_back) load outp, outn and cmfb. The cascode nodes get no estimate:
+* their own devices give them about 100 fF, against a few fF of wiring.
 * The level above must tie cmfb to loadgate. They are two ports only so that the
 * stability bench can open the common-mode loop between them.
 .subckt ota inp1 inn1 inp2 inn2 en1 en2 outp outn vcm p1 p1b p2 p2b
@@ -33,6 +35,19 @@ xi2p xn inp2 s2 vssa sg13_hv_nmos w={32u*scale} l=0.6u ng={4*scale}
 + as={32*scale*0.4p} ad={32*scale*0.4p} ps={2*(32*scale+4*scale*0.4)*1u} pd={2*(32*scale+4*scale*0.4)*1u}
 xi2n xp inn2 s2 vssa sg13_hv_nmos w={32u*scale} l=0.6u ng={4*scale}
 + as={32*scale*0.4p} ad={32*scale*0.4p} ps={2*(32*scale+4*scale*0.4)*1u} pd={2*(32*scale+4*scale*0.4)*1u}
+
+* neutralization capacitors
+* Cancel the input devices' gate-drain overlap, which couples each summing node to the
+* cascode node that moves with the output (doc/failures/ota-cascode-coupling.md). Each
+* gate gets a capacitor to the opposite cascode node, so the two charges cancel.
+* 2.56u square is 10.2 fF; area follows scale, so OTA2 and OTA3 get 5.2 fF.
+* Top plate on the gate: the bottom plate's parasitic then lands on the low-impedance
+* cascode node, beside the junctions of four drains and a source, and not on the
+* summing node, where it would lower the feedback factor.
+xneutral1p inp1 xp cap_cmim w={2.56u*sqrt(scale)} l={2.56u*sqrt(scale)}
+xneutral1n inn1 xn cap_cmim w={2.56u*sqrt(scale)} l={2.56u*sqrt(scale)}
+xneutral2p inp2 xp cap_cmim w={2.56u*sqrt(scale)} l={2.56u*sqrt(scale)}
+xneutral2n inn2 xn cap_cmim w={2.56u*sqrt(scale)} l={2.56u*sqrt(scale)}
 
 * NMOS cascodes
 * gm/ID 12 at 0.94 uA/um; L 1u for gm/gds near 70 at the 0.5 V it gets, which sets the DC gain
@@ -77,10 +92,10 @@ xc1n outn cmfb cap_cmim w=4u l=4u
 * both phases see the same load and the loop is refreshed twice a period. Set a
 * shares on phase 1, set b on phase 2. At 50 fF against the 25 fF sense capacitors
 * each share removes two-thirds of the common-mode error.
-xcap aap abp cap_cmim w=5.75u l=5.75u
-xcan aan abn cap_cmim w=5.75u l=5.75u
-xcbp bap bbp cap_cmim w=5.75u l=5.75u
-xcbn ban bbn cap_cmim w=5.75u l=5.75u
+xrefreshap aap abp cap_cmim w=5.75u l=5.75u
+xrefreshan aan abn cap_cmim w=5.75u l=5.75u
+xrefreshbp bap bbp cap_cmim w=5.75u l=5.75u
+xrefreshbn ban bbn cap_cmim w=5.75u l=5.75u
 
 * CMFB switches
 * Narrow transmission gates of rated lengths. The channel charge that the switches
