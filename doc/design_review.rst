@@ -102,7 +102,7 @@ case whose bench is not built yet says so and stands in signoff/pending.
      - minor
      - Basis 3.3 sigma: 0.32% with 66 dB of OTA gain, so 66 dB must hold at slow_cold.
      - gain bench at every corner and stability bench's ``dc_gain_db`` (69 to 70 dB): run;
-       the gain row still misses and stands in signoff/pending
+       the gain row is met, 0.32% at worst in the whole sign-off of f0a22b0
    * - 12
      - A stage-1 comparator stuck low passes every test-mode readout: with the stage under
        test the forced tap sits at that comparator's own threshold, and with any other
@@ -113,3 +113,77 @@ case whose bench is not built yet says so and stands in signoff/pending.
        -400 mV and checks stage 1's raw code and DOUT; the logic bench covers a stuck
        comparator.
      - testmode and logic benches: not built yet (pending)
+
+The first whole converter was read as netlists and run on a clean clone in the same
+way, at every corner and on 2-conversion records with the node voltages saved. Its
+findings are rows 13 to 18. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Stage 2's comparators were clocked by Phi2's complement, which rose 0.35 ns before
+       the true phase fell. Their kickback reached OTA1's output while stage 2's top-plate
+       NMOS was still on, so stage 2 stored about 7 mV (0.9 LSB at the input) short.
+       Stages 3 to 6 were clocked the same way.
+     - serious
+     - Each sub-ADC and the flash has a strobe (circuits/strobe.spice) that rises only
+       after the top plates of the stage that samples the same node are open.
+     - sampling bench prints ``stage2_shortfall_mv`` and the strobe window: run, at most
+       2.4 mV at every sign-off and crossing corner (runs/sampling.md, runs/crossings.md)
+   * - 14
+     - The OTA outputs sat 17 to 75 mV below VCM at the end of each hold, 30 to 40 mV
+       apart between the phases, and were still moving 1.3 us after the supply ramp.
+       Later comparators weigh signal and reference by their overdrives, so their
+       thresholds scaled.
+     - serious
+     - Two refresh sets in the switched-capacitor CMFB, one for each phase; output common
+       mode within VCM +- 20 mV in both phases, settled within 1 us of power-up.
+     - settling bench prints ``cm_offset_mv`` and ``cm_settle_us`` for OTA1, and the
+       stability bench each OTA's output common mode in both phases: run, within 5.6 mV
+       of VCM on the schematic (runs/common_mode.md, runs/stability.md); the comparator
+       bench also drives its signal pair 20 mV above and below VCM (see row 6's runs)
+   * - 15
+     - Stage 1's top-plate reset gates left the summing node a tracking lag of 0.43 to
+       0.47 ns at tt and 1.0 to 1.2 ns at slow_cold, and the converter bench took the
+       ideal quantizer's input at Phi1's edge, so the sample was effectively taken 0.9 to
+       1.7 ns early.
+     - serious
+     - Stage-1 reset switches of NMOS 2 um and PMOS 8 um a slice; the ideal quantizer
+       takes its input where stage 1's charge is frozen.
+     - converter bench prints ``aperture_delay_ns``, and the sampling bench the lag: run,
+       0.09 to 0.40 ns (runs/sampling.md)
+   * - 16
+     - The ladder's slowest mode is about 0.39 us, and VCM started near 0.75 V where the
+       switch junctions clamp it, so it was 12.7 mV low when the record began.
+     - serious
+     - A power-up path with its own RC timer (circuits/ladder_start.spice), and a start-up
+       bench at every corner.
+     - startup bench: run, taps and VCM within 1 mV by 0.9 us at every corner
+       (runs/startup.md, runs/crossings.md)
+   * - 17
+     - The stability bench covered OTA1 alone. OTA2 and OTA3 run at half current with the
+       same CMFB capacitors and their own one-slice networks.
+     - serious
+     - The stability bench holds all three OTAs, each with its own networks and the next
+       stage's sampling network as load, and measures both pairs and the common-mode loop
+       in both phases of each.
+     - stability bench, twelve loops at every corner: run, least margin 74.0 deg (OTA3's
+       common-mode loop in phase 1 at slow_cold) before the neutralization
+       (runs/stability.md)
+   * - 18
+     - ``.tran 0.1n`` capped every step at 0.1 ns, and a deck with XSPICE devices runs at
+       trtol 1, so one converter run took 64 to 70 CPU-minutes.
+     - serious
+     - Trapezoidal integration with TMAX 2 ns, a 20 ns supply ramp and the taps started at
+       their values, each compared with the tight setting on residues and codes; the
+       stability bench's trapezoidal setting is compared the same way.
+     - runs/startup.md, runs/stability.md and runs/cpu_times.md: recorded; one converter
+       run still takes 39 to 45 CPU-minutes in the whole sign-off against the plan's 30,
+       which stays open in signoff/pending
