@@ -104,6 +104,10 @@ xbias ibias vbn vbcp vbp vdda 0 bias
 xcore inp inn outp outn vrefp vrefn vcm phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db en1 en2
 + odp odpb odn odnb odz odzb 0 vdda 0 vdda edz edzb vbn vbcp vbp vdda 0 core_front
 
+* output wires to the next pair and the comparators, which the level above draws
+xwop outp 0 cparasitic c=20f
+xwon outn 0 cparasitic c=20f
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(phi1) v(phi2) v(phi2b) v(vdda) v(vcm)

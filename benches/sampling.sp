@@ -108,6 +108,10 @@ xbias ibias vbn vbcp vbp vdda 0 bias
 xcore inp inn outp outn vrefp vrefn vcm phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db en1 en2
 + odp odpb odn odnb odz odzb edp edpb edn ednb edz edzb vbn vbcp vbp vdda 0 core_front
 
+* output wires to the next pair and the comparators, which the level above draws
+xwop outp 0 cparasitic c=20f
+xwon outn 0 cparasitic c=20f
+
 * Stage 3 of the next pair as the load, with its comparators
 * One slice tracks the OTA output on Phi1D. In its hold it sits at code 0 with its
 * output at VCM, close to where OTA2 keeps it.

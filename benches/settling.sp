@@ -1,4 +1,6 @@
 First-stage settling and output common mode
+* Both sign-off configurations run this deck on the extracted front core. signoff/core.toml
+* lists only core_front, so it reads the other blocks' schematics through spice.include.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/core.spice
 
@@ -109,6 +111,9 @@ xudz2 dz2 edz edzb vddd vdda 0 up_shifter_dac
 xbias ibias vbn vbcp vbp vdda 0 bias
 xcore inp inn outp outn vrefp vrefn vcm phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db en1 en2
 + odp odpb odn odnb odz odzb edp edpb edn ednb edz edzb vbn vbcp vbp vdda 0 core_front
+* output wires to the next pair and the comparators, as the level above draws them
+xwop outp 0 cparasitic c=20f
+xwon outn 0 cparasitic c=20f
 
 * Stage 3 of the next pair as the load
 * One slice tracks the OTA output on Phi1D. In its hold it sits at code 0 with its
@@ -126,13 +131,13 @@ xcl3 outp outn tap3 tap5 strobe3 cl3 clb3 vdda 0 comparator
 
 .control
 set num_threads=1
+* The extraction renumbers the devices, so the tail's headroom is read only on the
+* schematic, in the stability bench.
 save v(outp) v(outn) v(phi1) v(phi1b) v(phi2) v(phi2b) v(vdda) v(vcm)
-+ @n.xcore.xota.xtail.nsg13_hv_nmos[vds] @n.xcore.xota.xtail.nsg13_hv_nmos[vdss]
 echo "settling: supply ramp, ten alternating samples, then the two steps and their settled values"
 * Cap steps at 1 ns, the setting on which the figures were recorded
 tran 1n 1453n 0 1n
 let residue = v(outp) - v(outn)
-let headroom = @n.xcore.xota.xtail.nsg13_hv_nmos[vds] - @n.xcore.xota.xtail.nsg13_hv_nmos[vdss]
 let va = v(vdda)[length(v(vdda)) - 1]
 let top = 0.9 * va
 let bottom = 0.1 * va
@@ -165,19 +170,7 @@ foreach hold 10 11 12 13
   let residue_{$hold} = value
 end
 
-* Tail headroom, the least over the hold of the rising step
-let start = -1
-let headroom_min = 1e3
-meas tran start when v(phi2)=top rise=1 td=1290n > /dev/null
-if start lt 0
-  let missing = missing + 1
-else
-  let finish = start + 45n
-  meas tran headroom_min min headroom from=$&start to=$&finish > /dev/null
-end
-if headroom_min gt 100
-  let missing = missing + 1
-end
+* VCM at the end
 let vcm_end = -1
 meas tran vcm_end find v(vcm) at=1450n > /dev/null
 if vcm_end lt 0
@@ -238,13 +231,11 @@ if missing gt 0
 else
   let falling = 100 * abs(residue_10 - residue_11) / 1.0
   let rising = 100 * abs(residue_12 - residue_13) / 1.0
-  let headroom_mv = 1000 * headroom_min
   echo "settling: falling step to $&residue_10 V against $&residue_11 V settled"
   echo "settling: rising step to $&residue_12 V against $&residue_13 V settled"
   echo "settling: VCM $&vcm_end V at the end"
   echo "error_pct_fs = $&falling"
   echo "error_pct_fs = $&rising"
-  echo "tail_headroom_mv = $&headroom_mv"
   let cm_offset_mv = 1000 * cm_offset
   echo "cm_offset_mv = $&cm_offset_mv"
   if (cm_inside_1 * cm_inside_2) eq 0

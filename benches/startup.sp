@@ -87,6 +87,10 @@ xbias ibias vbn vbcp vbp vdda 0 bias
 xcore inp inn outp outn vrefp vrefn vcm phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db en1 en2
 + odp odpb odn odnb odz odzb edp edpb edn ednb edz edzb vbn vbcp vbp vdda 0 core_front
 
+* output wires to the next pair and the comparators, which the level above draws
+xwop outp 0 cparasitic c=20f
+xwon outn 0 cparasitic c=20f
+
 * Stage 3 of the next pair as the load
 xstage3 outp outn sum3p sum3n vcm vcm vrefp vrefn vcm
 + phi1 phi1b phi1d phi1db phi2d phi2db 0 vdda 0 vdda phi2d phi2db vdda 0 mdac

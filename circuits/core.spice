@@ -6,10 +6,9 @@
 * slices per stage, OTA1); core_back is stages 3 and 4 or 5 and 6 (one slice
 * per stage, OTA2 or OTA3 at half width).
 *
-* core_front is drawn (layout/core.py), so it has its own file and no estimated
-* wire loads; core_back stays schematic and carries the loads of its OTA and slices.
-
-.include core_front.spice
+* core_front is drawn (layout/core.py), so it has its own file, circuits/core_front.spice,
+* and no estimated wire loads; the sign-off supplies it as a cell, from its extracted
+* layout. core_back stays schematic and carries the loads of its OTA and slices.
 
 .subckt core_back inp inn outp outn vrefp vrefn vcm p1 p1b p2 p2b p1d p1db p2d p2db en1 en2
 + odp odpb odn odnb odz odzb edp edpb edn ednb edz edzb vbn vbcp vbp vdda vssa
