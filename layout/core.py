@@ -64,12 +64,17 @@ OTA = [
     ("cpp", "pmos", 72, 0.5, 8, ("outp", "vbcp", "yp")),
     ("ldn", "pmos", 42, 0.5, 6, ("yn", "cmfb", "vdda")),
     ("ldp", "pmos", 42, 0.5, 6, ("yp", "cmfb", "vdda")),
-    ("cap", "cap", 5.75, 5.75, 1, ("aap", "abp")),
-    ("can", "cap", 5.75, 5.75, 1, ("aan", "abn")),
+    # neutralization: each input gate to the opposite cascode node, top plate on the gate
+    ("neutral1p", "cap", 2.56, 2.56, 1, ("son", "xp")),
+    ("neutral1n", "cap", 2.56, 2.56, 1, ("sop", "xn")),
+    ("neutral2p", "cap", 2.56, 2.56, 1, ("sen", "xp")),
+    ("neutral2n", "cap", 2.56, 2.56, 1, ("sep", "xn")),
+    ("refreshap", "cap", 5.75, 5.75, 1, ("aap", "abp")),
+    ("refreshan", "cap", 5.75, 5.75, 1, ("aan", "abn")),
     ("c1p", "cap", 4, 4, 1, ("outp", "cmfb")),
     ("c1n", "cap", 4, 4, 1, ("outn", "cmfb")),
-    ("ccbp", "cap", 5.75, 5.75, 1, ("bap", "bbp")),
-    ("ccbn", "cap", 5.75, 5.75, 1, ("ban", "bbn")),
+    ("refreshbp", "cap", 5.75, 5.75, 1, ("bap", "bbp")),
+    ("refreshbn", "cap", 5.75, 5.75, 1, ("ban", "bbn")),
 ]
 # CMFB transmission gates: name, refresh node, gate, gate complement, other side
 GATES = [
@@ -168,7 +173,8 @@ def pair_swap(pairs):
 
 
 SWAP = pair_swap([("i1p", "i1n"), ("i2p", "i2n"), ("cnp", "cnn"), ("cpp", "cpn"), ("ldp", "ldn"),
-                  ("cap", "can"), ("c1p", "c1n"), ("ccbp", "ccbn"), ("sw1", "sw2")]
+                  ("refreshap", "refreshan"), ("c1p", "c1n"), ("refreshbp", "refreshbn"),
+                  ("neutral1n", "neutral1p"), ("neutral2n", "neutral2p"), ("sw1", "sw2")]
                  + [(g[0] + k, h[0] + k) for g, h in zip(GATES[0::2], GATES[1::2]) for k in "np"]
                  + [(f"{s}.{p}", f"{s}.{n}") for s, *_ in SLICES
                     for p, n in (("rpn", "rnn"), ("rpp", "rnp"), ("tspn", "tsnn"), ("tspp", "tsnp"), ("tfpn", "tfnn"),
@@ -231,9 +237,12 @@ def cap_rows(first, second):
 # Bands, bottom to top: a row, its channel, and a row drawn upside down above it
 BANDS = [
     (row("nmos", [g[0] + "n" for g in GATES[0::2]]), row("pmos", [g[0] + "p" for g in GATES[0::2]])),
-    (row("cap", ["c1p", "cap", "ccbp"]), row("pmos", LOADS + ["cbp.1/2"])),
+    (row("cap", ["c1p", "refreshap", "refreshbp"]), row("pmos", LOADS + ["cbp.1/2"])),
     (row("pmos", ["cpp"]), row("nmos", ["cnp"])),
     (row("nmos", ["tail.1/2", "sw1", "cbn.1/2"]), row("nmos", INPUTS)),
+    # Neutralization: the summing nodes' spines pass here anyway, so only the cascode
+    # nodes' tracks cross the cell. sop and sep have their spines on the left.
+    (row("cap", ["neutral1n"]), row("cap", ["neutral2n"])),
     (reset_row("nmos"), reset_row("pmos")),
     *cap_rows("odd1", "odd2"),
     (slice_row("nmos", "odd1", "odd2"), slice_row("pmos", "odd1", "odd2")),
@@ -413,10 +422,12 @@ def capacitor(layout, channel, key, nets, frame):
     top, bottom = nets
 
     # Bottom plate tab
-    layout.box("metal5", 0, a + 0.5, 1.0, a + 2.2, frame)
-    layout.via(4, 0.5, a + 1.7, frame)
-    layout.via(3, 0.5, a + 1.7, frame)
-    layout.stub(channel, bottom, 0.5, a + 1.7, frame)
+    # Move it onto the plate's margin on a small unit, where it would meet the top plate's pad
+    left = 0.5 if a >= 4 else -0.1
+    layout.box("metal5", left - 0.5, a + 0.5, left + 0.5, a + 2.2, frame)
+    layout.via(4, left, a + 1.7, frame)
+    layout.via(3, left, a + 1.7, frame)
+    layout.stub(channel, bottom, left, a + 1.7, frame)
 
     # Top plate tab
     middle = a - 1.3
