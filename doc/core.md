@@ -16,11 +16,14 @@ The cell is a stack of bands. Each band holds a row of devices, a channel of hor
 | 2 | CMFB capacitors | PMOS loads (quarters, common centroid), cascode bias PMOS |
 | 3 | PMOS cascodes | NMOS cascodes |
 | 4 | tail, tail switches, cascode bias diode | input pairs (quarters, common centroid) |
-| 5 | reset switches of both stages, NMOS | the same, PMOS |
-| 6, 7 | stage-1 unit array | |
-| 8 | stage-1 switches, NMOS | stage-1 switches, PMOS |
-| 9, 10 | stage-2 unit array | |
-| 11 | stage-2 switches, NMOS | stage-2 switches, PMOS |
+| 5 | stage-1 neutralization capacitors | stage-2 neutralization capacitors |
+| 6 | reset switches of both stages, NMOS | the same, PMOS |
+| 7, 8 | stage-1 unit array | |
+| 9 | stage-1 switches, NMOS | stage-1 switches, PMOS |
+| 10, 11 | stage-2 unit array | |
+| 12 | stage-2 switches, NMOS | stage-2 switches, PMOS |
+
+The four neutralization capacitors, 2.56 um square, sit in band 5 just above the input pairs, where the summing nodes' spines pass anyway. Each one's top plate is on its summing node, and each sits on the side of that node's spine: the sop and sep capacitors on the left, the son and sen capacitors at the mirror places on the right. Only the cascode nodes' tracks cross the cell in that channel, since each capacitor's bottom plate goes to the cascode node of the other side.
 
 Each stage's eight 6 x 6 um units (two slices, Cs and Cf on each side) sit in a 2 x 4 array inside a ring of sixteen dummies, whose plates are tied to VSSA. Each plate kind's two units are point-symmetric about the array's centre, so Cs and Cf of both sides share one centroid:
 
@@ -67,13 +70,13 @@ Redraw doc/core.png with `$PYTHON_EXE layout/plot.py`, which needs the klayout P
 
 ## Results
 
-The figures are from the extracted layout of commit 168cef7 (ac65c48 draws the same), at VDDA 2.7 V for the settling row. runs/core.md has every run and its CPU time.
+The figures are from the extracted layout of commit 4237899, the first with the neutralization capacitors, at VDDA 2.7 V for the settling row. runs/core.md has every run and its CPU time.
 
 | Check or row | Limit | Figure | Status |
 |---|---|---|---|
 | drc | 0 errors | 0 errors | met |
 | lvs | match | match | met |
-| core_front.area_um2 | | 53992 um2 (119.0 x 453.9 um) | |
-| settling | 0.1% FS | 0.0831% at tt, 0.0707% at slow_cold, 0.0893% at fast_cold, 0.1137% at slow_hot | missed at slow_hot |
+| core_front.area_um2 | | 58337 um2 (119.0 x 490.4 um) | |
+| settling | 0.1% FS | 0.0186% at tt, 0.0225% at slow_cold, 0.0146% at slow_hot, 0.0161% at fast_cold | met at every corner |
 
-The wiring puts 49 to 55 fF on each summing node, 102 fF on each output and 20 to 53 fF on each bottom plate, far above the schematic's estimates (doc/failures/core-extracted-settling.md). The output common mode ends 13 to 23 mV from VCM on the extracted core, against 0.6 mV on the schematic.
+Before the neutralization capacitors, the layout of commit 168cef7 gave 0.0707 to 0.0893% at the other corners and missed the row at slow_hot with 0.1137% (doc/failures/core-extracted-settling.md). The wiring puts 54 to 61 fF on each summing node and 104 fF on each output, and at 168cef7 it put 20 to 53 fF on each bottom plate, far above the schematic's estimates. The output common mode ends 13 to 23 mV from VCM on the extracted core, against 0.6 mV on the schematic.

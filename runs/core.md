@@ -9,6 +9,7 @@ Each row is a run of signoff/core.toml on this branch, with the layout that `mak
 | 9af0482 | `--only drc,lvs` | DRC 0 errors; LVS match; area 54972 um2 | 10 s, 2 s |
 | 7ce13f2 | `--only lock,pex,lef` | pex passed; lock and lef not applicable (no ../shared/lock beside the worktree, no LEF) | 2 s |
 | 168cef7, ac65c48 | `--only drc,lvs` | DRC 0 errors; LVS match; area 53992 um2, 119.0 x 453.9 um | 10 s, 3 s |
+| 4237899 | `--only drc,lvs`, with the neutralization capacitors | DRC 0 errors; LVS match; area 58337 um2, 119.0 x 490.4 um | 9 s, 2 s |
 
 Every commit in the tables below passed DRC and LVS before its runs.
 
@@ -24,8 +25,9 @@ Every commit in the tables below passed DRC and LVS before its runs.
 | 9e6faf9 | minimum-width wiring, single-finger input quarters | 49, 50, 53, 55 fF | 100, 100 fF | 56 fF | not read |
 | 168cef7 | supply spines between the sensitive spines, free tracks by the cascode nodes | 49, 49, 53, 55 fF | 102, 103 fF | 57 fF | 1735 fF |
 | 1778834 | spines between the stubs (undone in ac65c48) | 48, 49, 52, 54 fF | 100, 101 fF | 56 fF | 1723 fF |
+| 4237899 | neutralization capacitors in a band above the input pairs | 54, 56, 60, 61 fF | 104, 105 fF | 57 fF | 1797 fF |
 
-The schematic estimated 8 fF on each summing node (4 fF a slice), 25 fF on each output (5 fF in the OTA and 20 fF of wires outside the core), and 3 fF on each bottom plate. At 168cef7 the bottom plates hold 20 to 53 fF each. Each output couples to the stage-2 summing node on its side by 4.1 fF at 9e6faf9 and 1778834, and by 0.03 fF at 168cef7.
+The schematic estimated 8 fF on each summing node (4 fF a slice), 25 fF on each output (5 fF in the OTA and 20 fF of wires outside the core), and 3 fF on each bottom plate. At 168cef7 the bottom plates hold 20 to 53 fF each. At 4237899 the wiring couples sop to xn by 1.79 fF and to xp by 1.77 fF, and son to xp by 2.86 fF and to xn by 2.05 fF, beside the 10.2 fF of each neutralization capacitor; the band adds 5 to 7 fF to each summing node, mostly to VSSA. Each output couples to the stage-2 summing node on its side by 4.1 fF at 9e6faf9 and 1778834, and by 0.03 fF at 168cef7.
 
 ## Settling
 
@@ -48,8 +50,12 @@ The schematic estimated 8 fF on each summing node (4 fF a slice), 25 fF on each 
 | 168cef7 | fast_cold | extracted | 0.0890 and 0.0893 | 20.4 | none | 139 s |
 | 1778834 | tt | extracted | 0.0832 and 0.0840 | 14.5 | 0.349 | 133 s |
 | 1778834 | slow_hot | extracted | 0.1152 and 0.1154 | 11.5 | 0.299 | 143 s |
+| 4237899 | tt | extracted | 0.01806 and 0.01861 | 16.1 | 0.349 | 146 s |
+| 4237899 | slow_cold | extracted | 0.02085 and 0.02251 | 23.2 | none | 157 s |
+| 4237899 | slow_hot | extracted | 0.01448 and 0.01456 | 13.4 | 0.299 | 161 s |
+| 4237899 | fast_cold | extracted | 0.01541 and 0.01607 | 20.3 | none | 151 s |
 
-The row's limit is 0.1% of full scale, so the layout of 168cef7 meets it at tt, slow_cold and fast_cold and misses it at slow_hot (doc/failures/core-extracted-settling.md). A cm_settle_us of "none" means that the output common mode was more than 20 mV from VCM at the last hold of a phase. The output common mode ends 13 to 23 mV from VCM on the extracted core, against 0.6 mV on the schematic; the row does not bind it.
+The row's limit is 0.1% of full scale, so the layout of 168cef7 meets it at tt, slow_cold and fast_cold and misses it at slow_hot (doc/failures/core-extracted-settling.md). The layout of 4237899, with the OTA's neutralization capacitors, meets it at every corner, with 0.0225% at slow_cold the largest figure. A cm_settle_us of "none" means that the output common mode was more than 20 mV from VCM at the last hold of a phase. The output common mode ends 13 to 23 mV from VCM on the extracted core, against 0.6 mV on the schematic; the row does not bind it.
 
 At 168cef7 and slow_hot the falling step reached -0.47972 V against -0.48086 V settled, and the rising step 0.47510 V against 0.47623 V. The schematic run at tt is the same deck on circuits/core_front.spice, which has no wire loads; the settling bench of signoff/napel.toml gave 0.0932 and 0.0934% at tt with the loads (runs/common_mode.md).
 

@@ -6,4 +6,4 @@ The drawn wiring loads the OTA more than the estimates did. Magic finds 49 to 55
 
 Cutting the wiring by about 8% (commit 9e6faf9) moved the figure from 0.1168 to 0.1111%, and placing the spines between the stubs (commit 1778834) gave 0.1154%. That layout, and 9e6faf9, also coupled each output to the stage-2 summing node on its side by 4.1 fF, in parallel with that stage's 108 fF Cf, which would cost stage 2 about 1.9% of gain; the supply spines between the sensitive spines of commit afdf989 take that coupling down to 0.03 fF, so the layout keeps them.
 
-The fix is not made. Two ways remain: draw each stage's switch rows in the same bands as its arrays, so that the bottom plates need no spines, or give the OTA more bandwidth at slow_hot. The neutralization capacitors planned for the OTA will move the figure too, and the settling row has to be run again on their layout.
+Most of the error was not slow settling but the leak of the sharing stage's residue through the input devices' overlap to the cascode nodes (doc/failures/ota-cascode-coupling.md). With the OTA's neutralization capacitors drawn (commit 4237899), the same bench gave 0.0186% at tt, 0.0225% at slow_cold, 0.0146% at slow_hot and 0.0161% at fast_cold, although the capacitors' band adds 5 to 7 fF to each summing node (runs/core.md).
