@@ -67,3 +67,14 @@ core_front lost its wire loads and the OTA its own three, so two benches of sign
 |---|---|---|---|---|
 | stability | tt | pm_deg 83.8 to 88.5; dc_gain_db 69.8; gbw_mhz 165.6; tail_headroom_mv 389 | pairs 88.4 and 87.4 deg, CM 86.0 and 83.8 deg; 69.8 dB | 38 s |
 | settling | tt, VDDA 2.7 V | error_pct_fs 0.0932 and 0.0935; tail_headroom_mv 353; cm_offset_mv 0.59; cm_settle_us 0.249 | 0.0932 and 0.0934; 345 mV; 1.44 mV; 0.249 | 123 s |
+
+## Layout fault
+
+tests/faults/swapped_array_slices.patch swaps the two stages' second slices between the unit arrays. The runs are on a copy of commit 4237899 with the patch, where `signoff run signoff/core.toml --only drc,lvs` gave 0 DRC errors and an LVS match, and Magic put 65.5 and 66.6 fF on sop and son. The settling rows are `signoff sim signoff/core.toml settling --corner CORNER` on the extracted copy.
+
+| Corner | error_pct_fs | Without the patch | Row | CPU time |
+|---|---|---|---|---|
+| tt | 0.09329 and 0.09453 | 0.01861 | met | 190 s |
+| slow_cold | 0.08099 and 0.08158 | 0.02251 | met | 168 s |
+| slow_hot | 0.12813 and 0.12829 | 0.01456 | missed | 197 s |
+| fast_cold | 0.10598 and 0.10653 | 0.01607 | missed | 164 s |
