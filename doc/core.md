@@ -66,7 +66,7 @@ signoff extract signoff/core.toml core_front
 signoff sim signoff/core.toml settling --corner tt
 ```
 
-Redraw doc/core.png with `$PYTHON_EXE layout/plot.py`, which needs the klayout Python module. `make layout` runs KLayout once for each PCell size (about 30 runs the first time, kept in build/layout/pcells) and writes build/gds/core_front.gds. The settling bench of signoff/core.toml, benches/core_settling.sp, is the settling bench of signoff/napel.toml with the core alone: it reads the other blocks' schematics itself, and carries the 20 fF output wires that stand outside the drawn cell. It does not print the tail headroom, since the extraction renumbers the devices.
+Redraw doc/core.png with `$PYTHON_EXE layout/plot.py`, which needs the klayout Python module. `make layout` runs KLayout once for each PCell size (about 30 runs the first time, kept in build/layout/pcells) and writes build/gds/core_front.gds. The settling bench of signoff/core.toml, benches/core_settling.sp, is the settling bench of signoff/napel.toml with the core alone: it reads the other blocks' schematics itself, and carries the 20 fF output wires that stand outside the drawn cell. It does not print the tail headroom, since the extraction renumbers the devices. signoff/core.toml also plants one layout fault, tests/faults/swapped_array_slices.patch, which swaps the two stages' second slices between the unit arrays: LVS still matches, and the settling row must then miss at one corner at least (runs/core.md).
 
 ## Results
 

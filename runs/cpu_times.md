@@ -32,5 +32,7 @@ Each figure is the CPU time of one ngspice run of one bench at one corner, one t
 | converter, 64 conversions (8.2 us) | tt, slow_cold, slow_hot, fast_cold in CI f0a22b0, whole sign-off on 8 cores | 2502, 2620, 2343, 2668 s | 4 |
 | crosstalk, with the neutralization capacitors | tt, slow_cold, slow_hot, fast_cold at VDDA 2.7 V (runs/neutralization.md) | 116 to 166 s | 4 |
 | settling, with the neutralization capacitors | tt, slow_cold, slow_hot, fast_cold at VDDA 2.7 V | 140 to 167 s | 4 |
-| gain, nominal sample, with the neutralization capacitors | tt, slow_cold, slow_hot, fast_cold, with other helpers' runs on the machine | 35 to 50 s | 400 |
+| gain, nominal sample, with the neutralization capacitors | tt, slow_cold, slow_hot, fast_cold, with other runs on the machine | 35 to 50 s | 400 |
 | stability, with the neutralization capacitors | tt, slow_cold, slow_hot, fast_cold | 47 to 57 s | 4 |
+| core settling, extracted core_front with the neutralization capacitors (signoff/core.toml) | tt, slow_cold, slow_hot, fast_cold at VDDA 2.7 V (runs/core.md) | 146 to 161 s | 4, and 4 for the layout fault |
+| core settling, extracted core_front with the layout fault | tt, slow_cold, slow_hot, fast_cold at VDDA 2.7 V (runs/core.md) | 164 to 197 s | |
