@@ -25,7 +25,7 @@ No layout and no model exist yet, so every figure below is from the schematic. T
 | power | 10 mW at tt | 1.86 mW (logic not included, since it runs in Icarus) | met | CI f0a22b0 |
 | settling | 0.1% FS, extracted | 0.0144% at fast_cold; 0.0016 to 0.0129% elsewhere; the core is not drawn yet | open | runs/neutralization.md, runs 11 to 14 |
 | crosstalk | 0.05% FS, extracted | 0.0145% at slow_hot; 0.0027 to 0.0133% elsewhere; the core is not drawn yet | open | runs/neutralization.md, runs 7 to 10 |
-| gain_error | 0.4%, 100 samples | 0.233% at fast_cold; nominal 0.075 to 0.087% at every corner | met | runs/neutralization.md, runs 15 to 18 and 23 |
+| gain_error | 0.4%, 100 samples | 0.239% over 100 samples at slow_cold and 0.233% at fast_cold, whose samples were run; nominal 0.075 to 0.087% at every corner | met | runs/neutralization.md, runs 15 to 18, 23 and 24 |
 | stability | 55 deg | 82.0 deg (common-mode loop at slow_cold) | met | runs/neutralization.md, runs 19 to 22 |
 | threshold | 60 mV, 100 samples | 31.5 mV | met | CI f0a22b0 |
 | sndr, agreement | 44 dB, 1 LSB | model not built | open | |

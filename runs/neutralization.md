@@ -45,5 +45,6 @@ Each run is `signoff sim signoff/napel.toml gain --corner CORNER --samples 100 -
 | Run | Corner | Worst sample | Mean error | Spread | Residue offset, sigma | Error against offset | CPU time |
 |---|---|---|---|---|---|---|---|
 | 23 | fast_cold | 0.233% (sample 55) | -0.085% | 0.054% | 8.4 mV | correlation 0.03 | 3778 s for 100 samples |
+| 24 | slow_cold | 0.239% (sample 55) | -0.091% | 0.054% | 7.3 mV | correlation 0.02 | 2928 s for 100 samples |
 
-Every sample is under the 0.4% limit. Before the capacitors, and before the lean up-shifter, the spread at fast_cold was 0.11% and followed the stage's offset in part; with them the spread is 0.054%, near the 0.06% that the capacitors' mismatch alone gives, and it no longer follows the offset. Since the spread fell to that of the capacitors' mismatch once the leak was cancelled, no other source of spread was looked for.
+Slow_cold has the largest nominal error and fast_cold had the worst samples before the capacitors, so both were run; tt and slow_hot were not. Every sample is under the 0.4% limit, and the same draw (sample 55) is the worst at both corners. Before the capacitors, and before the lean up-shifter, the spread at fast_cold was 0.11% and followed the stage's offset in part; with them the spread is 0.054%, near the 0.06% that the capacitors' mismatch alone gives, and it no longer follows the offset. Since the spread fell to that of the capacitors' mismatch once the leak was cancelled, no other source of spread was looked for.

@@ -25,7 +25,7 @@ The MIM capacitance moves by 10% with the passives' corner and the overlap does 
 | crosstalk, VDDA 2.7 V | 0.05% FS | 0.083 to 0.120% FS | 0.0027 to 0.0145% FS (slow_hot) |
 | settling, VDDA 2.7 V | 0.1% FS | 0.112% FS (fast_cold) | 0.0016 to 0.0144% FS (fast_cold) |
 | gain_error, nominal sample | 0.4% | -0.18 to -0.19% | -0.075 to -0.087% (slow_cold) |
-| gain_error, 100 samples | 0.4% | 0.466% at fast_cold before the lean up-shifter | 0.233% at fast_cold; mean -0.085%, spread 0.054% |
+| gain_error, 100 samples | 0.4% | 0.466% at fast_cold before the lean up-shifter | 0.239% at slow_cold and 0.233% at fast_cold; mean -0.091 and -0.085%, spread 0.054% |
 | stability | 55 deg | 81.8 deg (CM loop, slow_cold) | 82.0 deg (CM loop, slow_cold) |
 
 ## What is left
