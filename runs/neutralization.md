@@ -48,3 +48,13 @@ Each run is `signoff sim signoff/napel.toml gain --corner CORNER --samples 100 -
 | 24 | slow_cold | 0.239% (sample 55) | -0.091% | 0.054% | 7.3 mV | correlation 0.02 | 2928 s for 100 samples |
 
 Slow_cold has the largest nominal error and fast_cold had the worst samples before the capacitors, so both were run; tt and slow_hot were not. Every sample is under the 0.4% limit, and the same draw (sample 55) is the worst at both corners. Before the capacitors, and before the lean up-shifter, the spread at fast_cold was 0.11% and followed the stage's offset in part; with them the spread is 0.054%, near the 0.06% that the capacitors' mismatch alone gives, and it no longer follows the offset. Since the spread fell to that of the capacitors' mismatch once the leak was cancelled, no other source of spread was looked for.
+
+## Planted fault
+
+The fault tests/faults/nmos_cascode_length.patch must still fail the stability row. Run 25 is the stability bench at fast_cold on a scratch copy of the repository with the patch applied; it still applies, 16 lines further down.
+
+| Run | Bench | Corner | Figures | CPU time |
+|---|---|---|---|---|
+| 25 | stability, cascode-length fault | fast_cold | least margin 52.0 deg (53.7 deg before the capacitors), missed as the fault intends; 71.2 dB | 36 s |
+
+The patch's own text still gives the margins from before the capacitors; the other corners were not rerun.
