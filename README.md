@@ -31,7 +31,7 @@ No layout and no model exist yet, so every figure below is from the schematic. T
 | sndr, agreement | 44 dB, 1 LSB | model not built | open | |
 | test_mode, logic, flow | | not built | open | |
 
-Each OTA has cross-coupled neutralization capacitors that cancel the input devices' gate-drain overlap to the shared cascode nodes. Before them, that overlap carried about 0.1% of the sharing stage's residue into each hold, which missed the crosstalk row at every corner and the settling row at fast_cold (doc/failures/ota-cascode-coupling.md). The converter rows are from CI f0a22b0, before the capacitors, and have not been rerun with them.
+Each OTA has cross-coupled neutralization capacitors that cancel the input devices' gate-drain overlap to the shared cascode nodes. Before them, that overlap carried about 0.1% of the sharing stage's residue into each hold, which missed the crosstalk row at every corner and the settling row at fast_cold (doc/failures/ota-cascode-coupling.md). The converter rows are from CI f0a22b0, before the capacitors; with them, only a 16-conversion record at tt has been run (1 LSB, runs/converter.md, run 8).
 
 The converter meets its row because of three repairs. Each sub-ADC and the flash is now clocked by a strobe that rises only after the top plates of the stage sampling the same node are open (doc/failures/comparator-latch-edge.md). The OTA's common-mode feedback has a refresh set for each phase and holds the outputs within about 5 mV of VCM (doc/failures/ota-common-mode.md). Stage 1's reset switches are wider, and the bench takes the ideal quantizer's input where stage 1's charge is actually frozen, found from the summing node, and prints the tracking lag as `aperture_delay_ns`, 0.09 to 0.40 ns (doc/failures/sampling-instant.md). A power-up path in the ladder brings the taps and VCM within 1 mV by 0.9 us after the supply ramp at every corner (startup bench, runs/startup.md).
 

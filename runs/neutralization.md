@@ -58,3 +58,7 @@ The fault tests/faults/nmos_cascode_length.patch must still fail the stability r
 | 25 | stability, cascode-length fault | fast_cold | least margin 52.0 deg (53.7 deg before the capacitors), missed as the fault intends; 71.2 dB | 36 s |
 
 The patch's own text still gives the margins from before the capacitors; the other corners were not rerun.
+
+## Converter
+
+Run 26 is `NAPEL_CONVERSIONS=16 signoff sim signoff/napel.toml converter --corner tt` (runs/converter.md, run 8): 1 LSB of code error over 16 conversions, 1.861 mW, in 1317 CPU-s. The 64-conversion record and the other corners were not run with the capacitors.
