@@ -4,7 +4,7 @@ These runs size and check the cross-coupled neutralization capacitors of circuit
 
 ## Sizing
 
-Each capacitor is one cap_cmim, square, from each input gate to the opposite cascode node, with 2 fF of estimated bottom-plate wiring on each cascode node. Sizing runs 1 to 6 use scratch copies of the repository that differ only in the capacitors' side. The leak is the crosstalk bench's middle residue less the mean of its neighbours, with its sign, in % of full scale: positive when stage 1's residue follows the residue of stage 2, which it starts from. The figures without capacitors are from runs/common_mode.md.
+Each capacitor is one cap_cmim, square, from each input gate to the opposite cascode node, with 2 fF of estimated bottom-plate wiring on each cascode node. Sizing runs 1 to 6 use scratch copies of the repository that differ only in the capacitors' side length. The leak is the crosstalk bench's middle residue less the mean of its neighbours, with its sign, in % of full scale: positive when stage 1's residue follows the residue of stage 2, which it starts from. The figures without capacitors are from runs/common_mode.md, without the 2 fF on the cascode nodes.
 
 | Run | Capacitor | tt | slow_cold | slow_hot | fast_cold | CPU time |
 |---|---|---|---|---|---|---|
