@@ -4,7 +4,7 @@ These runs size and check the cross-coupled neutralization capacitors of circuit
 
 ## Sizing
 
-Each capacitor is one cap_cmim, square, from each input gate to the opposite cascode node, with 2 fF of estimated bottom-plate wiring on each cascode node. Sizing runs 1 to 6 use scratch copies of the repository that differ only in the capacitors' side. The leak is the crosstalk bench's middle residue less the mean of its neighbours, with its sign, in % of full scale: positive when stage 1's residue follows the residue of stage 2, which it starts from. The figures without capacitors are from runs/common_mode.md.
+Each capacitor is one cap_cmim, square, from each input gate to the opposite cascode node, with 2 fF of estimated bottom-plate wiring on each cascode node. Sizing runs 1 to 6 use scratch copies of the repository that differ only in the capacitors' side length. The leak is the crosstalk bench's middle residue less the mean of its neighbours, with its sign, in % of full scale: positive when stage 1's residue follows the residue of stage 2, which it starts from. The figures without capacitors are from runs/common_mode.md, without the 2 fF on the cascode nodes.
 
 | Run | Capacitor | tt | slow_cold | slow_hot | fast_cold | CPU time |
 |---|---|---|---|---|---|---|
@@ -45,5 +45,20 @@ Each run is `signoff sim signoff/napel.toml gain --corner CORNER --samples 100 -
 | Run | Corner | Worst sample | Mean error | Spread | Residue offset, sigma | Error against offset | CPU time |
 |---|---|---|---|---|---|---|---|
 | 23 | fast_cold | 0.233% (sample 55) | -0.085% | 0.054% | 8.4 mV | correlation 0.03 | 3778 s for 100 samples |
+| 24 | slow_cold | 0.239% (sample 55) | -0.091% | 0.054% | 7.3 mV | correlation 0.02 | 2928 s for 100 samples |
 
-Every sample is under the 0.4% limit. Before the capacitors, and before the lean up-shifter, the spread at fast_cold was 0.11% and followed the stage's offset in part; with them the spread is 0.054%, near the 0.06% that the capacitors' mismatch alone gives, and it no longer follows the offset. Since the spread fell to that of the capacitors' mismatch once the leak was cancelled, no other source of spread was looked for.
+Slow_cold has the largest nominal error and fast_cold had the worst samples before the capacitors, so both were run; tt and slow_hot were not. Every sample is under the 0.4% limit, and the same draw (sample 55) is the worst at both corners. Before the capacitors, and before the lean up-shifter, the spread at fast_cold was 0.11% and followed the stage's offset in part; with them the spread is 0.054%, near the 0.06% that the capacitors' mismatch alone gives, and it no longer follows the offset. Since the spread fell to that of the capacitors' mismatch once the leak was cancelled, no other source of spread was looked for.
+
+## Planted fault
+
+The fault tests/faults/nmos_cascode_length.patch must still fail the stability row. Run 25 is the stability bench at fast_cold on a scratch copy of the repository with the patch applied; it still applies, 16 lines further down.
+
+| Run | Bench | Corner | Figures | CPU time |
+|---|---|---|---|---|
+| 25 | stability, cascode-length fault | fast_cold | least margin 52.0 deg (53.7 deg before the capacitors), missed as the fault intends; 71.2 dB | 36 s |
+
+The patch's own text still gives the margins from before the capacitors; the other corners were not rerun.
+
+## Converter
+
+Run 26 is `NAPEL_CONVERSIONS=16 signoff sim signoff/napel.toml converter --corner tt` (runs/converter.md, run 8): 1 LSB of code error over 16 conversions, 1.861 mW, in 1317 CPU-s. The 64-conversion record and the other corners were not run with the capacitors.
