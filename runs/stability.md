@@ -24,9 +24,26 @@ The transient only sets the operating points at which the loops are measured. Th
 | gear, reltol 1e-4 | 10993 | 128 s | 176 s | 76.5235 deg |
 | trapezoidal, reltol 1e-3 | 4751 | 62 s | 129 s | 76.5234 deg |
 
+## Three OTAs, with the neutralization capacitors
+
+Each row is `signoff sim signoff/napel.toml stability --corner X` after the OTA's neutralization capacitors were merged, with trapezoidal integration. slow_hot was not run again.
+
+| Corner | OTA1 pair 1, pair 2 | OTA1 CM, phase 2 and 1 | OTA2 pair 1, pair 2 | OTA2 CM | OTA3 pair 1, pair 2 | OTA3 CM | Least | DC gain |
+|---|---|---|---|---|---|---|---|---|
+| tt | 88.0 (52), 86.2 (72) | 86.8 (49), 84.0 (66) | 88.8 (44), 88.8 (44) | 86.0 (61), 85.7 (60) | 88.8 (44), 85.5 (76) | 86.0 (61), 76.5 (107) | 76.5 | 69.6 dB |
+| slow_cold | 91.7 (58), 88.0 (82) | 85.2 (50), 81.4 (65) | 92.6 (49), 92.6 (49) | 85.9 (62), 85.3 (62) | 92.6 (49), 84.1 (86) | 86.0 (62), 74.0 (101) | 74.0 | 69.9 dB |
+| fast_cold | 85.9 (61), 83.9 (84) | 87.5 (55), 85.6 (74) | 86.8 (52), 86.7 (52) | 85.8 (70), 85.6 (70) | 86.8 (52), 83.6 (88) | 85.8 (70), 78.2 (125) | 78.2 | 69.5 dB |
+
 ## Planted fault
 
-The planted fault tests/faults/nmos_cascode_length.patch gives the NMOS cascodes a length of 4u/scale, which is 8 um at OTA2 and OTA3. It was run on a copy with the three-OTA bench. The least margin fell to 51.1 deg at tt (OTA3 pair 2) and 41.5 deg at fast_cold, so the fault is caught at both. At slow_hot the least margin was 62.8 deg, so it is not caught there.
+The planted fault tests/faults/nmos_cascode_length.patch gives the NMOS cascodes a length of 4u/scale, which is 8 um at OTA2 and OTA3. It was run on copies with the three-OTA bench, before and after the neutralization capacitors.
+
+| Corner | Least margin, before | Least margin, with the capacitors | Caught |
+|---|---|---|---|
+| tt | 51.1 deg (OTA3 pair 2) | 50.1 deg (OTA3 pair 2) | yes |
+| fast_cold | 41.5 deg | 40.1 deg | yes |
+| slow_hot | 62.8 deg | 61.6 deg | no |
+| slow_cold | not run | not run | |
 
 ## Output common mode of each OTA
 
