@@ -4,7 +4,6 @@ import math
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
@@ -669,15 +668,14 @@ def main():
     PCELLS.mkdir(parents=True, exist_ok=True)
     layout = Layout()
 
-    # Make the device PCells two at a time, then the taps, whose lengths follow the rows
+    # Make the device PCells, then the taps, whose lengths follow the rows
+    # Run KLayout one PCell at a time: two runs at once once clashed on a temporary file.
     keys = sorted({key_of(name) for band in BANDS for _, left, right in band for name in left + right})
-    with ThreadPoolExecutor(2) as pool:
-        for key, path in zip(keys, pool.map(device_pcell, keys)):
-            layout.read(key, path)
+    for key in keys:
+        layout.read(key, device_pcell(key))
     taps = tap_keys(layout)
-    with ThreadPoolExecutor(2) as pool:
-        for key, path in zip(taps, pool.map(tap_pcell, taps)):
-            layout.read(key, path)
+    for key in taps:
+        layout.read(key, tap_pcell(key))
 
     # Place, wire and write
     place(layout)
