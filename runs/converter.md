@@ -12,3 +12,5 @@ Each run below is the converter bench (benches/converter.py) on the schematic at
 | 6 | 8 conversions after a 1.5 us start-up, vectors saved selectively | errors -1, 0, -1, 0, +1, +1, 0, +2 LSB; 1.75 mW; VREFP - VREFN 0.4990 V on chip; sampling 1.35 ns after CLK falls; 1360 CPU-s | the flash and stage 6 misread residues near their thresholds (doc/failures/converter-threshold-common-mode.md) |
 | 7 | 64 conversions at each of the four corners, `signoff sim` on commit c47f819 with the gain bench change only beside it, four runs at once | 1 LSB at every corner; at tt the errors are +1 at +0.359 V on the falling slope and -1 at -0.359 V on the rising slope, every other code as ideal; 1.857 mW (tt), 1.259 (slow_cold), 1.293 (slow_hot), 2.216 (fast_cold); VREFP - VREFN 0.4988 to 0.4990 V; sampling 1.053 ns after CLK falls at tt (0.762 to 1.293 ns elsewhere); aperture delay 0.183 ns at tt (0.093 to 0.396 ns); 2252 CPU-s at tt, 2407 at slow_cold, 2141 at slow_hot, 2458 at fast_cold | met; the strobes after the top plates open, the two-set CMFB, the wider stage-1 reset switches, the bench's sampling instant from the summing node and the ladder's power-up path all went in before this run |
 | 8 | 16 conversions (NAPEL_CONVERSIONS=16), `signoff sim` at tt with the OTA's neutralization capacitors | 1 LSB; 1.861 mW; VREFP - VREFN 0.4990 V; sampling 1.061 ns after CLK falls; aperture delay 0.188 ns; 1317 CPU-s | met on the shorter record; the 64-conversion record and the other corners are not rerun with the capacitors |
+| 9 | 8 conversions (NAPEL_CONVERSIONS=8), `signoff sim` at slow_hot, front core from its extracted layout (commit c2904c1, with the neutralization capacitors drawn) | 1 LSB; 1.33 mW; VREFP - VREFN 0.4990 V; sampling 1.464 ns after CLK falls; aperture delay 0.396 ns; 739 CPU-s | met on the shorter record, extracted front core |
+| 10 | the same at fast_cold | 1 LSB; 2.26 mW; VREFP - VREFN 0.4988 V; sampling 0.784 ns after CLK falls; aperture delay 0.095 ns; 864 CPU-s | met on the shorter record, extracted front core |

@@ -78,3 +78,18 @@ tests/faults/swapped_array_slices.patch swaps the two stages' second slices betw
 | slow_cold | 0.08099 and 0.08158 | 0.02251 | met | 168 s |
 | slow_hot | 0.12813 and 0.12829 | 0.01456 | missed | 197 s |
 | fast_cold | 0.10598 and 0.10653 | 0.01607 | missed | 164 s |
+
+## Benches of signoff/napel.toml on the extracted core
+
+Once core_front has its layout key in signoff/napel.toml, every bench there simulates its extraction. Each row is `signoff sim signoff/napel.toml BENCH --corner CORNER` on the layout of commit c2904c1 (the same drawing as 4237899), with the crosstalk bench at VDDA 2.7 V.
+
+| Bench | Corner | Figure | Row | CPU time |
+|---|---|---|---|---|
+| crosstalk | tt | 0.0289% FS | met (0.05%) | about 150 s |
+| crosstalk | slow_cold | 0.0335% FS | met | about 150 s |
+| crosstalk | slow_hot | 0.0310% FS | met | about 150 s |
+| crosstalk | fast_cold | 0.0192% FS | met | about 150 s |
+| converter, 8 conversions | slow_hot | 1 LSB (runs/converter.md, run 9) | met on the shorter record | 739 s |
+| converter, 8 conversions | fast_cold | 1 LSB (runs/converter.md, run 10) | met on the shorter record | 864 s |
+
+The crosstalk on the extracted core is about twice the schematic's 0.003 to 0.015% (runs/neutralization.md), and its CPU times were not timed one by one: the four runs took about 10 minutes in a row.
