@@ -85,11 +85,11 @@ Once core_front has its layout key in signoff/napel.toml, every bench there simu
 
 | Bench | Corner | Figure | Row | CPU time |
 |---|---|---|---|---|
-| crosstalk | tt | 0.0289% FS | met (0.05%) | about 150 s |
-| crosstalk | slow_cold | 0.0335% FS | met | about 150 s |
-| crosstalk | slow_hot | 0.0310% FS | met | about 150 s |
-| crosstalk | fast_cold | 0.0192% FS | met | about 150 s |
+| crosstalk | tt | 0.0289% FS | met (0.05%) | about 165 s |
+| crosstalk | slow_cold | 0.0335% FS | met | about 165 s |
+| crosstalk | slow_hot | 0.0310% FS | met | about 165 s |
+| crosstalk | fast_cold | 0.0192% FS | met | about 165 s |
 | converter, 8 conversions | slow_hot | 1 LSB (runs/converter.md, run 9) | met on the shorter record | 739 s |
 | converter, 8 conversions | fast_cold | 1 LSB (runs/converter.md, run 10) | met on the shorter record | 864 s |
 
-The crosstalk on the extracted core is about twice the schematic's 0.003 to 0.015% (runs/neutralization.md), and its CPU times were not timed one by one: the four runs took about 10 minutes in a row.
+The crosstalk on the extracted core is about twice the schematic's 0.003 to 0.015% (runs/neutralization.md), and its CPU times were not timed one by one: the four runs took about 11 minutes in a row.
