@@ -18,15 +18,21 @@ rrefp referencep vrefp 50
 rrefn referencen vrefn 50
 xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 0 ladder
 
-* Clock at VDDA with real edges
+* Clock through the comparator strobes
 * No kit standard cell takes VDDA, so two hv inverters at the rated lengths stand in for the
-* output stage of the up-shifter. Rising edges at 4 ns and every 5 ns after, high for 2.5 ns
-vstrobe strobe 0 pulse(0 {vdd} 3.8n 200p 200p 2.3n 5n)
-xbuffer1 strobeb strobe 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xbuffer2 strobeb strobe vclock vclock sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xdrive1 clk strobeb 0 0 sg13_hv_nmos w=3u l=0.6u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
-xdrive2 clk strobeb vclock vclock sg13_hv_pmos w=6u l=0.5u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
-xwclk clk 0 cparasitic c=20f
+* phase's up-shifter. The sub-ADC pair and the flash each get their own strobe block, as in the
+* converter, so the comparators see the strobe's edges. The phase falls at 4 ns and every 5 ns
+* after and stays low for 2.5 ns; each strobe rises a few hundred ps after it falls
+vphase phasesource 0 pulse({vdd} 0 3.8n 200p 200p 2.3n 5n)
+xbuffer1 phaseb phasesource 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xbuffer2 phaseb phasesource vclock vclock sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xdrive1 phase phaseb 0 0 sg13_hv_nmos w=3u l=0.6u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xdrive2 phase phaseb vclock vclock sg13_hv_pmos w=6u l=0.5u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+* The phase net's 1 pF, scaled by the driver's 6u against the up-shifter's 45u, gives the
+* strobes the phase's edges
+xwphase phase 0 cparasitic c=130f
+xstrobe phase clk vclock 0 strobe
+xstrobeflash phase flashclk vclock 0 strobe
 
 * Sub-ADC pair at +Vref/4 and -Vref/4
 vinp0 sourcep0 0 pwl(0 1.5625 1 1.5625)
@@ -49,21 +55,21 @@ vinp2 sourcep2 0 pwl(0 1.375 1 1.375)
 vinn2 sourcen2 0 pwl(0 1.625 1 1.625)
 rinp2 sourcep2 inp2 50
 rinn2 sourcen2 inn2 50
-xcomparator2 inp2 inn2 tap2 tap6 clk latch2 latchn2 vdda 0 comparator
+xcomparator2 inp2 inn2 tap2 tap6 flashclk latch2 latchn2 vdda 0 comparator
 xshifter2 latch2 out2 vdda vddd 0 down_shifter
 
 vinp3 sourcep3 0 pwl(0 1.5 1 1.5)
 vinn3 sourcen3 0 pwl(0 1.5 1 1.5)
 rinp3 sourcep3 inp3 50
 rinn3 sourcen3 inn3 50
-xcomparator3 inp3 inn3 vcm vcm clk latch3 latchn3 vdda 0 comparator
+xcomparator3 inp3 inn3 vcm vcm flashclk latch3 latchn3 vdda 0 comparator
 xshifter3 latch3 out3 vdda vddd 0 down_shifter
 
 vinp4 sourcep4 0 pwl(0 1.625 1 1.625)
 vinn4 sourcen4 0 pwl(0 1.375 1 1.375)
 rinp4 sourcep4 inp4 50
 rinn4 sourcen4 inn4 50
-xcomparator4 inp4 inn4 tap6 tap2 clk latch4 latchn4 vdda 0 comparator
+xcomparator4 inp4 inn4 tap6 tap2 flashclk latch4 latchn4 vdda 0 comparator
 xshifter4 latch4 out4 vdda vddd 0 down_shifter
 
 * Logic loads
@@ -91,8 +97,17 @@ let low = ideal - 0.128
 let high = ideal + 0.128
 let middle = ideal
 
-* Bisect every threshold at once
-* One transient: each strobe is read 3.8 ns after its rising edge, while the SR latch holds it,
+* Common modes of the signal pair
+* The OTA outputs that the sub-ADCs and the flash read stay within 20 mV of VCM, so each
+* threshold is found at VCM and at both ends of that range
+let common = vector(3)
+let common[0] = 1.5
+let common[1] = 1.48
+let common[2] = 1.52
+echo "comparator bench: signal common modes 1.5, 1.48 and 1.52 V"
+
+* Bisect every threshold at once at VCM
+* One transient: each strobe is read 3.8 ns after its phase falls, while the SR latch holds it,
 * and the next input is set during the reset that follows
 let strobes = 0
 let misread = 0
@@ -100,11 +115,13 @@ let edge = 4e-9
 let check = edge + 3.8e-9
 stop when time > $&check
 * Cap steps at 100 ps, the setting on which the thresholds were recorded
-tran 100p 52.8n 0 100p
+* Strobes 1 to 8 bisect at VCM, 9 and 10 time the decision, 11 to 21 bisect at the other two
+tran 100p 107.8n 0 100p
 while strobes < 8
   delete all
   let last = length(time) - 1
   let clocklow = v(vdda)[last] / 2 - v(clk)[last]
+  let flashlow = v(vdda)[last] / 2 - v(flashclk)[last]
   foreach k 0 1 2 3 4
     let decided = v(out$k)[last] - v(vddd)[last] / 2
     if decided gt 0
@@ -114,11 +131,11 @@ while strobes < 8
     end
   end
   let strobes = strobes + 1
-  if clocklow lt 0
+  if clocklow lt 0 or flashlow lt 0
     let misread = misread + 1
-    echo "comparator bench: strobe $&strobes was read while the clock was high"
+    echo "comparator bench: strobe $&strobes was read while a clock was high"
   end
-  echo "comparator bench: bisection strobe $&strobes of 8 read"
+  echo "comparator bench: bisection strobe $&strobes of 21 read"
   if strobes < 8
     let middle = (low + high) / 2
     foreach k 0 1 2 3 4
@@ -153,26 +170,106 @@ foreach n 0 1
     alter @vinp{$k}[pwl] = [ 0 $&plus 1 $&plus ]
     alter @vinn{$k}[pwl] = [ 0 $&minus 1 $&minus ]
   end
-  if $n = 0
-    let check = check + 5e-9
-    stop when time > $&check
-  end
+  let check = check + 5e-9
+  stop when time > $&check
   resume
   delete all
+  let strobes = strobes + 1
+end
+
+* Bisect again at VCM - 20 mV and VCM + 20 mV
+* The threshold moves with the signal common mode, nearly in proportion, by up to 18 mV at
+* 20 mV in the nominal runs. Six strobes in 32 mV on either side of the threshold at VCM keep
+* the 1 mV step of the first search at VCM - 20 mV; five strobes in 16 mV on either side of its
+* mirror image about the threshold at VCM do the same at VCM + 20 mV. A threshold that ends
+* within 1 mV of its window's edge may lie outside it, and voids the run
+let thresholds = vector(15)
+let clipped = 0
+foreach k 0 1 2 3 4
+  let thresholds[$k] = threshold[$k]
+end
+foreach round 1 2
+  let cm = common[$round]
+  let centre = threshold
+  let half = 0.032
+  let rounds = 6
+  if $round = 2
+    foreach k 0 1 2 3 4
+      let centre[$k] = 2 * threshold[$k] - thresholds[5 + $k]
+    end
+    let half = 0.016
+    let rounds = 5
+  end
+  let low = centre - half
+  let high = centre + half
+  let steps = 0
+  while steps < rounds
+    let middle = (low + high) / 2
+    foreach k 0 1 2 3 4
+      let plus = cm + middle[$k] / 2
+      let minus = cm - middle[$k] / 2
+      alter @vinp{$k}[pwl] = [ 0 $&plus 1 $&plus ]
+      alter @vinn{$k}[pwl] = [ 0 $&minus 1 $&minus ]
+    end
+    let check = check + 5e-9
+    stop when time > $&check
+    resume
+    delete all
+    let last = length(time) - 1
+    let clocklow = v(vdda)[last] / 2 - v(clk)[last]
+    let flashlow = v(vdda)[last] / 2 - v(flashclk)[last]
+    foreach k 0 1 2 3 4
+      let decided = v(out$k)[last] - v(vddd)[last] / 2
+      if decided gt 0
+        let high[$k] = middle[$k]
+      else
+        let low[$k] = middle[$k]
+      end
+    end
+    let steps = steps + 1
+    let strobes = strobes + 1
+    if clocklow lt 0 or flashlow lt 0
+      let misread = misread + 1
+      echo "comparator bench: strobe $&strobes was read while a clock was high"
+    end
+    echo "comparator bench: bisection strobe $&strobes of 21 read"
+  end
+  foreach k 0 1 2 3 4
+    let found = (low[$k] + high[$k]) / 2
+    let thresholds[5 * $round + $k] = found
+    if abs(found - centre[$k]) gt half - 0.001
+      let clipped = clipped + 1
+    end
+  end
 end
 
 * Report each threshold error
-* A strobe read while the clock was high may hold no decision, so its run prints no threshold
+* Each comparator's error is the worst over the three common modes. A strobe read while the
+* clock was high may hold no decision, so its run prints no threshold
 foreach k 0 1 2 3 4
-  let found = threshold[$k] * 1000
-  let error = 1000 * (threshold[$k] - ideal[$k])
-  echo "comparator $k: threshold $&found mV"
-  if misread = 0
+  let error = 0
+  foreach round 0 1 2
+    let found = 1000 * thresholds[5 * $round + $k]
+    let cm = common[$round]
+    echo "comparator $k: threshold $&found mV at a common mode of $&cm V"
+    let deviation = found - 1000 * ideal[$k]
+    if abs(deviation) gt abs(error)
+      let error = deviation
+    end
+  end
+  if misread = 0 and clipped = 0
     echo "threshold_error_mv = $&error"
   end
 end
 if misread gt 0
   echo "comparator bench: $&misread strobes were misread, so no threshold error is printed"
+end
+if clipped gt 0
+  echo "comparator bench: $&clipped thresholds reached the edge of their window, so no threshold error is printed"
+end
+foreach round 0 1 2
+  let cm = common[$round]
+  echo "common_mode_v = $&cm"
 end
 
 * Decision time at 1 LSB of overdrive
@@ -187,19 +284,23 @@ let strobe10 = edge + 9 * 5e-9 - 0.3e-9
 let decision = 0
 let edges = 0
 foreach k 0 1 2 3 4
+  set clock = clk
+  if $k gt 1
+    set clock = flashclk
+  end
   foreach n 0 1
     let start = strobe9 + $n * 5e-9
     let rise = (first[$k] * (1 - 2 * $n)) gt 0
     let wrong = (time gt start) * (time lt (start + 3.8e-9)) * ((v(out$k) lt halfd) eq rise)
-    let clockup = (time gt start) * (v(clk) gt halfa)
+    let clockup = (time gt start) * (v($clock) gt halfa)
     let i = vecmin(index + 1e9 * (1 - clockup))
     let j = vecmax(index * wrong) + 1
     let delay = -1
     if vecmax(wrong) gt 0
       let settled = (v(out$k)[j] - halfd) * (2 * rise - 1)
       if settled gt 0
-        let slope = (v(clk)[i] - v(clk)[i - 1]) / (time[i] - time[i - 1])
-        let tclock = time[i] - (v(clk)[i] - halfa) / slope
+        let slope = (v($clock)[i] - v($clock)[i - 1]) / (time[i] - time[i - 1])
+        let tclock = time[i] - (v($clock)[i] - halfa) / slope
         let slope = (v(out$k)[j] - v(out$k)[j - 1]) / (time[j] - time[j - 1])
         let toutput = time[j] - (v(out$k)[j] - halfd) / slope
         let delay = (toutput - tclock) * 1e9
@@ -248,6 +349,7 @@ set positive = ( inp0 inp1 inp2 inp3 inp4 )
 set negative = ( inn0 inn1 inn2 inn3 inn4 )
 set referencep = ( tap5 tap3 tap2 vcm tap6 )
 set referencen = ( tap3 tap5 tap6 vcm tap2 )
+set clocks = ( clk clk flashclk flashclk flashclk )
 let i = 1
 while i <= 5
   let k = i - 1
@@ -259,11 +361,12 @@ while i <= 5
   set op = latch$&k
   set on = latchn$&k
   set sh = xshifter$&k
-  set gates = ( $gates clk clk $ip $ip $in $in $rn $rn $rp $rp )
+  set ck = $clocks[$&i]
+  set gates = ( $gates $ck $ck $ip $ip $in $in $rn $rn $rp $rp )
   set terminals = ( $terminals {$c}.tail ground {$c}.drainp {$c}.tail {$c}.drainn {$c}.tail {$c}.drainp {$c}.tail {$c}.drainn {$c}.tail )
   set gates = ( $gates {$c}.resetn {$c}.resetn {$c}.setn {$c}.setn {$c}.resetn {$c}.resetn {$c}.setn {$c}.setn )
   set terminals = ( $terminals {$c}.setn {$c}.drainp {$c}.resetn {$c}.drainn {$c}.setn vdda {$c}.resetn vdda )
-  set gates = ( $gates clk clk clk clk clk clk clk clk )
+  set gates = ( $gates $ck $ck $ck $ck $ck $ck $ck $ck )
   set terminals = ( $terminals {$c}.setn vdda {$c}.resetn vdda {$c}.drainp vdda {$c}.drainn vdda )
   set gates = ( $gates {$c}.setn {$c}.setn {$c}.setn {$c}.setn {$c}.resetn {$c}.resetn {$c}.resetn {$c}.resetn )
   set terminals = ( $terminals {$c}.set ground {$c}.set vdda {$c}.reset ground {$c}.reset vdda )
@@ -275,6 +378,18 @@ while i <= 5
   set terminals = ( $terminals vdda $op vdda $on )
   set gates = ( $gates $op $op $op $op $op $op {$sh}.inb {$sh}.inb )
   set terminals = ( $terminals {$sh}.inb ground {$sh}.inb vdda {$sh}.middle ground vddd {$sh}.middle )
+  let i = i + 1
+end
+
+* Gate and terminals of every hv device in the two strobes
+set blocks = ( xstrobe xstrobeflash )
+set blockclocks = ( clk flashclk )
+let i = 1
+while i <= 2
+  set s = $blocks[$&i]
+  set out = $blockclocks[$&i]
+  set gates = ( $gates phase phase phase {$s}.sensed {$s}.sensed {$s}.sensed {$s}.inner {$s}.inner {$s}.inner )
+  set terminals = ( $terminals {$s}.sensed ground vclock {$s}.inner ground vclock $out ground vclock )
   let i = i + 1
 end
 

@@ -31,6 +31,13 @@ xm10 resetn clk vdda vdda sg13_hv_pmos w=1.5u l=0.5u ng=1 as=0.6p ad=0.6p ps=3.8
 xm11 drainp clk vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xm12 drainn clk vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
+* Latch node equalizer
+* At reset the losing node and both drains rise 3.6 V in 0.15 ns at fast_cold, and their swing
+* couples through the cross-coupled pair into the winning node, which went 0.26 V above VDDA.
+* Tying the two nodes together while the clock is low shares that charge. 0.5u, since its gate
+* overlap adds to the clock's kick into both nodes as the strobe rises
+xm27 setn clk resetn vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
 * Latch node buffers
 * Equal inverter loads keep the last decision out of the next one. Driving the SR latch from
 * the latch nodes directly gave 6 mV of hysteresis through the Miller charge of its gates
@@ -54,9 +61,11 @@ xm24 outn outp stackn vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u
 
 * Rising-edge pull-ups
 * Lift the rising output one stage after its buffer, ahead of the series PMOS of the NOR.
-* They reach VDDA - Vth, past the down-shifter threshold, and save 0.2 ns at slow_hot
-xm25 vdda set outp vssa sg13_hv_nmos w=1.5u l=0.6u ng=1 as=0.6p ad=0.6p ps=3.8u pd=3.8u
-xm26 vdda reset outn vssa sg13_hv_nmos w=1.5u l=0.6u ng=1 as=0.6p ad=0.6p ps=3.8u pd=3.8u
+* They reach VDDA - Vth, past the down-shifter threshold, and save time at slow_hot.
+* 1u, not 1.5u: when the output already holds the decision, the buffer's full swing couples
+* through the gate overlap into it, and 1.5u lifted it 0.1 V above VDDA at fast_cold
+xm25 vdda set outp vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xm26 vdda reset outn vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * Wire loads
 xw1 outp vssa cparasitic c=2f

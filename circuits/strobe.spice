@@ -18,9 +18,13 @@ xs2n inner sensed vssa vssa sg13_hv_nmos w=3u l=0.6u ng=1 as=1.2p ad=1.2p ps=6.8
 xs2p inner sensed vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * Drive the comparator clocks
-* Sized for the flash's three comparators, about 0.15 pF of tail and reset gates
+* For up to three comparators, about 0.15 pF of tail and reset gates. P 3u, not 12u: the
+* rising edge couples through the reset switches' gate overlap into the precharged latch nodes,
+* and 12u lifted them 0.16 V above VDDA at fast_cold. The tail turns on early in the edge, so
+* the weaker pull-up cost 0.03 ns of decision time at slow_hot. N 4u ends the strobe fast
+* enough to reset the comparators within the comparator bench's 5 ns period at slow_hot
 xs3n strobe inner vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xs3p strobe inner vdda vdda sg13_hv_pmos w=12u l=0.5u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
+xs3p strobe inner vdda vdda sg13_hv_pmos w=3u l=0.5u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
 
 * Wire loads
 xw1 sensed vssa cparasitic c=2f

@@ -3,23 +3,31 @@
 * Node a is low while in is high, node b high, and each drives its output
 * through one inverter. Rising outputs follow the fast pull-down of the latch
 * and falling outputs its slower pull-up. For DAC switch gates of up to 0.3 pF,
-* with ten devices against the up-shifter's twenty.
+* with fourteen devices against the up-shifter's twenty-four.
 .subckt up_shifter_dac in out outb vddd vdda vssa
 
 * Complement the input at VDDD
-* The weak pull-down lets inb fall slowly, so that xnb's channel charge drains
-* to ground: a fast fall drove node b 0.12 V below ground at fast_cold. The
-* strong pull-up turns xnb on early, 0.2 ns sooner at slow_hot.
-xin inb in vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Each pull-down's gate rises fast and falls slowly, so the pull-down that turns off still
+* holds its node low while the other node falls, and its channel charge drains to ground.
+* With plain inverters both nodes went 0.2 V below ground at fast_cold. The 0.3/0.5 um
+* pull-down keeps xnb on while node a falls.
+xin inb in vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xip inb in vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* Drive the pull-down of node a
+* Two inverters, so that xna turns off only after inb has risen and node b has fallen
+xan1 inbuf in vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xap1 inbuf in vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xan2 ina inbuf vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xap2 ina inbuf vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 
 * Latch pull-downs
 * 23 uA/um at 1.08 V gate drive (ss, 85 C): 12u outdrive the pull-up about 2.7:1
 * and still flip the latch at sf, -40 C, VDDA 3.6 V and VDDD 1.08 V. L 0.45u, as
 * the gate sees VDDD only.
-* Turning off, xna injects its channel charge into node a, 0.21 V below ground
-* at fast_cold; 16u gave 0.24 V and a larger gate-source voltage than the up-shifter's.
-xna a in vssa vssa sg13_hv_nmos w=12u l=0.45u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
+* Driven from the input directly, xna injected its channel charge into node a,
+* 0.21 V below ground at fast_cold; 16u gave 0.24 V.
+xna a ina vssa vssa sg13_hv_nmos w=12u l=0.45u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
 xnb b inb vssa vssa sg13_hv_nmos w=12u l=0.45u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
 
 * Cross-coupled pull-ups
