@@ -250,8 +250,9 @@ foreach k 0 1 2 3 4
   let error = 0
   foreach round 0 1 2
     let found = 1000 * thresholds[5 * $round + $k]
+    let shown = floor(found * 10 + 0.5) / 10
     let cm = common[$round]
-    echo "comparator $k: threshold $&found mV at a common mode of $&cm V"
+    echo "comparator $k: threshold $&shown mV at a common mode of $&cm V"
     let deviation = found - 1000 * ideal[$k]
     if abs(deviation) gt abs(error)
       let error = deviation

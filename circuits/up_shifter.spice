@@ -6,19 +6,22 @@
 .subckt up_shifter in out outb vddd vdda vssa
 
 * Complement the input at VDDD
-* Each pull-down's gate rises fast and falls slowly, so the pull-down that turns off still
-* holds its node low while the other node falls, and its channel charge drains to ground.
-* With plain inverters both nodes went 0.2 V below ground at fast_cold. The 0.3/0.5 um
-* pull-down keeps xnb on while node a falls.
-xin inb in vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xip inb in vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* Each pull-down's gate falls slowly, so the pull-down that turns off still holds its
+* node low while the other node falls, and its channel charge drains to ground. With
+* plain inverters the low node went 0.2 V below ground at fast_cold. The 0.3/0.7 um
+* pull-down keeps xnb on while node a falls. The 0.8u pull-up turns xnb on slowly enough
+* that its gate overlap lifts node b less than 0.1 V above VDDA at fast_cold.
+xin inb in vssa vssa sg13_lv_nmos w=0.3u l=0.7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xip inb in vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * Drive the pull-down of node a
-* Two inverters, so that xna turns off only after inb has risen and node b has fallen
+* Two inverters, so that xna turns off only after inb has risen and node b has fallen.
+* The 0.3/0.6 um pull-down holds ina up while node b falls, and the 0.6u pull-up keeps
+* the overlap kick into node a under 0.1 V, as for node b.
 xan1 inbuf in vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xap1 inbuf in vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-xan2 ina inbuf vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xap2 ina inbuf vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xan2 ina inbuf vssa vssa sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xap2 ina inbuf vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Latch pull-downs
 * 23 uA/um at 1.08 V gate drive (ss, 85 C); 6u outdrives the pull-up about 2:1

@@ -5,3 +5,7 @@ The first comparator bench ran a separate short transient for each bisection str
 Every supply ramp kicked the reference taps by several millivolts, and the strobe came long before the taps had recovered. The slow level shifter left the StrongARM nodes partly charged at the next strobe, which gave the comparators a memory of the previous decision.
 
 The bench now runs one transient. It stops 3.8 ns after each strobe, reads the held decision, sets the next input through `alter` during the reset and resumes, so the ramp happens once and the taps are in their strobing state. The clock comes from two hv inverters on VDDA, and the bench prints no threshold if any strobe is read while the clock is high.
+
+## Outcome
+
+The bench now feeds the phase from the two hv inverters into two strobe blocks (circuits/strobe.spice), one for the sub-ADC pair and one for the flash, as the converter does, so the comparators see the strobe's edges and the strobes' own hv gates are probed (comparator-latch-overshoot.md).

@@ -5,3 +5,7 @@ The phases bench printed a largest hv gate-source voltage of 3.63 V at tt (VDDA 
 The cause is coupling. When one latch node falls fast, its swing of VDDA couples through the gate-drain capacitance of the pull-up into the other node, which sits low. That node is held at that moment only by a pull-down whose gate is turning off.
 
 Cross-coupled hv NMOS keepers (0.5/0.6 um) now hold the low node while the other falls. They add no contention, because the keeper on the node being pulled down is already off. The undershoot fell to about 0.2 V, and the figure to 3.49 V at tt. Buffering the input so that each pull-down turns on before the other turns off removed the undershoot on only one side, so it was not kept. The remaining overshoot is printed by the bench at fast_cold.
+
+## Outcome
+
+The keepers left about 0.2 V, and slow gate falls on both pull-downs replaced the buffer that was tried here (up_shifter-pull-down-hand-over.md).
