@@ -178,7 +178,7 @@ foreach n 0 1
 end
 
 * Bisect again at VCM - 20 mV and VCM + 20 mV
-* The threshold moves with the signal common mode, nearly in proportion, by up to 18 mV at
+* The threshold moves with the signal common mode, nearly in proportion, by up to 20 mV at
 * 20 mV in the nominal runs. Six strobes in 32 mV on either side of the threshold at VCM keep
 * the 1 mV step of the first search at VCM - 20 mV; five strobes in 16 mV on either side of its
 * mirror image about the threshold at VCM do the same at VCM + 20 mV. A threshold that ends

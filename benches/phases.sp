@@ -333,6 +333,54 @@ foreach inst xsdp xsdn xsdz
   end
 end
 
+* Take each hv gate against its drain as well
+* A drain need not sit on a rail: a latch node above VDDA faces the other node near ground
+* across the gate of a pull-up or keeper, and a pull-down's gate faces its latch node.
+set shifters = ( xsp1 xsp1d xsp2 xsp2d xsp1dn xsp2dn )
+set trues = ( phi1 phi1d phi2 phi2d phi1dn phi2dn )
+set complements = ( phi1b phi1db phi2b phi2db phi1dnb phi2dnb )
+let i = 1
+while i <= 6
+  set s = $shifters[$&i]
+  set o = $trues[$&i]
+  set ob = $complements[$&i]
+  set gates = ( {$s}.ina {$s}.inb {$s}.b {$s}.a {$s}.a {$s}.o1 {$s}.o2 {$s}.b {$s}.c1 {$s}.c2 )
+  set drains = ( {$s}.a {$s}.b {$s}.a {$s}.b {$s}.o1 {$s}.o2 $o {$s}.c1 {$s}.c2 $ob )
+  let j = 1
+  while j <= 10
+    set g = $gates[$&j]
+    set d = $drains[$&j]
+    let value = vecmax(abs(v($g) - v($d)))
+    if value gt vgs_max
+      let vgs_max = value
+    end
+    let j = j + 1
+  end
+  let i = i + 1
+end
+set shifters = ( xsdp xsdn xsdz )
+set trues = ( sp sn sz )
+set complements = ( spb snb szb )
+let i = 1
+while i <= 3
+  set s = $shifters[$&i]
+  set o = $trues[$&i]
+  set ob = $complements[$&i]
+  set gates = ( {$s}.ina {$s}.inb {$s}.b {$s}.a {$s}.a {$s}.b )
+  set drains = ( {$s}.a {$s}.b {$s}.a {$s}.b $o $ob )
+  let j = 1
+  while j <= 6
+    set g = $gates[$&j]
+    set d = $drains[$&j]
+    let value = vecmax(abs(v($g) - v($d)))
+    if value gt vgs_max
+      let vgs_max = value
+    end
+    let j = j + 1
+  end
+  let i = i + 1
+end
+
 * Average the supplies over the last two periods
 meas tran ia avg i(vdda) from=350n to=550n > /dev/null
 meas tran id avg i(vddd) from=350n to=550n > /dev/null

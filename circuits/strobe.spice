@@ -21,8 +21,9 @@ xs2p inner sensed vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.6p ad=1.6p ps=8.8
 * For up to three comparators, about 0.15 pF of tail and reset gates. P 3u, not 12u: the
 * rising edge couples through the reset switches' gate overlap into the precharged latch nodes,
 * and 12u lifted them 0.16 V above VDDA at fast_cold. The tail turns on early in the edge, so
-* the weaker pull-up cost 0.03 ns of decision time at slow_hot. N 4u ends the strobe fast
-* enough to reset the comparators within the comparator bench's 5 ns period at slow_hot
+* the comparator bench's decision time at slow_hot is 1.18 ns, against 1.14 ns with its
+* earlier clock. N 4u ends the strobe soon enough to reset the comparators within the
+* comparator bench's 5 ns period at slow_hot
 xs3n strobe inner vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xs3p strobe inner vdda vdda sg13_hv_pmos w=3u l=0.5u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
 

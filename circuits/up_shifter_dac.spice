@@ -19,7 +19,7 @@ xip inb in vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * Drive the pull-down of node a
 * Two inverters, so that xna turns off only after inb has risen and node b has fallen.
 * The 0.3/0.5 um pull-down holds ina up while node b falls. The 1.2u pull-up, twice the
-* up-shifter's, lifts node a 0.07 V above VDDA at fast_cold.
+* up-shifter's, lifts node a less than 0.08 V above VDDA at fast_cold.
 xan1 inbuf in vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xap1 inbuf in vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 xan2 ina inbuf vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

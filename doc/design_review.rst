@@ -61,8 +61,9 @@ case whose bench is not built yet says so and stands in signoff/pending.
      - Those devices use the rated lengths (NMOS 0.6 um, PMOS 0.5 um); fast_cold benches
        print the largest gate-source voltage; the datasheet states the reliance on the
        rating's tolerance above 3.3 V.
-     - comparator and phases benches print ``vgs_max_v``: run; 3.86 V at fast_cold, from
-       overshoot of the latch and shifter nodes, which stays open
+     - comparator and phases benches print ``vgs_max_v``: run; 3.69 V and 3.71 V at
+       fast_cold (runs/overstress.md); the up-shifter's pull-ups and keepers still see
+       0.11 V over VDDA from gate to drain, which stays open
    * - 7
      - In the stability deck the summing, DAC and CMFB nodes connect only to capacitors
        and off switches, so gmin sets the operating point and the loop gain can describe
@@ -77,7 +78,7 @@ case whose bench is not built yet says so and stands in signoff/pending.
      - minor
      - Phi2 rises only after Phi1D has fallen (and the reverse); the gap is at least
        0.5 ns at fast_cold.
-     - phases bench prints every gap: run; 0.66 ns at fast_cold
+     - phases bench prints every gap: run; 0.63 ns at fast_cold
    * - 9
      - The plan budgeted only the converter run; counted from the locked rows, CI needs
        at least 650 CPU-minutes.

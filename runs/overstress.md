@@ -1,0 +1,82 @@
+# Gate overstress and comparator common-mode runs
+
+All figures are from the schematic. Each CPU time is the user time of one ngspice run on one thread, from `signoff sim`, on an 8-core machine that was shared with other runs. "Before" is commit 0159187; "after" is the design as committed with this file. A `vgs_max_v` is the largest gate-source voltage of any hv device that the bench probes, either diffusion counting as the source; the limit aimed at is VDDA + 0.1 V, 3.7 V at fast_cold.
+
+## Comparator bench
+
+`signoff sim signoff/napel.toml comparator --corner CORNER --samples 0` runs the nominal sample at the corner's own supply, so fast_cold runs at VDDA 3.6 V. The bench now clocks the sub-ADC pair and the flash through their own strobe blocks, finds every threshold at signal common modes of 1.5, 1.48 and 1.52 V, and prints the worst of the three as `threshold_error_mv`.
+
+| Run | Design and bench | Corner | threshold_error_mv | decision_ns | vgs_max_v | Largest from | CPU time |
+|---|---|---|---|---|---|---|---|
+| C1 | before, bench at VCM only, clock from two hv inverters | fast_cold | -4.5 to 4.5 | 0.437 | 3.860 | latch node setn | 12 s |
+| C2 | before, bench with the strobes and three common modes, phase net 20 fF | fast_cold | -19 to 19 | 0.452 | 3.871 | latch node setn | 31 s |
+| C3 | after | fast_cold | -19 to 19 | 0.456 | 3.691 | latch node setn | 31 s |
+| C4 | after | tt | -20 to 20 | 0.691 | 3.384 | latch node resetn | 27 s |
+| C5 | after | slow_hot | -23 to 23 | 1.177 | 2.770 | latch node setn | 20 s |
+| C6 | after, `--samples 100 -j 2`, VDDA 2.7 V, -40 C | slow_cold | -48 to 47 over 100 samples | 0.818 to 0.837 | 2.773 to 2.789 | | 2505 s for 100 runs, 1271 s on the clock |
+
+Over 100 mismatch samples at slow_cold the worst threshold error over the three common modes is 48 mV, inside the threshold row's 60 mV (run C6). At VCM alone the whole sign-off of commit f0a22b0 gave 31.5 mV.
+
+Without mismatch the thresholds move nearly in proportion to the signal common mode. At slow_hot the flash's ±250 mV thresholds sit at ±253.5 mV at VCM, ±273 mV at VCM - 20 mV and ±234.5 mV at VCM + 20 mV, and the sub-ADC's ±125 mV thresholds at ±126.5, ±136 and ±118.5 mV (run C5). Without mismatch the worst error over the common modes is 19 to 23 mV, against 4.5 mV at VCM alone (run C1). The threshold at 0 does not move.
+
+Each run takes about 2.5 times as long as before, since it reads 21 strobes in place of 10 and runs the strobe blocks. At 300 runs in a sign-off this adds about 95 CPU-minutes.
+
+## Phases bench
+
+`signoff sim signoff/napel.toml phases --corner CORNER`. From run P6 on, the bench takes each hv gate of the up-shifters against its drain as well as against the rails.
+
+| Run | Design | Corner | gap_12_ns | gap_21_ns | clk_to_phi1_ns | decode_ns | decode_off_ns | edge_max_ns | power_mw | vgs_max_v | CPU time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| P1 | before | fast_cold | 0.658 | 0.635 | 1.042 | 0.552 | 0.957 | 0.345 | 2.147 | 3.828 | 98 s |
+| P2 | before | slow_hot | 1.466 | 1.406 | 2.576 | 1.657 | 2.542 | 0.895 | 1.341 | 2.876 | 98 s |
+| P3 | after | fast_cold | 0.644 | 0.631 | 1.053 | 0.578 | 0.938 | 0.345 | 2.150 | 3.698 | 133 s |
+| P4 | after | tt | 0.969 | 0.948 | 1.589 | 0.964 | 1.453 | 0.533 | 1.907 | 3.407 | 151 s |
+| P5 | after | slow_hot | 1.439 | 1.406 | 2.617 | 1.705 | 2.485 | 0.895 | 1.342 | 2.803 | 103 s |
+| P6 | after, gates also against drains | fast_cold | 0.644 | 0.631 | 1.053 | 0.578 | 0.938 | 0.345 | 2.150 | 3.710 | 96 s |
+| P7 | as P6 | tt | 0.969 | 0.948 | 1.589 | 0.964 | 1.453 | 0.533 | 1.907 | 3.407 | 88 s |
+| K1 | after, up-shifter keepers 1.2 um, not kept | fast_cold | 0.599 | 0.585 | 1.112 | 0.578 | 0.938 | 0.345 | 2.158 | 3.691 | 121 s |
+| K2 | as K1 | tt | 0.903 | 0.882 | 1.680 | 0.965 | 1.453 | 0.533 | 1.913 | 3.388 | 103 s |
+| K3 | as K1 | slow_hot | 1.336 | 1.303 | 2.770 | 1.705 | 2.485 | 0.895 | 1.346 | 2.788 | 101 s |
+
+The gaps stay above the 0.5 ns that fast_cold needs, and at tt they are 0.97 and 0.95 ns against 1.0 ns nominal. The before design was not run at tt here; doc/failures/phase_generator-gap-skew.md gives 1.01 and 0.95 ns for it. Taken against the rails, the largest figure comes from node a of the Phi2 up-shifter, 0.097 V above VDDA, in a design run with the same circuits as run P3; the DAC up-shifters' nodes stay within 0.08 V of the rails. Taken against the drains as well, the largest is 3.71 V, across the pull-up and keeper of the Phi1D and Phi2D up-shifters while their node a is kicked above VDDA and node b sits slightly below ground (run P6). Wider keepers (K1 to K3) bring it to 3.69 V, but they cost 0.05 to 0.1 ns of every gap and 0.1 to 0.2 ns of clk_to_phi1_ns, and the sampling bench's stage-2 shortfall at slow_hot grew to 4.7 mV (run S3), so they were not kept.
+
+## Sampling bench
+
+`signoff sim signoff/napel.toml sampling --corner CORNER`, the after design. Runs 11 and 14 in runs/sampling.md are the same bench before.
+
+| Run | Corner | aperture_delay_ns | sample_lead_ns | stage2_shortfall_mv | strobe_after_open_ns | strobe_before_release_ns | decision_ns | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| S1 | fast_cold | 0.092 | 0.219 | -0.81 | 0.257 | 0.317 | 1.027 | 170 s |
+| S2 | slow_hot | 0.396 | 1.244 | -2.17 | 0.529 | 0.619 | 2.848 | 158 s |
+| S3 | slow_hot, up-shifter keepers 1.2 um, not kept | 0.396 | 1.334 | -4.67 | 0.531 | 0.619 | 2.860 | 149 s |
+
+Stage 2's shortfall at slow_hot is 2.17 mV against 0.72 mV before, within the 0.7 to 2.3 mV that the four corners showed before (runs 11 to 14 in runs/sampling.md); its cause was not looked into.
+
+The weaker strobe pull-up makes the strobe rise about 0.1 to 0.2 ns later. It now rises 0.26 to 0.53 ns after both top-plate devices are off, and 0.32 to 0.62 ns before the odd stage's hold ends, where it was 0.43 to 0.86 ns. The decision from the strobe to a DAC line takes 2.848 ns at slow_hot against 2.705 ns before, inside its 3 ns budget.
+
+## Design runs
+
+Plain ngspice on copies of the benches' decks at fast_cold, with every probed node printed, in /work/scratch (not kept). Each row changes the row before it unless it says otherwise.
+
+| Bench | Change | vgs_max_v | Limited by | CPU time |
+|---|---|---|---|---|
+| comparator, clock from two hv inverters | latch node equalizer 1 um | 3.696 | NOR outputs, clock rise into the latch nodes | 11 s |
+| comparator, strobes | before | 3.871 | winning latch node at reset | 28 s |
+| comparator, strobes | equalizer 1 um | 3.902 | clock rise through the equalizer's and reset switches' overlap | 33 s |
+| comparator, strobes | equalizer 1 um, strobe output 3/1 um | 3.710 | clock rise | 29 s |
+| comparator, strobes, phase net 130 fF | equalizer 0.5 um | 3.699 | NOR output at a repeated decision | 32 s |
+| comparator, strobes, phase net 130 fF | rising-edge pull-ups 1 um | 3.693 | clock rise | 30 s |
+| comparator, strobes, phase net 130 fF | strobe output N 4 um again, for the reset at slow_hot | 3.691 | clock rise | 38 s |
+| phases | complement inverter 0.3/3 um in the up-shifter | 3.828 | DAC up-shifter node a below ground | 136 s |
+| phases | node a driven through two inverters, the second 0.3/3 um | 3.757 | up-shifter node b below ground | 151 s |
+| phases | complement pull-down 0.3/0.5 um, node a's pull-up 1.12 um | 3.729 | up-shifter node a below ground | 175 s |
+| phases | node a's pull-down 0.3/0.4 um, complement pull-up 2 um, node a's pull-up 0.8 um, complement pull-down 0.3/0.7 um, then 1.6 um | 3.709 | node b above VDDA | 152 s |
+| phases | complement pull-up 1 um, node a's pull-up 0.6 um, node a's pull-down 0.3/0.5 um | 3.699 | node b above VDDA; the decode took 1.96 ns at slow_hot | 118 s |
+| phases | DAC up-shifter's pull-ups doubled to 2 and 1.2 um | 3.700 | node b above VDDA | 141 s |
+| phases | up-shifter complement pull-up 0.8 um, node a's pull-down 0.3/0.6 um | 3.698 | node b above VDDA | 107 s |
+| phases, gates also against drains | as the row before (the committed design) | 3.710 | pull-up and keeper, node a above VDDA against node b below ground | 168 s |
+| phases, gates also against drains | node a's pull-up 0.45 um | 3.710 | node b above VDDA | 129 s |
+| phases, gates also against drains | node a's pull-up 0.45 um, complement pull-up 0.6 um, node a's pull-down 0.3/0.7 um | 3.715 | node b above VDDA | 126 s |
+| phases, gates also against drains | committed design without keepers | 3.729 | pull-up, node a against node b | 159 s |
+| phases, gates also against drains | committed design, keepers 0.8 um | 3.701 | pull-up and keeper, node a against node b | 108 s |
+| phases, gates also against drains | committed design, keepers 1.2 um | 3.691 | pull-up and keeper, node a against node b | 109 s |
