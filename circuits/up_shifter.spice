@@ -16,12 +16,12 @@ xip inb in vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.2
 
 * Drive the pull-down of node a
 * Two inverters, so that xna turns off only after inb has risen and node b has fallen.
-* The 0.3/0.6 um pull-down holds ina up while node b falls, and the 0.6u pull-up keeps
+* The 0.3/0.6 um pull-down holds ina up while node b falls, and the 0.5u pull-up keeps
 * the overlap kick into node a under 0.1 V, as for node b.
 xan1 inbuf in vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xap1 inbuf in vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 xan2 ina inbuf vssa vssa sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xap2 ina inbuf vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xap2 ina inbuf vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Latch pull-downs
 * 23 uA/um at 1.08 V gate drive (ss, 85 C); 6u outdrives the pull-up about 2:1
@@ -37,9 +37,12 @@ xpb b a vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8
 * Cross-coupled keepers
 * Hold the low node while the other one falls. Its fall couples through the
 * pull-up's gate-drain capacitance and drove the low node 0.4 V below ground
-* without them, which adds to the pull-ups' gate-source voltage.
-xka a b vssa vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xkb b a vssa vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* without them, which adds to the pull-ups' gate-source voltage. 0.8u, not 0.5u:
+* while the high node is kicked above VDDA by its pull-down's gate, the low node
+* sits across the pull-up's gate from it, and 0.5u left 3.71 V between them at
+* fast_cold. 1.2u cost 0.07 ns of the gaps at tt.
+xka a b vssa vssa sg13_hv_nmos w=0.8u l=0.6u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
+xkb b a vssa vssa sg13_hv_nmos w=0.8u l=0.6u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
 
 * True output chain
 * taper of about 5 per stage into 1 pF; the last stage gives 0.9 ns edges at ss, 85 C

@@ -61,9 +61,9 @@ case whose bench is not built yet says so and stands in signoff/pending.
      - Those devices use the rated lengths (NMOS 0.6 um, PMOS 0.5 um); fast_cold benches
        print the largest gate-source voltage; the datasheet states the reliance on the
        rating's tolerance above 3.3 V.
-     - comparator and phases benches print ``vgs_max_v``: run; 3.69 V and 3.71 V at
-       fast_cold (runs/overstress.md); the up-shifter's pull-ups and keepers still see
-       0.11 V over VDDA from gate to drain, which stays open
+     - comparator and phases benches print ``vgs_max_v``, the phases bench from gate to
+       drain as well: run; 3.69 V and 3.70 V at fast_cold, within VDDA + 0.1 V by 1 to
+       9 mV (runs/overstress.md)
    * - 7
      - In the stability deck the summing, DAC and CMFB nodes connect only to capacitors
        and off switches, so gmin sets the operating point and the loop gain can describe

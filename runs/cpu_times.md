@@ -31,5 +31,5 @@ Each figure is the CPU time of one ngspice run of one bench at one corner, one t
 | sampling | tt, slow_cold, slow_hot, fast_cold | 100 to 134 s | 4 |
 | converter, 64 conversions (8.2 us) | tt, slow_cold, slow_hot, fast_cold in CI f0a22b0, whole sign-off on 8 cores | 2502, 2620, 2343, 2668 s | 4 |
 | comparator, strobes and three common modes (21 strobes) | tt, slow_hot, fast_cold, nominal sample (runs/overstress.md) | 20 to 31 s | 300 |
-| phases, up-shifters with slow-falling pull-down gates | tt, slow_hot, fast_cold (runs/overstress.md) | 103 to 151 s | 4 |
-| sampling, weaker strobe and up-shifters with slow-falling pull-down gates | slow_hot, fast_cold (runs/overstress.md) | 158 to 170 s | 4 |
+| phases, up-shifters with slow-falling pull-down gates | tt, slow_hot, fast_cold (runs/overstress.md) | 88 to 151 s | 4 |
+| sampling, weaker strobe and up-shifters with slow-falling pull-down gates | slow_hot, fast_cold (runs/overstress.md) | 122 to 170 s | 4 |

@@ -23,36 +23,43 @@ Each run takes about 2.5 times as long as before, since it reads 21 strobes in p
 
 ## Phases bench
 
-`signoff sim signoff/napel.toml phases --corner CORNER`. From run P6 on, the bench takes each hv gate of the up-shifters against its drain as well as against the rails.
+`signoff sim signoff/napel.toml phases --corner CORNER`. From run P6 on, the bench takes each hv gate of the up-shifters against its drain as well as against the rails. Runs P3 to P7 have the up-shifter of commit d528dcc, with 0.5 um keepers; runs P8 to P10 have the design as committed with this file, whose keepers are 0.8 um and whose node a drive has a 0.5 um pull-up.
 
 | Run | Design | Corner | gap_12_ns | gap_21_ns | clk_to_phi1_ns | decode_ns | decode_off_ns | edge_max_ns | power_mw | vgs_max_v | CPU time |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | P1 | before | fast_cold | 0.658 | 0.635 | 1.042 | 0.552 | 0.957 | 0.345 | 2.147 | 3.828 | 98 s |
 | P2 | before | slow_hot | 1.466 | 1.406 | 2.576 | 1.657 | 2.542 | 0.895 | 1.341 | 2.876 | 98 s |
-| P3 | after | fast_cold | 0.644 | 0.631 | 1.053 | 0.578 | 0.938 | 0.345 | 2.150 | 3.698 | 133 s |
-| P4 | after | tt | 0.969 | 0.948 | 1.589 | 0.964 | 1.453 | 0.533 | 1.907 | 3.407 | 151 s |
-| P5 | after | slow_hot | 1.439 | 1.406 | 2.617 | 1.705 | 2.485 | 0.895 | 1.342 | 2.803 | 103 s |
-| P6 | after, gates also against drains | fast_cold | 0.644 | 0.631 | 1.053 | 0.578 | 0.938 | 0.345 | 2.150 | 3.710 | 96 s |
+| P3 | d528dcc | fast_cold | 0.644 | 0.631 | 1.053 | 0.578 | 0.938 | 0.345 | 2.150 | 3.698 | 133 s |
+| P4 | d528dcc | tt | 0.969 | 0.948 | 1.589 | 0.964 | 1.453 | 0.533 | 1.907 | 3.407 | 151 s |
+| P5 | d528dcc | slow_hot | 1.439 | 1.406 | 2.617 | 1.705 | 2.485 | 0.895 | 1.342 | 2.803 | 103 s |
+| P6 | d528dcc, gates also against drains | fast_cold | 0.644 | 0.631 | 1.053 | 0.578 | 0.938 | 0.345 | 2.150 | 3.710 | 96 s |
 | P7 | as P6 | tt | 0.969 | 0.948 | 1.589 | 0.964 | 1.453 | 0.533 | 1.907 | 3.407 | 88 s |
-| K1 | after, up-shifter keepers 1.2 um, not kept | fast_cold | 0.599 | 0.585 | 1.112 | 0.578 | 0.938 | 0.345 | 2.158 | 3.691 | 121 s |
+| P8 | after | fast_cold | 0.642 | 0.628 | 1.079 | 0.578 | 0.938 | 0.345 | 2.153 | 3.699 | 106 s |
+| P9 | after | tt | 0.970 | 0.949 | 1.628 | 0.964 | 1.453 | 0.533 | 1.910 | 3.398 | 94 s |
+| P10 | after | slow_hot | 1.445 | 1.412 | 2.681 | 1.705 | 2.485 | 0.895 | 1.343 | 2.798 | 93 s |
+| K1 | d528dcc with keepers 1.2 um, not kept | fast_cold | 0.599 | 0.585 | 1.112 | 0.578 | 0.938 | 0.345 | 2.158 | 3.691 | 121 s |
 | K2 | as K1 | tt | 0.903 | 0.882 | 1.680 | 0.965 | 1.453 | 0.533 | 1.913 | 3.388 | 103 s |
 | K3 | as K1 | slow_hot | 1.336 | 1.303 | 2.770 | 1.705 | 2.485 | 0.895 | 1.346 | 2.788 | 101 s |
 
-The gaps stay above the 0.5 ns that fast_cold needs, and at tt they are 0.97 and 0.95 ns against 1.0 ns nominal. The before design was not run at tt here; doc/failures/phase_generator-gap-skew.md gives 1.01 and 0.95 ns for it. Taken against the rails, the largest figure comes from node a of the Phi2 up-shifter, 0.097 V above VDDA, in a design run with the same circuits as run P3; the DAC up-shifters' nodes stay within 0.08 V of the rails. Taken against the drains as well, the largest is 3.71 V, across the pull-up and keeper of the Phi1D and Phi2D up-shifters while their node a is kicked above VDDA and node b sits slightly below ground (run P6). Wider keepers (K1 to K3) bring it to 3.69 V, but they cost 0.05 to 0.1 ns of every gap and 0.1 to 0.2 ns of clk_to_phi1_ns, and the sampling bench's stage-2 shortfall at slow_hot grew to 4.7 mV (run S3), so they were not kept.
+The gaps stay above the 0.5 ns that fast_cold needs, and at tt they are 0.97 and 0.95 ns against 1.0 ns nominal (run P9). The before design was not run at tt here; doc/failures/phase_generator-gap-skew.md gives 1.01 and 0.95 ns for it. The up-shifters delay the clock by up to 0.1 ns more than before (clk_to_phi1_ns), and the decode at slow_hot takes 0.05 ns longer.
+
+With 0.5 um keepers the largest figure against the rails came from node a of the Phi2 up-shifter, 0.097 V above VDDA, in a design run with the same circuits as run P3, and the DAC up-shifters' nodes stayed within 0.08 V of the rails. Taken against the drains as well, it was 3.71 V, across the pull-up and keeper of the Phi1D and Phi2D up-shifters while their node a was kicked above VDDA and node b sat slightly below ground (run P6). Keepers of 1.2 um (K1 to K3) brought it to 3.69 V, but cost 0.05 to 0.1 ns of every gap and grew the sampling bench's stage-2 shortfall at slow_hot to 4.7 mV (run S3). Keepers of 0.8 um with a 0.5 um pull-up on node a's drive give 3.699 V at fast_cold, within VDDA + 0.1 V by 1 mV, with the gaps of the 0.5 um keepers (run P8).
 
 ## Sampling bench
 
-`signoff sim signoff/napel.toml sampling --corner CORNER`, the after design. Runs 11 and 14 in runs/sampling.md are the same bench before.
+`signoff sim signoff/napel.toml sampling --corner CORNER`. Runs S1 to S3 have the up-shifter of commit d528dcc (S3 with 1.2 um keepers), and runs S4 and S5 the design as committed with this file. Runs 11 and 14 in runs/sampling.md are the same bench before.
 
 | Run | Corner | aperture_delay_ns | sample_lead_ns | stage2_shortfall_mv | strobe_after_open_ns | strobe_before_release_ns | decision_ns | CPU time |
 |---|---|---|---|---|---|---|---|---|
 | S1 | fast_cold | 0.092 | 0.219 | -0.81 | 0.257 | 0.317 | 1.027 | 170 s |
 | S2 | slow_hot | 0.396 | 1.244 | -2.17 | 0.529 | 0.619 | 2.848 | 158 s |
-| S3 | slow_hot, up-shifter keepers 1.2 um, not kept | 0.396 | 1.334 | -4.67 | 0.531 | 0.619 | 2.860 | 149 s |
+| S3 | slow_hot, keepers 1.2 um, not kept | 0.396 | 1.334 | -4.67 | 0.531 | 0.619 | 2.860 | 149 s |
+| S4 | slow_hot | 0.396 | 1.291 | -2.89 | 0.531 | 0.618 | 2.849 | 122 s |
+| S5 | fast_cold | 0.092 | 0.219 | -0.51 | 0.258 | 0.315 | 1.027 | 145 s |
 
-Stage 2's shortfall at slow_hot is 2.17 mV against 0.72 mV before, within the 0.7 to 2.3 mV that the four corners showed before (runs 11 to 14 in runs/sampling.md); its cause was not looked into.
+Stage 2's shortfall at slow_hot is 2.89 mV (run S4) against 0.72 mV before, beyond the 0.7 to 2.3 mV that the four corners showed before (runs 11 to 14 in runs/sampling.md). It follows the up-shifter's timing (2.17 mV with 0.5 um keepers, 4.67 mV with 1.2 um), and its cause was not looked into.
 
-The weaker strobe pull-up makes the strobe rise about 0.1 to 0.2 ns later. It now rises 0.26 to 0.53 ns after both top-plate devices are off, and 0.32 to 0.62 ns before the odd stage's hold ends, where it was 0.43 to 0.86 ns. The decision from the strobe to a DAC line takes 2.848 ns at slow_hot against 2.705 ns before, inside its 3 ns budget.
+The weaker strobe pull-up makes the strobe rise about 0.1 to 0.2 ns later. It now rises 0.26 to 0.53 ns after both top-plate devices are off, and 0.32 to 0.62 ns before the odd stage's hold ends, where it was 0.43 to 0.86 ns (runs S4 and S5). The decision from the strobe to a DAC line takes 2.849 ns at slow_hot against 2.705 ns before, inside its 3 ns budget.
 
 ## Design runs
 
@@ -80,3 +87,5 @@ Plain ngspice on copies of the benches' decks at fast_cold, with every probed no
 | phases, gates also against drains | committed design without keepers | 3.729 | pull-up, node a against node b | 159 s |
 | phases, gates also against drains | committed design, keepers 0.8 um | 3.701 | pull-up and keeper, node a against node b | 108 s |
 | phases, gates also against drains | committed design, keepers 1.2 um | 3.691 | pull-up and keeper, node a against node b | 109 s |
+| phases, gates also against drains | committed design of d528dcc, keepers 0.9 um | 3.698 | pull-up and keeper, node a against node b; gaps 0.618 and 0.604 ns | 113 s |
+| phases, gates also against drains | keepers 0.8 um, node a's pull-up 0.5 um (committed) | 3.699 | node b above VDDA; gaps 0.642 and 0.628 ns | 111 s |

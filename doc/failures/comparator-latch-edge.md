@@ -8,4 +8,4 @@ In a 2-conversion converter run at tt with the strobes (run 16), stage 2 stored 
 
 ## Outcome
 
-The strobe's pull-up is now 3 um, to keep the comparators' latch nodes within 0.1 V of VDDA (comparator-latch-overshoot.md). The strobe rises 0.26 to 0.53 ns after the phase has fallen to 10% of VDDA and 0.32 to 0.62 ns before Phi2D falls, at fast_cold and slow_hot (runs/overstress.md); tt and slow_cold were not run again.
+The strobe's pull-up is now 3 um, to keep the comparators' latch nodes within 0.1 V of VDDA (comparator-latch-overshoot.md). The strobe rises 0.26 to 0.53 ns after the phase has fallen to 10% of VDDA and 0.32 to 0.62 ns before Phi2D falls, at fast_cold and slow_hot (runs S4 and S5 in runs/overstress.md); tt and slow_cold were not run again.

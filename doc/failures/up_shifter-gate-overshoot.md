@@ -8,4 +8,4 @@ Cross-coupled hv NMOS keepers (0.5/0.6 um) now hold the low node while the other
 
 ## Outcome
 
-The keepers left about 0.2 V, and slow gate falls on both pull-downs replaced the buffer that was tried here (up_shifter-pull-down-hand-over.md).
+The keepers left about 0.2 V. Slow gate falls on both pull-downs now hand each node over, and the keepers are 0.8 um wide (up_shifter-pull-down-hand-over.md).
