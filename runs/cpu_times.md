@@ -36,3 +36,6 @@ Each figure is the CPU time of one ngspice run of one bench at one corner, one t
 | stability, with the neutralization capacitors | tt, slow_cold, slow_hot, fast_cold | 47 to 57 s | 4 |
 | core settling, extracted core_front with the neutralization capacitors (signoff/core.toml) | tt, slow_cold, slow_hot, fast_cold at VDDA 2.7 V (runs/core.md) | 146 to 161 s | 4, and 4 for the layout fault |
 | core settling, extracted core_front with the layout fault | tt, slow_cold, slow_hot, fast_cold at VDDA 2.7 V (runs/core.md) | 164 to 197 s | |
+| comparator, strobes and three common modes (21 strobes) | tt, slow_hot, fast_cold, nominal sample (runs/overstress.md) | 20 to 31 s | 300 |
+| phases, up-shifters with slow-falling pull-down gates | tt, slow_hot, fast_cold (runs/overstress.md) | 88 to 151 s | 4 |
+| sampling, weaker strobe and up-shifters with slow-falling pull-down gates | slow_hot, fast_cold (runs/overstress.md) | 122 to 170 s | 4 |
