@@ -52,8 +52,9 @@ case whose bench is not built yet says so and stands in signoff/pending.
        up to 1 V away; with tau = 5 ns the leftover is 0.091% FS against 0.05%.
      - serious
      - Settling budgeted for crosstalk: tau <= 4 ns, GBW >= 100 MHz, gm >= 260 uS.
-     - crosstalk bench (stage 2 forced to both extremes) and settling bench: run; both
-       still miss on the schematic and stand in signoff/pending
+     - crosstalk bench (stage 2 forced to both extremes) and settling bench: run; with
+       the OTA's neutralization capacitors both are met on the extracted core, at most
+       0.034% and 0.023% of full scale (runs/core.md)
    * - 6
      - At VDDA 3.6 V the hv inverters, drivers, shifter outputs and comparator clock
        devices see 3.6 V across the gate, above the 3.3 V rating.
