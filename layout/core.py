@@ -122,6 +122,7 @@ SLICES = [
                       "edp edpb edn ednb edz edzb esp2 esn2 efp2 efn2"),
 ]
 UNIT = 6  # MDAC unit capacitor, 6 x 6 um
+UNIT_PLATES = ("csp", "csn", "cfp", "cfn")
 
 
 def slice_devices(name, widths, nets):
@@ -306,6 +307,7 @@ class Layout:
         self.cells = {}
         self.stubs = []     # (channel, net, x, y, metal): a stub from (x, y) to the net's track
         self.channels = []  # [(net, y of its track)] for each channel
+        self.unit_channels = {}  # {channel: bottom-plate nets} for the MDAC units' channels
 
     def box(self, layer, x0, y0, x1, y1, frame=None):
         if frame:
@@ -553,6 +555,15 @@ def place(layout):
         groups = [[n for n in order if n in CLOCKS and n in below], supplies[:-1],
                   [n for n in order if n not in CLOCKS and n not in TAP_NET.values()],
                   supplies[1:], [n for n in order if n in CLOCKS and n in above and n not in below]]
+        # Unit channels: the summing nodes by the units' row, then VSSA, then the plates
+        units = [name for name in left + right + upper[1] + upper[2] if name and name.rsplit(".", 1)[-1] in UNIT_PLATES]
+        if units:
+            sums = {part(name)[4][0] for name in units}
+            plates = {part(name)[4][1] for name in units}
+            groups = [[n for n in order if n in sums], ["vssa"], [n for n in order if n in plates]]
+            if units[0] in upper[1] + upper[2]:
+                groups.reverse()
+            layout.unit_channels[channel] = plates
         groups = [[n for n in group if n] for group in groups]
         seen = set()
         groups = [[n for n in group if not (n in seen or seen.add(n))] for group in groups]
@@ -641,6 +652,17 @@ def wire(layout):
         layout.via_on_track(metal, x, track)
         low, high = reach.get((channel, net), (x, x))
         reach[(channel, net)] = (min(low, x), max(high, x))
+    # Run each summing track past every plate stub of its unit channel, so that it
+    # crosses each side's Cs and Cf stubs once, and the VSSA shield past both tracks
+    for channel, plates in layout.unit_channels.items():
+        span = max(abs(x) for stub_channel, net, x, _, _ in layout.stubs if stub_channel == channel and net in plates) + 0.6
+        sums = [net for net, _ in layout.channels[channel] if net not in plates and net != "vssa"]
+        for net in sums:
+            low, high = reach[(channel, net)]
+            reach[(channel, net)] = (min(low, -span), max(high, span))
+        low, high = reach[(channel, "vssa")]
+        reach[(channel, "vssa")] = (min([low] + [reach[(channel, net)][0] - 1.0 for net in sums]),
+                                    max([high] + [reach[(channel, net)][1] + 1.0 for net in sums]))
     for (channel, net), (low, high) in reach.items():
         track = dict(where[net])[channel]
         for x in spines.get(net, []):
