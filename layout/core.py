@@ -27,6 +27,7 @@ PAD = 0.4           # metal around a via; 0.16 um2 clears the 0.144 um2 minimum 
 STUB = 0.2          # vertical Metal3 or Metal5 from a terminal to its track
 TRACK = 0.2         # horizontal Metal4 track
 PITCH = 0.8         # track and spine pitch
+TRIM = 2.7          # length of each Cs plate's patch over its summing track
 WIDE = 2.4          # spine pitch next to a sensitive net
 GAP = 2.0           # from a device's active edge to the next device
 CENTRE = 1.2        # half the gap between the two halves of a row
@@ -307,7 +308,7 @@ class Layout:
         self.cells = {}
         self.stubs = []     # (channel, net, x, y, metal): a stub from (x, y) to the net's track
         self.channels = []  # [(net, y of its track)] for each channel
-        self.unit_channels = {}  # {channel: bottom-plate nets} for the MDAC units' channels
+        self.unit_channels = {}  # {channel: {bottom plate: (top plate, "cs" or "cf")}} for the MDAC units
 
     def box(self, layer, x0, y0, x1, y1, frame=None):
         if frame:
@@ -563,7 +564,8 @@ def place(layout):
             groups = [[n for n in order if n in sums], ["vssa"], [n for n in order if n in plates]]
             if units[0] in upper[1] + upper[2]:
                 groups.reverse()
-            layout.unit_channels[channel] = plates
+            layout.unit_channels[channel] = {part(name)[4][1]: (part(name)[4][0], name.rsplit(".", 1)[-1][:2])
+                                             for name in units}
         groups = [[n for n in group if n] for group in groups]
         seen = set()
         groups = [[n for n in group if not (n in seen or seen.add(n))] for group in groups]
@@ -649,6 +651,13 @@ def wire(layout):
     for channel, net, x, y, metal in layout.stubs:
         track = dict(where[net])[channel]
         layout.box(f"metal{metal}", x - STUB / 2, y, x + STUB / 2, track)
+        # Widen each Cs plate's stub over its own summing track. The other side's Cs
+        # stub passes nearer to a Cf unit's top plate than the other side's Cf stub
+        # does, and this overlap, the same on every side, makes up the difference.
+        top, plate = layout.unit_channels.get(channel, {}).get(net, (None, None))
+        if plate == "cs":
+            level = dict(where[top])[channel]
+            layout.box(f"metal{metal}", x - TRIM / 2, level - 0.3, x + TRIM / 2, level + 0.3)
         layout.via_on_track(metal, x, track)
         low, high = reach.get((channel, net), (x, x))
         reach[(channel, net)] = (min(low, x), max(high, x))
