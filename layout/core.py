@@ -27,7 +27,7 @@ PAD = 0.4           # metal around a via; 0.16 um2 clears the 0.144 um2 minimum 
 STUB = 0.2          # vertical Metal3 or Metal5 from a terminal to its track
 TRACK = 0.2         # horizontal Metal4 track
 PITCH = 0.8         # track and spine pitch
-TRIM = 2.7          # length of each Cs plate's patch over its summing track
+TRIM = 2.7          # length of each Cs plate's patch over its summing track, set from Magic's figures
 WIDE = 2.4          # spine pitch next to a sensitive net
 GAP = 2.0           # from a device's active edge to the next device
 CENTRE = 1.2        # half the gap between the two halves of a row
@@ -651,9 +651,10 @@ def wire(layout):
     for channel, net, x, y, metal in layout.stubs:
         track = dict(where[net])[channel]
         layout.box(f"metal{metal}", x - STUB / 2, y, x + STUB / 2, track)
-        # Widen each Cs plate's stub over its own summing track. The other side's Cs
-        # stub passes nearer to a Cf unit's top plate than the other side's Cf stub
-        # does, and this overlap, the same on every side, makes up the difference.
+        # Widen each Cs plate's stub over its own summing track. Without it each summing
+        # node couples about 0.13 fF more to the other side's Cs plate than to its Cf
+        # plate, most likely where that Cs stub passes the node's Cf unit; this overlap,
+        # the same on every side, makes up the difference (doc/core.md).
         top, plate = layout.unit_channels.get(channel, {}).get(net, (None, None))
         if plate == "cs":
             level = dict(where[top])[channel]
