@@ -38,6 +38,8 @@ A terminal reaches its track on a vertical stub, Metal3 from a row below the cha
 
 In each channel the tracks run in five groups: the lower row's switch phases, its supply, the signals, the upper row's supply and its phases. The NMOS and PMOS halves of each transmission gate then see the same crossings, so the phases' coupling onto the switched nodes is balanced. Each P-side track has its N-side partner as its neighbour, below it in every other channel. The summing nodes, the outputs, the CMFB node and the cascode nodes keep a free track on each side.
 
+The unit arrays' channels are ordered otherwise, since any coupling between a summing node and a bottom plate adds to Cs or to Cf and so moves the stage's gain. In each of them the summing tracks lie next to the units' row, a VSSA track runs past both as a shield, and the four plate tracks lie beyond it. Each summing track runs past every plate stub of its channel, so that it crosses each side's Cs and Cf stubs once. That routing alone leaves each summing node about 0.13 fF nearer to its Cf than to its Cs, net of the other side's plates, most likely where the other side's Cs stub passes the node's Cf unit. To make that up, each Cs plate's stub is widened to 0.6 um over its own summing track for 2.7 um (TRIM in layout/core.py), the same on every side of both stages. If you move the units' tabs or the channel's tracks, extract the core again and reset TRIM so that each summing node's coupling to its own Cf, less the other side's Cf, equals that to its own Cs, less the other side's Cs (runs/core.md).
+
 ## Ports
 
 Every port is labelled on its first Metal4 track.
@@ -78,5 +80,12 @@ The figures are from the extracted layout of commit 4237899, the first with the 
 | lvs | match | match | met |
 | core_front.area_um2 | | 58337 um2 (119.0 x 490.4 um) | |
 | settling | 0.1% FS | 0.0186% at tt, 0.0225% at slow_cold, 0.0146% at slow_hot, 0.0161% at fast_cold | met at every corner |
+
+At commit 96ed54a, with the summing tracks by the unit rows and the Cs patches, the cell is 119.0 x 484.0 um (57575 um2) and passes DRC and LVS. On its extraction the nominal gain bench of signoff/napel.toml gives these figures, and the settling row gives 0.01791% at tt:
+
+| Bench | Corner | Figure | Before, commit 21ec17e |
+|---|---|---|---|
+| gain, nominal | tt | 0.058% gain error | 0.301% |
+| gain, nominal | fast_cold | 0.065% gain error | 0.333% |
 
 Before the neutralization capacitors, the layout of commit 168cef7 gave 0.0707 to 0.0893% at the other corners and missed the row at slow_hot with 0.1137% (doc/failures/core-extracted-settling.md). The wiring puts 54 to 61 fF on each summing node and 104 fF on each output, and at 168cef7 it put 20 to 53 fF on each bottom plate, far above the schematic's estimates. The output common mode ends 13 to 23 mV from VCM on the extracted core, against 0.6 mV on the schematic.

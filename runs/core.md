@@ -10,6 +10,9 @@ Each row is a run of signoff/core.toml on this branch, with the layout that `mak
 | 7ce13f2 | `--only lock,pex,lef` | pex passed; lock and lef not applicable (no ../shared/lock beside the worktree, no LEF) | 2 s |
 | 168cef7, ac65c48 | `--only drc,lvs` | DRC 0 errors; LVS match; area 53992 um2, 119.0 x 453.9 um | 10 s, 3 s |
 | 4237899 | `--only drc,lvs`, with the neutralization capacitors | DRC 0 errors; LVS match; area 58337 um2, 119.0 x 490.4 um | 9 s, 2 s |
+| 623c769 | `--only drc,lvs`, summing tracks by the unit rows | DRC 0 errors; LVS match; area 57575 um2, 119.0 x 484.0 um | 8 s, 2 s |
+| 96ed54a | `--only drc,lvs`, with the Cs patches | DRC 0 errors; LVS match; area 57575 um2, 119.0 x 484.0 um | 6 s, 2 s |
+| 96ed54a with tests/faults/swapped_array_slices.patch | `--only drc,lvs` | DRC 0 errors; LVS match; 130.6 x 484.0 um | 7 s, 2 s |
 
 Every commit in the tables below passed DRC and LVS before its runs.
 
@@ -26,8 +29,45 @@ Every commit in the tables below passed DRC and LVS before its runs.
 | 168cef7 | supply spines between the sensitive spines, free tracks by the cascode nodes | 49, 49, 53, 55 fF | 102, 103 fF | 57 fF | 1735 fF |
 | 1778834 | spines between the stubs (undone in ac65c48) | 48, 49, 52, 54 fF | 100, 101 fF | 56 fF | 1723 fF |
 | 4237899 | neutralization capacitors in a band above the input pairs | 54, 56, 60, 61 fF | 104, 105 fF | 57 fF | 1797 fF |
+| 96ed54a | summing tracks by the unit rows behind VSSA, Cs patches | 53, 55, 59, 61 fF | 104, 104 fF | 57 fF | 1803 fF |
 
 The schematic estimated 8 fF on each summing node (4 fF a slice), 25 fF on each output (5 fF in the OTA and 20 fF of wires outside the core), and 3 fF on each bottom plate. At 168cef7 the bottom plates hold 20 to 53 fF each. At 4237899 the wiring couples sop to xn by 1.79 fF and to xp by 1.77 fF, and son to xp by 2.86 fF and to xn by 2.05 fF, beside the 10.2 fF of each neutralization capacitor; the band adds 5 to 7 fF to each summing node, mostly to VSSA. Each output couples to the stage-2 summing node on its side by 4.1 fF at 9e6faf9 and 1778834, and by 0.03 fF at 168cef7.
+
+## Summing nodes' coupling to the unit plates
+
+Each figure is the wiring's coupling in fF between a summing node and the bottom plates of one plate kind, from `signoff extract signoff/core.toml core_front` and a count over build/extracted/core_front.spice that sorts each unit by the switch on its bottom plate (to a reference for Cs, to an output for Cf). The excess is (own Cf - other side's Cf) - (own Cs - other side's Cs); with Cs = Cf = 108 fF, 0.6 fF of excess costs about 0.28% of gain. The stage-2 nodes also couple 0.12 to 0.13 fF to each stage-1 plate kind on their side, the same for Cs and Cf at every commit.
+
+| Commit | Summing node | Own Cf | Own Cs | Other side's Cf | Other side's Cs | Excess on Cf |
+|---|---|---|---|---|---|---|
+| 21ec17e | sop | 1.77 | 1.27 | 0.14 | 0.25 | 0.61 |
+| 21ec17e | son | 2.53 | 1.37 | 0.95 | 0.26 | 0.47 |
+| 21ec17e | sep | 3.14 | 1.49 | 0.95 | 0.26 | 0.96 |
+| 21ec17e | sen | 2.13 | 1.33 | 0.14 | 0.25 | 0.91 |
+| 623c769 | sop | 1.28 | 1.27 | 0.15 | 0.28 | 0.14 |
+| 623c769 | son | 1.26 | 1.26 | 0.14 | 0.27 | 0.13 |
+| 623c769 | sep | 1.30 | 1.29 | 0.14 | 0.27 | 0.14 |
+| 623c769 | sen | 1.31 | 1.31 | 0.15 | 0.28 | 0.13 |
+| 96ed54a | sop | 1.279 | 1.423 | 0.148 | 0.294 | 0.002 |
+| 96ed54a | son | 1.262 | 1.409 | 0.143 | 0.276 | -0.014 |
+| 96ed54a | sep | 1.299 | 1.438 | 0.143 | 0.276 | -0.006 |
+| 96ed54a | sen | 1.313 | 1.456 | 0.148 | 0.294 | 0.003 |
+
+A patch of 0.8 um in place of 2.7 um added 0.04 fF to each node's own Cs, and one of 3.6 um added 0.21 fF, with 0.01 to 0.02 fF more to the other side's Cs.
+
+## Gain on the extracted core
+
+Each row is `signoff sim signoff/napel.toml gain --corner CORNER --samples 0 -j 1`, the nominal run of the gain bench with the extracted core and the other blocks' schematics. The schematic gives 0.075 to 0.087%.
+
+| Commit | Corner | stage_gain | gain_error_pct | CPU time |
+|---|---|---|---|---|
+| 21ec17e | tt | 1.9940 | 0.30097 | 37 s |
+| 21ec17e | fast_cold | 1.9933 | 0.33273 | 42 s |
+| 623c769 | tt | 1.9976 | 0.12069 | 37 s |
+| 623c769 | fast_cold | 1.9973 | 0.1345 | 42 s |
+| 96ed54a | tt | 1.9988 | 0.058278 | 37 s |
+| 96ed54a | fast_cold | 1.9987 | 0.065352 | 41 s |
+
+These are nominal runs with no mismatch samples; the row itself is over 100 samples and was not run.
 
 ## Settling
 
@@ -54,6 +94,7 @@ The schematic estimated 8 fF on each summing node (4 fF a slice), 25 fF on each 
 | 4237899 | slow_cold | extracted | 0.02085 and 0.02251 | 23.2 | none | 157 s |
 | 4237899 | slow_hot | extracted | 0.01448 and 0.01456 | 13.4 | 0.299 | 161 s |
 | 4237899 | fast_cold | extracted | 0.01541 and 0.01607 | 20.3 | none | 151 s |
+| 96ed54a | tt | extracted | 0.01758 and 0.01791 | 16.1 | 0.349 | 132 s |
 
 The row's limit is 0.1% of full scale, so the layout of 168cef7 meets it at tt, slow_cold and fast_cold and misses it at slow_hot (doc/failures/core-extracted-settling.md). The layout of 4237899, with the OTA's neutralization capacitors, meets it at every corner, with 0.0225% at slow_cold the largest figure. A cm_settle_us of "none" means that the output common mode was more than 20 mV from VCM at the last hold of a phase. The output common mode ends 13 to 23 mV from VCM on the extracted core, against 0.6 mV on the schematic; the row does not bind it.
 
