@@ -87,5 +87,7 @@ At commit 96ed54a, with the summing tracks by the unit rows and the Cs patches, 
 |---|---|---|---|
 | gain, nominal | tt | 0.058% gain error | 0.301% |
 | gain, nominal | fast_cold | 0.065% gain error | 0.333% |
+| gain, nominal | slow_cold | 0.060% gain error | not run |
+| gain, nominal | slow_hot | 0.084% gain error | not run |
 
 Before the neutralization capacitors, the layout of commit 168cef7 gave 0.0707 to 0.0893% at the other corners and missed the row at slow_hot with 0.1137% (doc/failures/core-extracted-settling.md). The wiring puts 54 to 61 fF on each summing node and 104 fF on each output, and at 168cef7 it put 20 to 53 fF on each bottom plate, far above the schematic's estimates. The output common mode ends 13 to 23 mV from VCM on the extracted core, against 0.6 mV on the schematic.

@@ -12,7 +12,7 @@ Each row is a run of signoff/core.toml on this branch, with the layout that `mak
 | 4237899 | `--only drc,lvs`, with the neutralization capacitors | DRC 0 errors; LVS match; area 58337 um2, 119.0 x 490.4 um | 9 s, 2 s |
 | 623c769 | `--only drc,lvs`, summing tracks by the unit rows | DRC 0 errors; LVS match; area 57575 um2, 119.0 x 484.0 um | 8 s, 2 s |
 | 96ed54a | `--only drc,lvs`, with the Cs patches | DRC 0 errors; LVS match; area 57575 um2, 119.0 x 484.0 um | 6 s, 2 s |
-| 96ed54a with tests/faults/swapped_array_slices.patch | `--only drc,lvs` | DRC 0 errors; LVS match; 130.6 x 484.0 um | 7 s, 2 s |
+| 7ba2589 with tests/faults/swapped_array_slices.patch | `--only drc,lvs` | DRC 0 errors; LVS match; 130.6 x 484.0 um | 7 s, 2 s |
 
 Every commit in the tables below passed DRC and LVS before its runs.
 
@@ -66,6 +66,8 @@ Each row is `signoff sim signoff/napel.toml gain --corner CORNER --samples 0 -j 
 | 623c769 | fast_cold | 1.9973 | 0.1345 | 42 s |
 | 96ed54a | tt | 1.9988 | 0.058278 | 37 s |
 | 96ed54a | fast_cold | 1.9987 | 0.065352 | 41 s |
+| 96ed54a | slow_cold | 1.9988 | 0.060372 | 46 s |
+| 96ed54a | slow_hot | 1.9983 | 0.084447 | 36 s |
 
 These are nominal runs with no mismatch samples; the row itself is over 100 samples and was not run.
 
