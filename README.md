@@ -16,26 +16,26 @@ Napel is an 8-bit, 10 MS/s pipelined ADC hard macro for a general-purpose microc
 
 ## Results
 
-The front core pair is drawn (doc/core.md), but signoff/napel.toml still simulates its schematic, and no model exists yet, so every figure below is from the schematic. The figures come from the whole sign-off of commit f0a22b0 on a clean clone ("CI f0a22b0"), which took 2985 s on 8 cores, unless the row names another run. A figure is the worst over the corners and, where the row takes them, over its 100 mismatch samples.
+The front core pair (OTA1 with the networks of stages 1 and 2) is drawn, and both sign-off configurations simulate it from its extracted layout (doc/core.md). Every other block is simulated from its schematic, and no model exists yet. Each figure names the run that made it; runs/ holds them. A figure is the worst over the corners and, where the row takes them, over its 100 mismatch samples.
 
-| Row | Limit | Figure | Status | Run |
-|---|---|---|---|---|
-| conversion_typical | 1.5 LSB | 1 LSB over 64 conversions (+1 and -1 at +-0.359 V, every other code as ideal) | met | CI f0a22b0, tt |
-| conversion | 1.5 LSB, extracted core | 1 LSB at every corner on the schematic; the core is not drawn yet | open | CI f0a22b0 |
-| power | 10 mW at tt | 1.86 mW (logic not included, since it runs in Icarus) | met | CI f0a22b0 |
-| settling | 0.1% FS, extracted | 0.0144% at fast_cold; 0.0016 to 0.0129% elsewhere; the core is not drawn yet | open | runs/neutralization.md, runs 11 to 14 |
-| crosstalk | 0.05% FS, extracted | 0.0145% at slow_hot; 0.0027 to 0.0133% elsewhere; the core is not drawn yet | open | runs/neutralization.md, runs 7 to 10 |
-| gain_error | 0.4%, 100 samples | 0.239% over 100 samples at slow_cold and 0.233% at fast_cold, whose samples were run; nominal 0.075 to 0.087% at every corner | met | runs/neutralization.md, runs 15 to 18, 23 and 24 |
-| stability | 55 deg | 82.0 deg (common-mode loop at slow_cold) | met | runs/neutralization.md, runs 19 to 22 |
-| threshold | 60 mV, 100 samples | 31.5 mV | met | CI f0a22b0 |
-| sndr, agreement | 44 dB, 1 LSB | model not built | open | |
-| test_mode, logic, flow | | not built | open | |
+| Row | Limit | Figure | Netlist | Status | Run |
+|---|---|---|---|---|---|
+| conversion_typical, conversion | 1.5 LSB | 1 LSB at every corner over 64 conversions | schematic core | met | CI f0a22b0 |
+| conversion | 1.5 LSB, extracted core | 1 LSB over 8 conversions at slow_hot and fast_cold | extracted core | met on the shorter record | runs/converter.md, runs 9 and 10 |
+| power | 10 mW at tt | 1.86 mW over 16 conversions (logic not included, since it runs in Icarus) | schematic core | met | runs/converter.md, run 8 |
+| settling | 0.1% FS, extracted, 2.7 V | 0.0225% at slow_cold; 0.0146 to 0.0186% elsewhere | extracted core | met | runs/core.md |
+| crosstalk | 0.05% FS, extracted, 2.7 V | 0.0335% at slow_cold; 0.0192 to 0.0310% elsewhere | extracted core | met | runs/core.md |
+| gain_error | 0.4%, 100 samples | 0.239% over 100 samples at slow_cold (0.233% at fast_cold) on the schematic core; nominal 0.058 to 0.084% at the four corners on the extracted core | schematic core; extracted core | met | runs/neutralization.md, runs 23 and 24; runs/core.md |
+| stability | 55 deg | 74.0 deg, OTA3's common-mode loop in phase 1 at slow_cold; twelve loops of the three OTAs | schematic | met | runs/stability.md |
+| threshold | 60 mV, 100 samples, 2.7 V, -40 C | 48 mV at slow_cold, over VCM and VCM +- 20 mV | schematic | met | runs/overstress.md |
+| sndr, agreement | 44 dB, 1 LSB | model not built | | open | |
+| test_mode, logic, flow | | not built | | open | |
 
-Each OTA has cross-coupled neutralization capacitors that cancel the input devices' gate-drain overlap to the shared cascode nodes. Before them, that overlap carried about 0.1% of the sharing stage's residue into each hold, which missed the crosstalk row at every corner and the settling row at fast_cold (doc/failures/ota-cascode-coupling.md). The converter rows are from CI f0a22b0, before the capacitors; with them, only a 16-conversion record at tt has been run (1 LSB, runs/converter.md, run 8).
+Three repairs close the rows that the first converter missed. Each OTA has cross-coupled neutralization capacitors that cancel the input devices' gate-drain overlap to the shared cascode nodes; before them, about 0.1% of the sharing stage's residue leaked into each hold (doc/failures/ota-cascode-coupling.md). Each sub-ADC and the flash is clocked by a strobe that rises only after the top plates of the stage that samples the same node are open, and the OTA's common-mode feedback has a refresh set for each phase. The comparator latch and the up-shifters no longer overshoot, so no hv gate sees more than VDDA + 0.1 V at fast_cold (doc/failures/comparator-latch-overshoot.md, doc/failures/up_shifter-pull-down-hand-over.md).
 
-The converter meets its row because of three repairs. Each sub-ADC and the flash is now clocked by a strobe that rises only after the top plates of the stage sampling the same node are open (doc/failures/comparator-latch-edge.md). The OTA's common-mode feedback has a refresh set for each phase and holds the outputs within about 5 mV of VCM (doc/failures/ota-common-mode.md). Stage 1's reset switches are wider, and the bench takes the ideal quantizer's input where stage 1's charge is actually frozen, found from the summing node, and prints the tracking lag as `aperture_delay_ns`, 0.09 to 0.40 ns (doc/failures/sampling-instant.md). A power-up path in the ladder brings the taps and VCM within 1 mV by 0.9 us after the supply ramp at every corner (startup bench, runs/startup.md).
+On the extracted core the output common mode ends 13 to 23 mV from VCM, against 0.6 to 4.5 mV on the schematic (doc/failures/core-common-mode.md). It is listed in signoff/pending. `make crossings` runs each block's shortest bench at four corners where process, supply, temperature and passives cross, outside CI; runs/crossings.md has the results.
 
-One 64-conversion converter run took 2343 to 2668 CPU-s at one corner in CI f0a22b0 (2502 CPU-s at tt), and those four runs set the length of the whole sign-off. `signoff run` runs only the benches that a row uses, so the startup, phases and sampling benches are not run in CI. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
+The last whole CI on a clean clone, of commit eeb2e51, took 3362 s on 8 cores, bounded by the four 64-conversion converter runs (2343 to 2668 CPU-s each in the CI of f0a22b0). Since then the comparator bench takes 20 to 31 CPU-s a run instead of about 10, and the gain bench about 30 s on the extracted core, so a whole sign-off takes longer. `signoff run` runs only the benches that a row uses, so the startup, phases and sampling benches are not run in CI. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
 
 Rows that are not met, and parts that are not built, are listed with their reasons in signoff/pending, which CI prints.
 
