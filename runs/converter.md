@@ -14,3 +14,4 @@ Each run below is the converter bench (benches/converter.py) on the schematic at
 | 8 | 16 conversions (NAPEL_CONVERSIONS=16), `signoff sim` at tt with the OTA's neutralization capacitors | 1 LSB; 1.861 mW; VREFP - VREFN 0.4990 V; sampling 1.061 ns after CLK falls; aperture delay 0.188 ns; 1317 CPU-s | met on the shorter record; the 64-conversion record and the other corners are not rerun with the capacitors |
 | 9 | 8 conversions (NAPEL_CONVERSIONS=8), `signoff sim` at slow_hot, front core from its extracted layout (commit c2904c1, with the neutralization capacitors drawn) | 1 LSB; 1.33 mW; VREFP - VREFN 0.4990 V; sampling 1.464 ns after CLK falls; aperture delay 0.396 ns; 739 CPU-s | met on the shorter record, extracted front core |
 | 10 | the same at fast_cold | 1 LSB; 2.26 mW; VREFP - VREFN 0.4988 V; sampling 0.784 ns after CLK falls; aperture delay 0.095 ns; 864 CPU-s | met on the shorter record, extracted front core |
+| 11 | 8 conversions at slow_hot, `signoff sim` on commit d9106cb: extracted front core as in run 9, with the comparator, strobe and up-shifter repairs against gate overstress | 1 LSB; 1.32 mW; VREFP - VREFN 0.4990 V; sampling 1.551 ns after CLK falls; aperture delay 0.396 ns; 827 CPU-s | met on the shorter record |
