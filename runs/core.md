@@ -136,3 +136,7 @@ Once core_front has its layout key in signoff/napel.toml, every bench there simu
 | converter, 8 conversions | fast_cold | 1 LSB (runs/converter.md, run 10) | met on the shorter record | 864 s |
 
 The crosstalk on the extracted core is about twice the schematic's 0.003 to 0.015% (runs/neutralization.md), and its CPU times were not timed one by one: the four runs took about 11 minutes in a row.
+
+## Layout fault on the balanced wiring
+
+On a copy of commit 32755e5 (the balanced summing-node wiring of d394a53) with tests/faults/swapped_array_slices.patch applied, `make layout` and `signoff run signoff/core.toml --only drc,lvs` gave 0 DRC errors and an LVS match. The settling bench of signoff/core.toml then gave 0.1297 and 0.1300% of full scale at slow_hot and 0.1111 and 0.1141% at fast_cold, both over the row's 0.1%, so the fault is still caught. tt and slow_cold were not run on this layout. The two runs took about 4 minutes together.
