@@ -139,4 +139,4 @@ The crosstalk on the extracted core is about twice the schematic's 0.003 to 0.01
 
 ## Layout fault on the balanced wiring
 
-On a copy of commit 32755e5 (the balanced summing-node wiring of d394a53) with tests/faults/swapped_array_slices.patch applied, `make layout` and `signoff run signoff/core.toml --only drc,lvs` gave 0 DRC errors and an LVS match. The settling bench of signoff/core.toml then gave 0.1297 and 0.1300% of full scale at slow_hot and 0.1111 and 0.1141% at fast_cold, both over the row's 0.1%, so the fault is still caught. tt and slow_cold were not run on this layout. The two runs took about 4 minutes together.
+On a copy of commit d394a53 (the balanced summing-node wiring) with tests/faults/swapped_array_slices.patch applied, `make layout` and `signoff run signoff/core.toml --only drc,lvs` gave 0 DRC errors and an LVS match. The settling bench of signoff/core.toml then gave 0.1297 and 0.1300% of full scale at slow_hot and 0.1111 and 0.1141% at fast_cold, both over the row's 0.1%, so the fault is still caught. tt and slow_cold were not run on this layout. The two runs took about 4 minutes together.
