@@ -43,3 +43,28 @@ Run on the stability branch at commit 95eff45 (three-OTA stability bench), with 
 | decision_ns, sampling bench | 1.44 | 1.73 | 1.54 | 1.60 |
 
 The gain error at fast_hot_low, 0.297% with two samples, is the closest to its row's 0.4%. Its cause was not traced in this run, and the 100-sample row was not run at this corner.
+
+## Run 2: with the neutralization, the overstress repairs and the drawn core
+
+Run on commit d9106cb with two runs at a time, from 07:58 to 08:34 on a machine shared with other runs. The front core was simulated from its extraction, in the layout before its summing-node wiring was balanced (doc/failures/core-summing-coupling.md); that layout gave 0.30% of nominal gain error at tt against 0.058% after the balance, which is why the gain figures below are high. No bench failed to run, and every row that a bench carries was met. The one figure over its bound is vgs_max_v at slow_cold_high: 3.711 V in the phases bench and 3.701 V in the comparator bench, against VDDA + 0.1 V = 3.7 V. It stands in signoff/pending as gate-overstress-crossing.
+
+| Figure | slow_cold_high | fast_hot_low | typical_best_passives | typical_worst_passives |
+|---|---|---|---|---|
+| least phase margin | 76.7 deg | 74.8 deg | 76.6 deg | 76.5 deg |
+| DC gain | 70.4 dB | 67.5 dB | 69.6 dB | 69.6 dB |
+| tail headroom | 360 mV | 432 mV | 391 mV | 396 mV |
+| threshold error, 2 samples, three common modes | -30 to 36 mV | -31 to 39 mV | -30 to 36 mV | -30 to 36 mV |
+| comparator decision | 0.58 ns | 0.91 ns | 0.68 to 0.69 ns | 0.69 ns |
+| vgs_max_v, comparator bench | 3.701 V | 2.776 V | 3.387 V | 3.385 V |
+| vgs_max_v, phases bench | 3.711 V | 2.793 V | 3.398 V | 3.399 V |
+| phase gap 1 to 2, 2 to 1 | 0.79, 0.78 ns | 1.05, 1.03 ns | 0.96, 0.94 ns | 0.98, 0.95 ns |
+| phases bench power | 2.43 mW | 1.18 mW | 1.77 mW | 2.05 mW |
+| gain error, 2 samples, extracted core before the balance | 0.218 to 0.236% | 0.352 to 0.367% | 0.319 to 0.336% | 0.253 to 0.271% |
+| reference_settle_us | 0.695 | 0.695 | 0.495 | 0.695 |
+| vcm_error_mv | 0.48 | 0.33 | 0.09 | 0.25 |
+| aperture_delay_ns | 0.151 | 0.208 | 0.161 | 0.195 |
+| stage2_shortfall_mv | -4.79 | -0.46 | -0.15 | -1.24 |
+| strobe_before_release_ns | 0.273 | 0.479 | 0.456 | 0.426 |
+| decision_ns, sampling bench | 1.53 | 1.84 | 1.62 | 1.68 |
+
+The crossings were not run on the balanced layout of d394a53.
