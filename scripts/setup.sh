@@ -30,6 +30,6 @@ if build/venv/bin/python -c "import numpy, pytest, gdstk, matplotlib" 2>/dev/nul
 else
     echo "setup: installing numpy, pytest, gdstk and matplotlib into build/venv"
     python3 -m venv build/venv
-    build/venv/bin/pip install -q --no-cache-dir numpy pytest gdstk matplotlib
+    build/venv/bin/pip install -q --no-cache-dir --disable-pip-version-check numpy pytest gdstk matplotlib
 fi
 touch build/venv/ready
