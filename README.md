@@ -44,13 +44,17 @@ With the test-mode circuits the converter deck became 1.7 times slower, and the 
 
 ## Setting up and running
 
-You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, KLayout, Magic and netgen, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with NumPy, pytest and gdstk (and matplotlib for the datasheet's plots), and the sign-off command `signoff`. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's locked rows. Only a run whose last line reads SIGNOFF PASS is signed off.
+You need a machine with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (for `make flow`), and the sign-off command `signoff`. `signoff` is required: it runs every bench at every corner and judges each figure against the specification's locked rows. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-Convert a 1 MHz sine on transistors at the typical corner:
+Every make target first runs `scripts/setup.sh`. It installs any missing Debian package (ngspice, Icarus Verilog, KLayout, Magic, netgen) when you are root, and puts NumPy, pytest, gdstk and matplotlib into the project's own venv, build/venv. Make puts that venv first on the PATH, so you need no packages in your home folder.
+
+Convert a 1 MHz sine on transistors at the typical corner, with the drawn core extracted:
 
 ```
 make sine
 ```
+
+It compiles the logic, draws the core, and converts 8 samples (`make sine CONVERSIONS=64` runs the sign-off's record, `CORNER=slow_cold` another corner). The bench prints its progress as it runs, then the code error, the power and the model's agreement.
 
 Run the tests (the logic bench around the model and the reset test in Icarus, and the measurement code's tests):
 
