@@ -72,7 +72,7 @@ def logic_lines(vddd, test=None, start_ns=START_NS):
             + " ".join(f"lo{k}" for k in stages) + " f1 f2 f3\n+ "
             + " ".join(f"force{k}" for k in stages) + "\n+ " + " ".join(f"fplus{k}" for k in stages)
             + "\n+ " + " ".join(f"fminus{k}" for k in stages)
-            + "\n+ " + " ".join(f"tapen{k}" for k in stages) + " tapsign\n+ vdda 0 vddd 0")
+            + "\n+ " + " ".join(f"tapen{k}" for k in stages) + " tapsign\n+ vdda 0 vddd 0 vdda_clock vddd_clock")
     if not testing:
         test = ["* normal conversion: TEST and TEST_STAGE low", "vtest test 0 0",
                 "vstage2 stage2 0 0", "vstage1 stage1 0 0", "vstage0 stage0 0 0"]
@@ -209,6 +209,9 @@ def deck(settings, test=False):
         "* supplies, ramped so that start-up is part of the run",
         f"vdda vdda 0 pwl(0 0 {RAMP_NS}n {vdd})",
         f"vddd vddd 0 pwl(0 0 {RAMP_NS}n {vddd})",
+        "* the phase generator and the shifters of phases and test lines on their own branch",
+        f"vdda_clock vdda_clock 0 pwl(0 0 {RAMP_NS}n {vdd})",
+        f"vddd_clock vddd_clock 0 pwl(0 0 {RAMP_NS}n {vddd})",
         "",
         "* Start the decoupled taps at their settled values. The switch junctions still pull",
         "* VCM down while VDDA is low, and the core's start-up pulls every tap, so the ladder's",

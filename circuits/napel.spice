@@ -7,7 +7,7 @@
 + fplus1 fplus2 fplus3 fplus4 fplus5 fplus6
 + fminus1 fminus2 fminus3 fminus4 fminus5 fminus6
 + tapen1 tapen2 tapen3 tapen4 tapen5 tapen6 tapsign
-+ vdda vssa vddd vssd
++ vdda vssa vddd vssd vdda_clock vddd_clock
 
 * bias and references
 xbias ibias vbn vbcp vbp vdda vssa bias
@@ -15,15 +15,17 @@ xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 vssa ladder
 xstart vrefp vrefn tap2 tap3 vcm tap5 tap6 vdda vssa ladder_start
 
 * phases at VDDD
-xphase clk p1 p1d p2 p2d p1dn p2dn vddd vssd phase_generator
+* The phase generator and every shifter of phases and test lines take their
+* supply from vdda_clock and vddd_clock, so that their power has its own branch.
+xphase clk p1 p1d p2 p2d p1dn p2dn vddd_clock vssd phase_generator
 
 * phases at VDDA
-xup1 p1 p1h p1hb vddd vdda vssa up_shifter
-xup2 p2 p2h p2hb vddd vdda vssa up_shifter
-xup1d p1d p1dh p1dhb vddd vdda vssa up_shifter
-xup2d p2d p2dh p2dhb vddd vdda vssa up_shifter
-xupen1 p1dn en1 en1b vddd vdda vssa up_shifter
-xupen2 p2dn en2 en2b vddd vdda vssa up_shifter
+xup1 p1 p1h p1hb vddd_clock vdda_clock vssa up_shifter
+xup2 p2 p2h p2hb vddd_clock vdda_clock vssa up_shifter
+xup1d p1d p1dh p1dhb vddd_clock vdda_clock vssa up_shifter
+xup2d p2d p2dh p2dhb vddd_clock vdda_clock vssa up_shifter
+xupen1 p1dn en1 en1b vddd_clock vdda_clock vssa up_shifter
+xupen2 p2dn en2 en2b vddd_clock vdda_clock vssa up_shifter
 
 * phase wires across the six stages
 xwp1h p1h vssa cparasitic c=60f
@@ -39,26 +41,21 @@ xwen2 en2 vssa cparasitic c=60f
 
 * per-stage tracking lines
 * Each stage tracks its input or, under test, the tap lines, on its own gated
-* copy of the delayed phase: odd stages Phi1D, even stages Phi2D. The shared
-* Phi1D and Phi2D at VDDA remain the other parity's hold.
-xtg1 p1d tapen1 tr1 tt1 vddd vssd track_gate
-xtg2 p2d tapen2 tr2 tt2 vddd vssd track_gate
-xtg3 p1d tapen3 tr3 tt3 vddd vssd track_gate
-xtg4 p2d tapen4 tr4 tt4 vddd vssd track_gate
-xtg5 p1d tapen5 tr5 tt5 vddd vssd track_gate
-xtg6 p2d tapen6 tr6 tt6 vddd vssd track_gate
-xuptr1 tr1 tr1h tr1hb vddd vdda vssa up_shifter
-xuptt1 tt1 tt1h tt1hb vddd vdda vssa up_shifter
-xuptr2 tr2 tr2h tr2hb vddd vdda vssa up_shifter
-xuptt2 tt2 tt2h tt2hb vddd vdda vssa up_shifter
-xuptr3 tr3 tr3h tr3hb vddd vdda vssa up_shifter
-xuptt3 tt3 tt3h tt3hb vddd vdda vssa up_shifter
-xuptr4 tr4 tr4h tr4hb vddd vdda vssa up_shifter
-xuptt4 tt4 tt4h tt4hb vddd vdda vssa up_shifter
-xuptr5 tr5 tr5h tr5hb vddd vdda vssa up_shifter
-xuptt5 tt5 tt5h tt5hb vddd vdda vssa up_shifter
-xuptr6 tr6 tr6h tr6hb vddd vdda vssa up_shifter
-xuptt6 tt6 tt6h tt6hb vddd vdda vssa up_shifter
+* copy of the delayed phase at VDDA: odd stages Phi1D, even stages Phi2D. The
+* shared Phi1D and Phi2D remain the other parity's hold. Each stage's test
+* enable changes only while idle, so a static up-shifter lifts it.
+xen1 tapen1 tapen1h tapen1hb vddd_clock vdda_clock vssa up_shifter_static
+xtg1 p1dh p1dhb tapen1h tapen1hb tr1h tr1hb tt1h tt1hb vdda_clock vssa track_gate
+xen2 tapen2 tapen2h tapen2hb vddd_clock vdda_clock vssa up_shifter_static
+xtg2 p2dh p2dhb tapen2h tapen2hb tr2h tr2hb tt2h tt2hb vdda_clock vssa track_gate
+xen3 tapen3 tapen3h tapen3hb vddd_clock vdda_clock vssa up_shifter_static
+xtg3 p1dh p1dhb tapen3h tapen3hb tr3h tr3hb tt3h tt3hb vdda_clock vssa track_gate
+xen4 tapen4 tapen4h tapen4hb vddd_clock vdda_clock vssa up_shifter_static
+xtg4 p2dh p2dhb tapen4h tapen4hb tr4h tr4hb tt4h tt4hb vdda_clock vssa track_gate
+xen5 tapen5 tapen5h tapen5hb vddd_clock vdda_clock vssa up_shifter_static
+xtg5 p1dh p1dhb tapen5h tapen5hb tr5h tr5hb tt5h tt5hb vdda_clock vssa track_gate
+xen6 tapen6 tapen6h tapen6hb vddd_clock vdda_clock vssa up_shifter_static
+xtg6 p2dh p2dhb tapen6h tapen6hb tr6h tr6hb tt6h tt6hb vdda_clock vssa track_gate
 
 * tracking wires of one stage
 xwtr1h tr1h vssa cparasitic c=20f
@@ -87,7 +84,7 @@ xwtt6h tt6h vssa cparasitic c=20f
 xwtt6hb tt6hb vssa cparasitic c=20f
 
 * test tap lines
-xupsign tapsign signh signhb vddd vdda vssa up_shifter
+xupsign tapsign signh signhb vddd_clock vdda_clock vssa up_shifter_static
 xtapsel tap5 tap3 signh signhb tapp tapn vdda vssa tap_select
 xwtapp tapp vssa cparasitic c=60f
 xwtapn tapn vssa cparasitic c=60f
