@@ -2,9 +2,13 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Supplies from a ramp
-* vstim feeds only the bench's own drivers, so vddd carries the blocks' current alone
+* vdda and vddd feed the phase generator, its up-shifters, the track gates and
+* their enable shifters alone, so that their current is the clock power. The decode
+* and its DAC up-shifters have their own branches, and vstim feeds the bench's drivers.
 vdda vdda 0 pwl(0 0 1n 0 21n {vdd})
 vddd vddd 0 pwl(0 0 1n 0 21n {vddd})
+vdda_decode vdda_decode 0 pwl(0 0 1n 0 21n {vdd})
+vddd_decode vddd_decode 0 pwl(0 0 1n 0 21n {vddd})
 vstim stim 0 pwl(0 0 1n 0 21n {vddd})
 
 * Clock through 50 ohm and a kit inverter
@@ -22,54 +26,60 @@ xsp2d p2d phi2d phi2db vddd vdda 0 up_shifter
 xsp1dn p1dn phi1dn phi1dnb vddd vdda 0 up_shifter
 xsp2dn p2dn phi2dn phi2dnb vddd vdda 0 up_shifter
 
-* Load every global phase net with 1 pF
-xl1 phi1 0 cparasitic c=1p
-xl2 phi1b 0 cparasitic c=1p
-xl3 phi1d 0 cparasitic c=1p
-xl4 phi1db 0 cparasitic c=1p
-xl5 phi2 0 cparasitic c=1p
-xl6 phi2b 0 cparasitic c=1p
-xl7 phi2d 0 cparasitic c=1p
-xl8 phi2db 0 cparasitic c=1p
-xl9 phi1dn 0 cparasitic c=1p
-xl10 phi1dnb 0 cparasitic c=1p
-xl11 phi2dn 0 cparasitic c=1p
-xl12 phi2dnb 0 cparasitic c=1p
+* Load every global phase net with its counted gates and wire
+* The bench loads of the phase net loads (runs/phase_loads.md): the gates and wire on
+* each net in the analog top, less the track gates, which are instanced here. en1b and
+* en2b drive nothing.
+xl1 phi1 0 cparasitic c=264f
+xl2 phi1b 0 cparasitic c=267f
+xl3 phi1d 0 cparasitic c=124f
+xl4 phi1db 0 cparasitic c=149f
+xl5 phi2 0 cparasitic c=254f
+xl6 phi2b 0 cparasitic c=196f
+xl7 phi2d 0 cparasitic c=124f
+xl8 phi2db 0 cparasitic c=150f
+xl9 phi1dn 0 cparasitic c=152f
+xl11 phi2dn 0 cparasitic c=152f
 
-* Tracking lines of stages 1 and 2 through their gates, test taps off
-* Each line carries its stage's switch gates and wire: 0.3 pF, as a DAC line.
-xtg1 p1d 0 tr1 tt1 vddd 0 track_gate
-xtg2 p2d 0 tr2 tt2 vddd 0 track_gate
-xstr1 tr1 trk1 trk1b vddd vdda 0 up_shifter
-xstt1 tt1 tap1 tap1b vddd vdda 0 up_shifter
-xstr2 tr2 trk2 trk2b vddd vdda 0 up_shifter
-xstt2 tt2 tap2 tap2b vddd vdda 0 up_shifter
-xlt1 trk1 0 cparasitic c=0.3p
-xlt2 trk1b 0 cparasitic c=0.3p
-xlt3 tap1 0 cparasitic c=0.3p
-xlt4 tap1b 0 cparasitic c=0.3p
-xlt5 trk2 0 cparasitic c=0.3p
-xlt6 trk2b 0 cparasitic c=0.3p
-xlt7 tap2 0 cparasitic c=0.3p
-xlt8 tap2b 0 cparasitic c=0.3p
-* Gates of stages 3 to 6 as the rest of each delayed phase's load
-* Their test-tap outputs stay shut, so their tap up-shifters are left out.
-xtg3 p1d 0 tr3 tt3 vddd 0 track_gate
-xtg5 p1d 0 tr5 tt5 vddd 0 track_gate
-xtg4 p2d 0 tr4 tt4 vddd 0 track_gate
-xtg6 p2d 0 tr6 tt6 vddd 0 track_gate
-xstr3 tr3 trk3 trk3b vddd vdda 0 up_shifter
-xstr5 tr5 trk5 trk5b vddd vdda 0 up_shifter
-xstr4 tr4 trk4 trk4b vddd vdda 0 up_shifter
-xstr6 tr6 trk6 trk6b vddd vdda 0 up_shifter
-xlt9 trk3 0 cparasitic c=0.3p
-xlt10 trk3b 0 cparasitic c=0.3p
-xlt11 trk5 0 cparasitic c=0.3p
-xlt12 trk5b 0 cparasitic c=0.3p
-xlt13 trk4 0 cparasitic c=0.3p
-xlt14 trk4b 0 cparasitic c=0.3p
-xlt15 trk6 0 cparasitic c=0.3p
-xlt16 trk6b 0 cparasitic c=0.3p
+* Tracking lines of the six stages through their gates, test taps off
+* Each stage's test enable comes low through its own static up-shifter. Each line
+* carries its stage's counted switch gates and wire (runs/phase_loads.md).
+xen1 0 ten1 ten1b vddd vdda 0 up_shifter_static
+xen2 0 ten2 ten2b vddd vdda 0 up_shifter_static
+xen3 0 ten3 ten3b vddd vdda 0 up_shifter_static
+xen4 0 ten4 ten4b vddd vdda 0 up_shifter_static
+xen5 0 ten5 ten5b vddd vdda 0 up_shifter_static
+xen6 0 ten6 ten6b vddd vdda 0 up_shifter_static
+xtg1 phi1d phi1db ten1 ten1b trk1 trk1b tap1 tap1b vdda 0 track_gate
+xtg2 phi2d phi2db ten2 ten2b trk2 trk2b tap2 tap2b vdda 0 track_gate
+xtg3 phi1d phi1db ten3 ten3b trk3 trk3b tap3 tap3b vdda 0 track_gate
+xtg4 phi2d phi2db ten4 ten4b trk4 trk4b tap4 tap4b vdda 0 track_gate
+xtg5 phi1d phi1db ten5 ten5b trk5 trk5b tap5 tap5b vdda 0 track_gate
+xtg6 phi2d phi2db ten6 ten6b trk6 trk6b tap6 tap6b vdda 0 track_gate
+xlt1 trk1 0 cparasitic c=132f
+xlt2 trk1b 0 cparasitic c=187f
+xlt3 tap1 0 cparasitic c=55f
+xlt4 tap1b 0 cparasitic c=59f
+xlt5 trk2 0 cparasitic c=86f
+xlt6 trk2b 0 cparasitic c=114f
+xlt7 tap2 0 cparasitic c=55f
+xlt8 tap2b 0 cparasitic c=58f
+xlt9 trk3 0 cparasitic c=42f
+xlt10 trk3b 0 cparasitic c=54f
+xlt11 trk4 0 cparasitic c=42f
+xlt12 trk4b 0 cparasitic c=54f
+xlt13 trk5 0 cparasitic c=42f
+xlt14 trk5b 0 cparasitic c=54f
+xlt15 trk6 0 cparasitic c=42f
+xlt16 trk6b 0 cparasitic c=54f
+xlt17 tap3 0 cparasitic c=26f
+xlt18 tap3b 0 cparasitic c=29f
+xlt19 tap4 0 cparasitic c=26f
+xlt20 tap4b 0 cparasitic c=29f
+xlt21 tap5 0 cparasitic c=26f
+xlt22 tap5b 0 cparasitic c=29f
+xlt23 tap6 0 cparasitic c=26f
+xlt24 tap6b 0 cparasitic c=29f
 
 * Comparator codes through kit inverters
 * Codes in the hold phases (Phi2) that start near 102, 202, 302, 402 and 502 ns:
@@ -86,18 +96,18 @@ xfp fplus fpsrc stim 0 sg13g2_inv_1
 xfm fminus fmsrc stim 0 sg13g2_inv_1
 
 * Decode of one stage with its three DAC up-shifters
-xdec hi lo p2 force fplus fminus dp dn dz vddd 0 dac_decode
-xsdp dp sp spb vddd vdda 0 up_shifter_dac
-xsdn dn sn snb vddd vdda 0 up_shifter_dac
-xsdz dz sz szb vddd vdda 0 up_shifter_dac
+xdec hi lo p2 force fplus fminus dp dn dz vddd_decode 0 dac_decode
+xsdp dp sp spb vddd_decode vdda_decode 0 up_shifter_dac
+xsdn dn sn snb vddd_decode vdda_decode 0 up_shifter_dac
+xsdz dz sz szb vddd_decode vdda_decode 0 up_shifter_dac
 
-* Estimated DAC switch gates of one stage
-xl13 sp 0 cparasitic c=0.3p
-xl14 spb 0 cparasitic c=0.3p
-xl15 sn 0 cparasitic c=0.3p
-xl16 snb 0 cparasitic c=0.3p
-xl17 sz 0 cparasitic c=0.3p
-xl18 szb 0 cparasitic c=0.3p
+* DAC switch gates and wire of stage 1, the largest (runs/phase_loads.md)
+xl13 sp 0 cparasitic c=43f
+xl14 spb 0 cparasitic c=57f
+xl15 sn 0 cparasitic c=44f
+xl16 snb 0 cparasitic c=58f
+xl17 sz 0 cparasitic c=22f
+xl18 szb 0 cparasitic c=33f
 
 .options method=gear reltol=1e-4
 * Cap steps at 20 ps, the setting on which the edges were recorded
@@ -183,6 +193,19 @@ if g21t lt gap_21
 end
 if g21tb lt gap_21
   let gap_21 = g21tb
+end
+
+* Take how long the tracking lines open after the top plates
+* Each stage's gated line must open its bottom plates after its top-plate phase has fallen.
+let track_after_top = 1e9 * (t_tr1_fall - t_p1_fall)
+if 1e9 * (t_tr1b_rise - t_p1b_rise) lt track_after_top
+  let track_after_top = 1e9 * (t_tr1b_rise - t_p1b_rise)
+end
+if 1e9 * (t_tr2_fall - t_p2_fall) lt track_after_top
+  let track_after_top = 1e9 * (t_tr2_fall - t_p2_fall)
+end
+if 1e9 * (t_tr2b_rise - t_p2b_rise) lt track_after_top
+  let track_after_top = 1e9 * (t_tr2b_rise - t_p2b_rise)
 end
 
 * Delayed phases and the overlap of the Dn phases
@@ -361,7 +384,7 @@ let decode_errors = (spmax gt ha) + (tq5 lt 0)
 * Take the largest gate-source voltage of any hv device
 * Every hv source here sits on a rail, so a gate's distance from either rail is its VGS.
 let vgs_max = 0
-foreach inst xsp1 xsp1d xsp2 xsp2d xsp1dn xsp2dn xstr1 xstt1 xstr2 xstt2
+foreach inst xsp1 xsp1d xsp2 xsp2d xsp1dn xsp2dn
   foreach node a b o1 o2 c1 c2
     let g = v({$inst}.{$node})
     let up = vecmax(g)
@@ -392,11 +415,11 @@ end
 * Take each hv gate against its drain as well
 * A drain need not sit on a rail: a latch node above VDDA faces the other node near ground
 * across the gate of a pull-up or keeper, and a pull-down's gate faces its latch node.
-set shifters = ( xsp1 xsp1d xsp2 xsp2d xsp1dn xsp2dn xstr1 xstt1 xstr2 xstt2 )
-set trues = ( phi1 phi1d phi2 phi2d phi1dn phi2dn trk1 tap1 trk2 tap2 )
-set complements = ( phi1b phi1db phi2b phi2db phi1dnb phi2dnb trk1b tap1b trk2b tap2b )
+set shifters = ( xsp1 xsp1d xsp2 xsp2d xsp1dn xsp2dn )
+set trues = ( phi1 phi1d phi2 phi2d phi1dn phi2dn )
+set complements = ( phi1b phi1db phi2b phi2db phi1dnb phi2dnb )
 let i = 1
-while i <= 10
+while i <= 6
   set s = $shifters[$&i]
   set o = $trues[$&i]
   set ob = $complements[$&i]
@@ -411,6 +434,31 @@ while i <= 10
       let vgs_max = value
     end
     let j = j + 1
+  end
+  let i = i + 1
+end
+* Take the track gates' and enable shifters' gates against their drains and sources
+* Each enable's latch pair faces itself across its pull-ups, and each pass device's
+* gate, an enable line, faces the phase and the lines that it passes.
+set tens = ( ten1 ten2 ten3 ten4 ten5 ten6 )
+set tenbs = ( ten1b ten2b ten3b ten4b ten5b ten6b )
+set trks = ( trk1 trk2 trk3 trk4 trk5 trk6 )
+set trkbs = ( trk1b trk2b trk3b trk4b trk5b trk6b )
+set taps = ( tap1 tap2 tap3 tap4 tap5 tap6 )
+set tapbs = ( tap1b tap2b tap3b tap4b tap5b tap6b )
+set phases = ( phi1d phi2d phi1d phi2d phi1d phi2d )
+set phasebs = ( phi1db phi2db phi1db phi2db phi1db phi2db )
+let i = 1
+while i <= 6
+  set gates = ( $tens[$&i] $tenbs[$&i] )
+  set drains = ( $tenbs[$&i] $phases[$&i] $phasebs[$&i] $trks[$&i] $trkbs[$&i] $taps[$&i] $tapbs[$&i] )
+  foreach g $gates
+    foreach d $drains
+      let value = vecmax(abs(v($g) - v($d)))
+      if value gt vgs_max
+        let vgs_max = value
+      end
+    end
   end
   let i = i + 1
 end
@@ -453,6 +501,7 @@ echo "phi2d_rise_ns = $&phi2d_rise"
 echo "phi2d_fall_ns = $&phi2d_fall"
 echo "track_gap_12_ns = $&g12t"
 echo "track_gap_21_ns = $&g21t"
+echo "track_after_top_ns = $&track_after_top"
 echo "dn_overlap_ns = $&dn_overlap"
 echo "clk_to_phi1_ns = $&clk_to_phi1"
 echo "edge_max_ns = $&edge_max"

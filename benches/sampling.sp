@@ -48,29 +48,29 @@ xsp2d p2d phi2d phi2db vddd vdda 0 up_shifter
 xsp1dn p1dn en1 en1b vddd vdda 0 up_shifter
 xsp2dn p2dn en2 en2b vddd vdda 0 up_shifter
 
-* Load every global phase net with 1 pF
-* This stands for the wires and the other two pairs, as in the phases bench.
-xl1 phi1 0 cparasitic c=1p
-xl2 phi1b 0 cparasitic c=1p
-xl3 phi1d 0 cparasitic c=1p
-xl4 phi1db 0 cparasitic c=1p
-xl5 phi2 0 cparasitic c=1p
-xl6 phi2b 0 cparasitic c=1p
-xl7 phi2d 0 cparasitic c=1p
-xl8 phi2db 0 cparasitic c=1p
-xl9 en1 0 cparasitic c=1p
-xl10 en1b 0 cparasitic c=1p
-xl11 en2 0 cparasitic c=1p
-xl12 en2b 0 cparasitic c=1p
+* Load every global phase net with the rest of its counted fan-out
+* The loads beyond the front pair (runs/phase_loads.md): the gates of the other pairs,
+* the strobes and the track gates of stages 3 to 6, and the schematic wire.
+* The stage-3 slice and the strobes instanced below are in them too, about 20 fF a net.
+* en1b and en2b drive nothing.
+xl1 phi1 0 cparasitic c=156f
+xl2 phi1b 0 cparasitic c=94f
+xl3 phi1d 0 cparasitic c=126f
+xl4 phi1db 0 cparasitic c=134f
+xl5 phi2 0 cparasitic c=140f
+xl6 phi2b 0 cparasitic c=94f
+xl7 phi2d 0 cparasitic c=126f
+xl8 phi2db 0 cparasitic c=134f
+xl9 en1 0 cparasitic c=105f
+xl10 en2 0 cparasitic c=105f
 
 * Tracking lines of stages 1 and 2 through their gates, test taps off
-* Each gated line drives only its own stage's switches and 20 fF of wire, as in napel.
-xtg1 p1d 0 tr1 tt1 vddd 0 track_gate
-xtg2 p2d 0 tr2 tt2 vddd 0 track_gate
-xstr1 tr1 otrack otrackb vddd vdda 0 up_shifter
-xstt1 tt1 otap otapb vddd vdda 0 up_shifter
-xstr2 tr2 etrack etrackb vddd vdda 0 up_shifter
-xstt2 tt2 etap etapb vddd vdda 0 up_shifter
+* Each stage's test enable comes low through its own static up-shifter. Each gated
+* line drives only its own stage's switches and 20 fF of wire, as in napel.
+xen1 0 ten1 ten1b vddd vdda 0 up_shifter_static
+xen2 0 ten2 ten2b vddd vdda 0 up_shifter_static
+xtg1 phi1d phi1db ten1 ten1b otrack otrackb otap otapb vdda 0 track_gate
+xtg2 phi2d phi2db ten2 ten2b etrack etrackb etap etapb vdda 0 track_gate
 xlt1 otrack 0 cparasitic c=20f
 xlt2 otrackb 0 cparasitic c=20f
 xlt3 otap 0 cparasitic c=20f
@@ -81,7 +81,7 @@ xlt7 etap 0 cparasitic c=20f
 xlt8 etapb 0 cparasitic c=20f
 
 * Test tap lines from the selector, sign low
-xssign 0 sign signb vddd vdda 0 up_shifter
+xssign 0 sign signb vddd vdda 0 up_shifter_static
 xtapsel tap5 tap3 sign signb tapp tapn vdda 0 tap_select
 xltp tapp 0 cparasitic c=60f
 xltn tapn 0 cparasitic c=60f

@@ -24,10 +24,11 @@ xan2 ina inbuf vssa vssa sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=
 xap2 ina inbuf vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Latch pull-downs
-* 23 uA/um at 1.08 V gate drive (ss, 85 C); 6u outdrives the pull-up about 2:1
-* even at sf, -40 C, VDDA 3.6 V and VDDD 1.08 V. L 0.45u, as the gate sees VDDD only.
-xna a ina vssa vssa sg13_hv_nmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
-xnb b inb vssa vssa sg13_hv_nmos w=6u l=0.45u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+* 23 uA/um at 1.08 V gate drive (ss, 85 C); 8u outdrives the pull-up about 2:1
+* even at sf, -40 C, VDDA 3.6 V and VDDD 1.08 V. L 0.6u, the kit's rated length
+* for VDDA between drain and source; 8u/0.6u keep the ratio of the former 6u/0.45u.
+xna a ina vssa vssa sg13_hv_nmos w=8u l=0.6u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xnb b inb vssa vssa sg13_hv_nmos w=8u l=0.6u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
 
 * Cross-coupled pull-ups
 * 86 uA/um at ss, 85 C: 0.5u lets the released node rise in 0.5 ns
@@ -45,21 +46,29 @@ xka a b vssa vssa sg13_hv_nmos w=0.8u l=0.6u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2
 xkb b a vssa vssa sg13_hv_nmos w=0.8u l=0.6u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
 
 * True output chain
-* taper of about 5 per stage into 1 pF; the last stage gives 0.9 ns edges at ss, 85 C
+* Taper of 2.5 and 3.6 into the counted phase loads of 0.15 to 0.3 pF
+* (runs/phase_loads.md), the fan-out that the former 18/45 um stage had into 1 pF.
 * Junction areas are those of single fingers, above what a folded layout gives.
 xo1n o1 a vssa vssa sg13_hv_nmos w=0.8u l=0.6u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
 xo1p o1 a vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xo2n o2 o1 vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xo2p o2 o1 vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
-xo3n out o2 vssa vssa sg13_hv_nmos w=18u l=0.6u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
-xo3p out o2 vdda vdda sg13_hv_pmos w=45u l=0.5u ng=1 as=18p ad=18p ps=90.8u pd=90.8u
+xo2n o2 o1 vssa vssa sg13_hv_nmos w=2u l=0.6u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xo2p o2 o1 vdda vdda sg13_hv_pmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xo3n out o2 vssa vssa sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u pd=15.2u
+xo3p out o2 vdda vdda sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
 
 * Complement output chain
 xc1n c1 b vssa vssa sg13_hv_nmos w=0.8u l=0.6u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
 xc1p c1 b vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xc2n c2 c1 vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xc2p c2 c1 vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
-xc3n outb c2 vssa vssa sg13_hv_nmos w=18u l=0.6u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
-xc3p outb c2 vdda vdda sg13_hv_pmos w=45u l=0.5u ng=1 as=18p ad=18p ps=90.8u pd=90.8u
+xc2n c2 c1 vssa vssa sg13_hv_nmos w=2u l=0.6u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xc2p c2 c1 vdda vdda sg13_hv_pmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xc3n outb c2 vssa vssa sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u pd=15.2u
+xc3p outb c2 vdda vdda sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
 
+* Neutralize the pull-downs' gate overlap
+* Each pull-down's rising gate lifts its high node through the gate-drain overlap
+* before the channel forms. The 8u pull-downs at the rated length lifted the nodes
+* 0.13 V above VDDA at fast_cold. A MIM capacitor of 1.4 um square from the input edge
+* that falls at the same moment cancels it.
+xda inbuf a cap_cmim w=1.4u l=1.4u
+xdb in b cap_cmim w=1.4u l=1.4u
 .ends up_shifter

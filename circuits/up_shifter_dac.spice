@@ -26,13 +26,14 @@ xan2 ina inbuf vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=
 xap2 ina inbuf vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.2u pd=3.2u
 
 * Latch pull-downs
-* 23 uA/um at 1.08 V gate drive (ss, 85 C): 12u outdrive the pull-up about 2.7:1
-* and still flip the latch at sf, -40 C, VDDA 3.6 V and VDDD 1.08 V. L 0.45u, as
-* the gate sees VDDD only.
+* 23 uA/um at 1.08 V gate drive (ss, 85 C): 16u outdrive the pull-up about 2.7:1
+* and still flip the latch at sf, -40 C, VDDA 3.6 V and VDDD 1.08 V. L 0.6u, the
+* kit's rated length for VDDA between drain and source; 16u/0.6u keep the ratio of
+* the former 12u/0.45u.
 * Driven from the input directly, xna injected its channel charge into node a,
-* 0.21 V below ground at fast_cold; 16u gave 0.24 V.
-xna a ina vssa vssa sg13_hv_nmos w=12u l=0.45u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
-xnb b inb vssa vssa sg13_hv_nmos w=12u l=0.45u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
+* 0.21 V below ground at fast_cold; 16u/0.45u gave 0.24 V.
+xna a ina vssa vssa sg13_hv_nmos w=16u l=0.6u ng=1 as=6.4p ad=6.4p ps=32.8u pd=32.8u
+xnb b inb vssa vssa sg13_hv_nmos w=16u l=0.6u ng=1 as=6.4p ad=6.4p ps=32.8u pd=32.8u
 
 * Cross-coupled pull-ups
 * 86 uA/um at ss, 85 C. 1.2u keep the 2.7:1 ratio; the outputs then fall
@@ -50,4 +51,11 @@ xop out a vdda vdda sg13_hv_pmos w=11u l=0.5u ng=1 as=4.4p ad=4.4p ps=22.8u pd=2
 xcn outb b vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xcp outb b vdda vdda sg13_hv_pmos w=11u l=0.5u ng=1 as=4.4p ad=4.4p ps=22.8u pd=22.8u
 
+* Neutralize the pull-downs' gate overlap
+* Each pull-down's rising gate lifts its high node through the gate-drain overlap
+* before the channel forms. The 16u pull-downs at the rated length lifted the nodes
+* 0.13 V above VDDA at fast_cold. A MIM capacitor of 2 um square from the input edge
+* that falls at the same moment cancels it.
+xda inbuf a cap_cmim w=2u l=2u
+xdb in b cap_cmim w=2u l=2u
 .ends up_shifter_dac
