@@ -119,12 +119,13 @@ xdect hi2 lo2 vddd force force force dpt dnt dzt vddd 0 dac_decode
 xudpt dpt tp tpb vddd vdda 0 up_shifter_dac
 xudnt dnt tn tnb vddd vdda 0 up_shifter_dac
 xudzt dzt tz tzb vddd vdda 0 up_shifter_dac
-xlt1 tp 0 cparasitic c=0.3p
-xlt2 tpb 0 cparasitic c=0.3p
-xlt3 tn 0 cparasitic c=0.3p
-xlt4 tnb 0 cparasitic c=0.3p
-xlt5 tz 0 cparasitic c=0.3p
-xlt6 tzb 0 cparasitic c=0.3p
+* Stage 2's counted DAC switch gates and wire (runs/phase_loads.md, bench load)
+xld1 tp 0 cparasitic c=43f
+xld2 tpb 0 cparasitic c=56f
+xld3 tn 0 cparasitic c=44f
+xld4 tnb 0 cparasitic c=56f
+xld5 tz 0 cparasitic c=22f
+xld6 tzb 0 cparasitic c=32f
 
 * Bias and the core pair
 xbias ibias vbn vbcp vbp vdda 0 bias

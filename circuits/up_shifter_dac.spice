@@ -9,20 +9,22 @@
 * Complement the input at VDDD
 * Each pull-down's gate falls slowly, so the pull-down that turns off still holds its
 * node low while the other node falls, and its channel charge drains to ground. With
-* plain inverters the low node went 0.2 V below ground at fast_cold. The 0.3/0.7 um
-* pull-down keeps xnb on while node a falls. The 2u pull-up drives twice the
-* up-shifter's gate; with 1u here and 0.6u in ina's inverter, the decode took 0.25 ns
-* longer at slow_hot.
-xin inb in vssa vssa sg13_lv_nmos w=0.3u l=0.7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* plain inverters the low node went 0.2 V below ground at fast_cold. The 0.3/1.2 um
+* pull-down keeps xnb on while node a falls: with 0.3/0.7 um and the 16u pull-downs,
+* node b went 0.13 V below ground at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V. The 2u
+* pull-up drives twice the up-shifter's gate; with 1u here and 0.6u in ina's inverter,
+* the decode took 0.25 ns longer at slow_hot.
+xin inb in vssa vssa sg13_lv_nmos w=0.3u l=1.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xip inb in vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Drive the pull-down of node a
 * Two inverters, so that xna turns off only after inb has risen and node b has fallen.
-* The 0.3/0.5 um pull-down holds ina up while node b falls. The 1.2u pull-up, twice the
+* The 0.3/0.9 um pull-down holds ina up while node b falls; 0.3/0.5 um let node a go
+* 0.1 V below ground at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V. The 1.2u pull-up, twice the
 * up-shifter's, lifts node a less than 0.08 V above VDDA at fast_cold.
 xan1 inbuf in vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xap1 inbuf in vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-xan2 ina inbuf vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xan2 ina inbuf vssa vssa sg13_lv_nmos w=0.3u l=0.9u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xap2 ina inbuf vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.2u pd=3.2u
 
 * Latch pull-downs
