@@ -62,10 +62,12 @@ xm24 outn outp stackn vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u
 * Rising-edge pull-ups
 * Lift the rising output one stage after its buffer, ahead of the series PMOS of the NOR.
 * They reach VDDA - Vth, past the down-shifter threshold, and save time at slow_hot.
-* 1u, not 1.5u: when the output already holds the decision, the buffer's full swing couples
-* through the gate overlap into it, and 1.5u lifted it 0.1 V above VDDA at fast_cold
-xm25 vdda set outp vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xm26 vdda reset outn vssa sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* 0.7u, not 1.5u: when the output already holds the decision, the buffer's full swing couples
+* through the gate overlap into it, and 1.5u lifted it 0.1 V above VDDA at fast_cold. As the
+* output follows, its channel lifts the buffer node: 1u took it 0.12 V above VDDA at ss, -40 C
+* and VDDA 3.6 V. 0.7u costs 0.03 ns of decision time at slow_hot.
+xm25 vdda set outp vssa sg13_hv_nmos w=0.7u l=0.6u ng=1 as=0.28p ad=0.28p ps=2.2u pd=2.2u
+xm26 vdda reset outn vssa sg13_hv_nmos w=0.7u l=0.6u ng=1 as=0.28p ad=0.28p ps=2.2u pd=2.2u
 
 * Wire loads
 xw1 outp vssa cparasitic c=2f
