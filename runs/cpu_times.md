@@ -118,3 +118,35 @@ A clean-clone .ci/run of c1ed438 on 8 cores (`env -i` with an empty HOME, as CI 
 | testmode, residue decks + test record | tt, slow_cold, slow_hot, fast_cold | 190 to 203 s + 156 to 164 s + 1923 to 2116 s | 2374 to 2570 s |
 
 The converter runs shared their cores with the sampled runs for about 50 minutes and had a core each after that. The test-mode runs started about 50 minutes into the napel sign-off and ended between 1 and 5 minutes before the last converter run.
+
+## Lean shifters and VDDA track gates
+
+Each stage's tracking is now gated at VDDA from the shared Phi1D and Phi2D up-shifters, the test enables and the tap sign pass through a six-device static up-shifter, and the six phase up-shifters are sized for their counted loads (runs/phase_loads.md). The MOSFETs of the converter deck's analog top, counted by block from its netlists (the front pair from its extraction, the rest from the schematics), before (commit b77bcca) and after (commit d97e6ed):
+
+| Block | Instances before | MOSFETs before | Instances after | MOSFETs after |
+|---|---|---|---|---|
+| up_shifter (phases, tracking lines, tap sign) | 19 of 24 | 456 | 6 of 24 | 144 |
+| up_shifter_static (test enables, tap sign) | | | 7 of 6 | 42 |
+| track_gate | 6 of 8, at VDDD | 48 | 6 of 16, at VDDA | 96 |
+| up_shifter_dac | 18 of 14 | 252 | 18 of 14 | 252 |
+| comparator | 12 of 28 | 336 | 12 of 28 | 336 |
+| dac_decode | 6 of 29 | 174 | 6 of 29 | 174 |
+| core_back, core_front, flash | | 515 | | 515 |
+| down_shifter, strobe, phase_generator, tap_select, bias, ladder, ladder_start | | 202 | | 202 |
+| Total | | 1983 | | 1761 |
+
+The up-shifters and DAC up-shifters also carry two MIM capacitors each against their pull-downs' gate overlap (doc/failures/up_shifter-rated-length-kick.md), 48 linear elements in all.
+
+| Bench | Run | CPU time of one run | Runs in a sign-off |
+|---|---|---|---|
+| converter, 4 conversions (2.2 us) with the model's pair decks | tt, commit b77bcca, `NAPEL_CONVERSIONS=4` | 910 s | |
+| converter, 4 conversions (2.2 us) with the model's pair decks | tt, the design between commits 5651ef9 and 95dc90e, `NAPEL_CONVERSIONS=4` | 690 s | |
+| phases, counted phase loads | tt, slow_hot, fast_cold, and slow_cold at 3.6 V (runs/overstress.md) | 107 to 136 s | 4 |
+| comparator, nominal sample | slow_cold at 3.6 V, fast_cold, slow_hot | 12 to 15 s | 300 |
+| settling, counted phase loads | tt, slow_cold, slow_hot, fast_cold at VDDA 2.7 V, commit 95dc90e | 94 to 124 s | 4 |
+| crosstalk, counted phase loads | tt, slow_cold, slow_hot, fast_cold at VDDA 2.7 V, commit 95dc90e | 86 to 110 s | 4 |
+| core settling, extracted core_front (signoff/core.toml) | slow_hot at VDDA 2.7 V, commit 95dc90e | 90 s | 4, and 4 for the layout fault |
+| startup, counted phase loads | slow_cold, fast_cold, commit 95dc90e | 156 s, 116 s | 4 |
+| sampling, counted phase loads | slow_hot, commit d97e6ed | 160 s | 4 |
+
+Each CPU time here is the user and system time of the `signoff sim` command, on a machine shared with other runs.

@@ -89,3 +89,38 @@ Plain ngspice on copies of the benches' decks at fast_cold, with every probed no
 | phases, gates also against drains | committed design, keepers 1.2 um | 3.691 | pull-up and keeper, node a against node b | 109 s |
 | phases, gates also against drains | committed design of d528dcc, keepers 0.9 um | 3.698 | pull-up and keeper, node a against node b; gaps 0.618 and 0.604 ns | 113 s |
 | phases, gates also against drains | keepers 0.8 um, node a's pull-up 0.5 um (committed) | 3.699 | node b above VDDA; gaps 0.642 and 0.628 ns | 111 s |
+
+## Rated lengths and VDDA track gates
+
+Every latch pull-down of the shifters now has the kit's rated length (runs/hv_lengths.md), each stage's tracking lines come from a VDDA track gate on the shared Phi1D or Phi2D, and the phase nets carry their counted loads (runs/phase_loads.md) in place of 1 pF. `signoff sim signoff/napel.toml phases --corner CORNER` and `signoff sim signoff/napel.toml comparator --corner CORNER --samples 0`; "slow_cold 3.6 V" is `--corner slow_cold --at vdd=3.6` (ss, -40 C, VDDA 3.6 V, VDDD 1.08 V). All figures are from the schematic. The CPU time is user plus system time of the `signoff sim` command, on a machine shared with other runs.
+
+Runs D1 to D4 are design steps, not kept. Runs P11 to P14 have commit 95dc90e, and P15 to P17 commit ab714f7, whose DAC up-shifter input inverters have longer pull-downs.
+
+| Run | Design | Corner | gap_12_ns | gap_21_ns | track_after_top_ns | clk_to_phi1_ns | decode_ns | decode_off_ns | edge_max_ns | power_mw | vgs_max_v | CPU time |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| D1 | old up-shifters, pass-gate track gates, counted loads | tt | 0.810 | 0.834 | | 1.455 | 0.965 | 1.453 | 0.578 | 0.832 | 4.576 | not timed |
+| D2 | as D1 | fast_cold | 0.542 | 0.556 | | 0.966 | 0.578 | 0.938 | 0.367 | 1.020 | 5.028 | not timed |
+| D3 | rated lengths, output chains for the counted loads, gate-driven track gates | fast_cold | 0.642 | 0.631 | | 1.005 | 0.518 | 0.859 | 0.593 | 0.702 | 3.746 | not timed |
+| D4 | D3 with the MIM capacitors against the pull-downs' overlap | fast_cold | 0.625 | 0.615 | 0.439 | 1.068 | 0.562 | 0.922 | 0.593 | 0.710 | 3.725 | 137 s |
+| P11 | 95dc90e | tt | 0.983 | 0.966 | 0.658 | 1.668 | 0.957 | 1.467 | 1.326 | 0.573 | 3.379 | 107 s |
+| P12 | 95dc90e | fast_cold | 0.647 | 0.635 | 0.458 | 1.068 | 0.561 | 0.922 | 0.819 | 0.663 | 3.688 | 122 s |
+| P13 | 95dc90e | slow_hot | 1.442 | 1.417 | 0.899 | 2.786 | 1.638 | 2.508 | 2.319 | 0.391 | 2.771 | 107 s |
+| P14 | 95dc90e | slow_cold 3.6 V | 1.176 | 1.146 | 0.537 | 2.985 | 2.700 | 2.995 | 1.480 | 0.806 | 3.726 | 132 s |
+| P15 | ab714f7 | slow_cold 3.6 V | 1.176 | 1.146 | 0.537 | 2.985 | 2.676 | 2.971 | 1.480 | 0.806 | 3.669 | 111 s |
+| P16 | ab714f7 | fast_cold | 0.647 | 0.635 | 0.458 | 1.068 | 0.570 | 1.016 | 0.819 | 0.663 | 3.688 | 130 s |
+
+Copies of the deck that print every probed pair found the largest figures here. In D1 and D2 the test enables of the track gates went 1.1 V beyond the rails (doc/failures/track_gate-enable-bootstrap.md). In D3 the up-shifters' latch nodes went 0.13 V above VDDA (doc/failures/up_shifter-rated-length-kick.md). In D4 the track gates' enable lines still moved 0.1 V under the phase edges and a stage-3 tracking line went 0.14 V above VDDA as the NOR's phase PMOS turned off and gave it its channel charge; a 0.5/1 um pull-up and 4 um pull-downs in the static up-shifter and a 3 um phase PMOS in the NOR brought it to 3.688 V (P12). In P14 node b of the DAC up-shifters went 0.13 V below ground; a 0.3/1.2 um pull-down in the input inverter and a 0.3/0.9 um one in node a's drive keep each latch pull-down on while the other node falls, and P15 gives 3.669 V.
+
+The gaps stay above the 0.5 ns that fast_cold needs (P16), and at tt they are 0.98 and 0.97 ns. Each stage's tracking line falls 0.46 to 0.90 ns after the top-plate phase (track_after_top_ns), so the bottom plates open after the top plates at every corner run. It falls before the shared delayed phase, by 0.19 to 0.28 ns at fast_cold and 0.46 to 0.68 ns at slow_hot in a deck of one up-shifter and the track gates of stages 1 and 3 (not kept), since the NOR follows the up-shifter's complement, which leads the true phase. The slowest edge of the phase and tracking nets (edge_max_ns, 2.3 ns at slow_hot) is the rise of a tracking line through the NOR's two PMOS in series, which starts the 45 ns of tracking; the phase nets themselves have 0.2 to 0.3 ns edges at fast_cold.
+
+The clock power, from the phases bench's VDDA and VDDD branches that feed only the phase generator, its six up-shifters, the six track gates and their enable shifters, is 0.573 mW at tt (P11), against 2.78 mW with 1 pF loads, the twelve tracking up-shifters and the VDDD track gates before, and the plan's 0.7 mW.
+
+| Run | Design | Corner | threshold_error_mv | decision_ns | vgs_max_v | Largest from | CPU time |
+|---|---|---|---|---|---|---|---|
+| C7 | 95dc90e | fast_cold | 0.5 to 19 | 0.462 | 3.690 | latch node setn of comparator 1 | 13 s |
+| C8 | 95dc90e | slow_cold 3.6 V | 0.5 to 20 | 0.615 | 3.722 | buffer node reset of comparator 3 | 12 s |
+| C9 | d97e6ed | slow_cold 3.6 V | 0.5 to 20 | 0.627 | 3.687 | | 13 s |
+| C10 | d97e6ed | fast_cold | 0.5 to 19 | 0.480 | 3.690 | | 15 s |
+| C11 | d97e6ed | slow_hot | 0.5 to 23 | 1.209 | 2.770 | | 12 s |
+
+The comparator bench itself is unchanged, and its blocks are the comparator, the strobe, the down-shifter and the ladder. At slow_cold 3.6 V its largest figure, 3.722 V, was the buffer node reset, which the rising-edge pull-up xm26 lifted above VDDA through its channel as the output followed it (doc/failures/comparator-buffer-bootstrap.md). With the followers at 0.7 um in place of 1 um (commit d97e6ed) both corners are within VDDA + 0.1 V, and the decision at slow_hot takes 0.03 ns longer.

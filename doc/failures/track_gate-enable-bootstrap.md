@@ -4,4 +4,8 @@ The first VDDA track gate passed the shared delayed phase and its complement to 
 
 The cause is the open pass devices. Their channels, 6 um of NMOS and 12 um of PMOS a stage, couple each phase edge into their gates, and the static up-shifter holds its high output only through a 0.5/2 um pull-up, so the enable line followed the phase up like a bootstrap. A stiffer driver would have cut the swing but not removed it.
 
-The track gate now drives each line from a gate: track = NOR(phaseb, tapen), trackb = NAND(phase, tapenb), and the same for the test-tap lines with the enable's complement. The phase reaches only device gates, the enable lines face only gate-drain overlap, and the line that opens the tracking switches still moves through one device driven by the shared phase. The largest figure in the bench came back to the up-shifters' latch nodes (3.43 V at tt). The tracking line now falls about 0.2 to 0.4 ns before the shared Phi1D or Phi2D, since the complement leads the true phase in the up-shifter; it still falls after Phi1 or Phi2 has opened the top plates (runs/phase_loads.md and runs/overstress.md).
+The track gate now drives each line from a gate: track = NOR(phaseb, tapen), trackb = NAND(phase, tapenb), and the same for the test-tap lines with the enable's complement. The phase reaches only device gates, the enable lines face only gate-drain overlap, and the line that opens the tracking switches still moves through one device driven by the shared phase. The largest figure in the bench came back to the up-shifters' latch nodes, 3.43 V at tt in a run that was not kept. The tracking line now falls 0.19 to 0.68 ns before the shared Phi1D or Phi2D, since the NOR follows the up-shifter's complement, which leads the true phase; it still falls after Phi1 or Phi2 has opened the top plates (runs/overstress.md, section "Rated lengths and VDDA track gates").
+
+## Channel charge of the gates' phase devices
+
+With the gates, a stage-3 tracking line, which carries only 42 fF, went 0.14 V above VDDA at fast_cold: as phaseb rose, the NOR's 6 um phase PMOS turned off and gave its channel charge to the line and to the node between the two PMOS. The enable lines still moved 0.1 V under the phase edges through the static up-shifter's 0.5/2 um pull-ups. The phase PMOS is now 3 um and the NOR's phase NMOS 3 um, the NAND's phase devices 6 um and 1.5 um, and the static up-shifter has 0.5/1 um pull-ups against 4 um pull-downs; the phases bench gives 3.688 V at fast_cold (runs/overstress.md, run P12).
