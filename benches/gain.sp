@@ -2,10 +2,11 @@ First-stage gain from two DC inputs
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/core.spice
 
-* KLU at reltol 1e-3 gives the figure within 0.003% of the default solver at 1e-4,
-* in less than half the time. The sign-off runs this deck 400 times, so its length
-* sets much of the sign-off's run time.
-.options method=gear reltol=1e-3 klu
+* KLU at reltol 1e-3 gives the figure within 0.003% of the default solver at 1e-4, in
+* less than half the time; reltol 1.5e-3 moves it by at most a further 0.002% and saves
+* another seventh. The sign-off runs this deck 400 times, so its length sets much of
+* the sign-off's run time.
+.options method=gear reltol=1.5e-3 klu
 
 * Phase driver at VDDA
 * The phase generator and its up-shifters would take about 20 CPU-s a run here, so each
@@ -17,34 +18,39 @@ xp out in vdda vdda sg13_hv_pmos w=45u l=0.5u ng=1 as=18p ad=18p ps=90.8u pd=90.
 xw out vssa cparasitic c=1p
 .ends phase_driver
 
-* Supplies from a ramp
+* Supplies on from the start
+* The start-up row shows the supply ramp. Here the operating point starts every
+* block settled, so the first measured hold can follow a single sample.
 * vstim feeds only the bench's own drivers, so vddd carries the blocks' current alone
-vdda vdda 0 pwl(0 0 2n {vdd})
-vddd vddd 0 pwl(0 0 2n {vddd})
-vstim stim 0 pwl(0 0 2n {vddd})
+vdda vdda 0 dc {vdd}
+vddd vddd 0 dc {vddd}
+vstim stim 0 dc {vddd}
 ibias vdda ibias dc 10u
 
 * References through 50 ohm, common mode from the ladder
-* Start the decoupled taps at their settled values. While VDDA is below VCM the switch
-* junctions clamp VCM a diode above it, and the taps then take microseconds to recover,
-* so the ramp is kept to 2 ns.
 vrefp referencep 0 1.75
 vrefn referencen 0 1.25
 rrefp referencep vrefp 50
 rrefn referencen vrefn 50
 xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 0 ladder
-.ic v(tap2)=1.375 v(tap3)=1.4375 v(vcm)=1.5 v(tap5)=1.5625 v(tap6)=1.625
+
+* Settled start of the nodes that no switch defines at time zero
+* The operating point holds the OTA outputs at their common mode and the CMFB node
+* at VBP, which sits 0.77 to 0.90 V below VDDA across the corners, and stage 2's
+* summing nodes where its hold leaves them. The CMFB refresh removes the rest of the
+* error within the first period. Started from a supply ramp, the output common mode
+* needed three periods to settle.
+.ic v(outp)=1.52 v(outn)=1.52 v(xcore.cmfb)={vdd - 0.78}
+.ic v(xcore.sep)=1.46 v(xcore.sen)=1.46
 
 * Stage-1 input through 50 ohm
-* +100 mV for the samples taken up to 351.5 ns, -100 mV for the one at 451.5 ns.
-* The measured holds start 0.35 us after the ramp, once the output common mode has
-* settled. They gave the figure within 0.003% of holds 0.85 us after the ramp at all
-* four corners; holds 0.15 us after the ramp moved it by up to 0.6%.
-* Both measured holds then start from the same stage-2 residue, so the share of the
+* +100 mV for the samples taken at 51.5 and 151.5 ns, -100 mV for the one at 251.5 ns.
+* The first sample only sets stage 2's residue ahead of the first measured hold, so
+* both measured holds start from the same stage-2 residue, and the share of the
 * sharing stage's residue that leaks into a hold cancels in the gain.
 .param vin=0.1
-vinp inpsrc 0 pwl(0 {1.5 + vin/2} 375n {1.5 + vin/2} 376n {1.5 - vin/2})
-vinn innsrc 0 pwl(0 {1.5 - vin/2} 375n {1.5 - vin/2} 376n {1.5 + vin/2})
+vinp inpsrc 0 pwl(0 {1.5 + vin/2} 175n {1.5 + vin/2} 176n {1.5 - vin/2})
+vinn innsrc 0 pwl(0 {1.5 - vin/2} 175n {1.5 - vin/2} 176n {1.5 + vin/2})
 rinp inpsrc inp 50
 rinn innsrc inn 50
 
@@ -53,10 +59,12 @@ rinn innsrc inn 50
 * Phi1 3.5 to 51.5 ns, Phi1D 4.4 to 52.6 ns, Phi2 53.6 to 101.5 ns, Phi2D 54.5 to 102.6 ns,
 * each pair enable low from 0.3 ns after its delayed phase rises until 0.3 ns after it falls.
 * Each source gives the complement of its net, which a driver inverts.
-vsp1 sp1 0 pulse({vdd} 0 3.5n 0.3n 0.3n 47.7n 100n)
-vsp1b sp1b 0 pulse(0 {vdd} 3.5n 0.3n 0.3n 47.7n 100n)
-vsp1d sp1d 0 pulse({vdd} 0 4.4n 0.3n 0.3n 47.9n 100n)
-vsp1db sp1db 0 pulse(0 {vdd} 4.4n 0.3n 0.3n 47.9n 100n)
+* Phi1 and Phi1D are on from time zero, so that stage 1's reset and tracking switches
+* and the CMFB switches of phase 1 define their nodes at the operating point.
+vsp1 sp1 0 pulse(0 {vdd} 51.5n 0.3n 0.3n 51.7n 100n)
+vsp1b sp1b 0 pulse({vdd} 0 51.5n 0.3n 0.3n 51.7n 100n)
+vsp1d sp1d 0 pulse(0 {vdd} 52.6n 0.3n 0.3n 51.5n 100n)
+vsp1db sp1db 0 pulse({vdd} 0 52.6n 0.3n 0.3n 51.5n 100n)
 vsp2 sp2 0 pulse({vdd} 0 53.6n 0.3n 0.3n 47.6n 100n)
 vsp2b sp2b 0 pulse(0 {vdd} 53.6n 0.3n 0.3n 47.6n 100n)
 vsp2d sp2d 0 pulse({vdd} 0 54.5n 0.3n 0.3n 47.8n 100n)
@@ -92,9 +100,10 @@ xudz1 dz1 odz odzb vddd vdda 0 up_shifter_dac
 
 * Stage-2 code 0 from drivers
 * Only stage 1's code enters the figure. Stage 2 shorts its Cs in its hold, 1.2 ns
-* after Phi1D like the decoder, and its +1 and -1 switches stay off.
-vsz2 sz2 0 pulse({vdd} 0 5.6n 0.3n 0.3n 47.9n 100n)
-vsz2b sz2b 0 pulse(0 {vdd} 5.6n 0.3n 0.3n 47.9n 100n)
+* after Phi1D like the decoder, and its +1 and -1 switches stay off. The short is on
+* from time zero, so that it defines stage 2's Cs at the operating point.
+vsz2 sz2 0 pulse(0 {vdd} 53.8n 0.3n 0.3n 51.5n 100n)
+vsz2b sz2b 0 pulse({vdd} 0 53.8n 0.3n 0.3n 51.5n 100n)
 xdz2 sz2 edz vdda 0 phase_driver
 xdz2b sz2b edzb vdda 0 phase_driver
 
@@ -116,9 +125,9 @@ xwon outn 0 cparasitic c=20f
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(phi1) v(phi2) v(phi2b) v(vdda) v(vcm)
-echo "gain: supply ramp, three samples to start up, then +100 mV and -100 mV"
-* Cap steps at 2 ns, the setting on which the figures were recorded
-tran 2n 503n 0 2n
+echo "gain: settled start, one sample for stage 2, then +100 mV and -100 mV"
+* Cap steps at 2 ns; 5 ns moved the figure by 0.03%
+tran 2n 303n 0 2n
 let residue = v(outp) - v(outn)
 let input = v(inp) - v(inn)
 let va = v(vdda)[length(v(vdda)) - 1]
@@ -138,8 +147,8 @@ let input_b = 1e3
 let vcm_b = -1
 
 * Find the sampling instants, where Phi1 falls
-meas tran sample_a when v(phi1)=middle fall=1 td=340n > /dev/null
-meas tran sample_b when v(phi1)=middle fall=1 td=440n > /dev/null
+meas tran sample_a when v(phi1)=middle fall=1 td=140n > /dev/null
+meas tran sample_b when v(phi1)=middle fall=1 td=240n > /dev/null
 meas tran input_a find input at=$&sample_a > /dev/null
 meas tran input_b find input at=$&sample_b > /dev/null
 
@@ -147,10 +156,10 @@ meas tran input_b find input at=$&sample_b > /dev/null
 * The CMFB share and stage-2 reset switches kick the output as Phi2 falls, and on the
 * chip the up-shifter's complement leads by about 0.4 ns. The residue is read 0.5 ns
 * ahead of whichever of Phi2 and its complement moves first.
-meas tran end_a when v(phi2)=top fall=1 td=390n > /dev/null
-meas tran end_b when v(phi2)=top fall=1 td=490n > /dev/null
-meas tran lead_a when v(phi2b)=bottom rise=1 td=390n > /dev/null
-meas tran lead_b when v(phi2b)=bottom rise=1 td=490n > /dev/null
+meas tran end_a when v(phi2)=top fall=1 td=190n > /dev/null
+meas tran end_b when v(phi2)=top fall=1 td=290n > /dev/null
+meas tran lead_a when v(phi2b)=bottom rise=1 td=190n > /dev/null
+meas tran lead_b when v(phi2b)=bottom rise=1 td=290n > /dev/null
 let read_a = end_a - 0.5n
 if lead_a lt end_a
   let read_a = lead_a - 0.5n
