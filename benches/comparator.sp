@@ -23,9 +23,9 @@ xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 0 ladder
 * Clock through the comparator strobes
 * No kit standard cell takes VDDA, so two hv inverters at the rated lengths stand in for the
 * phase's up-shifter. The sub-ADC pair and the flash each get their own strobe block, as in the
-* converter, so the comparators see the strobe's edges. The phase falls at 4 ns and every 5 ns
-* after and stays low for 2.5 ns; each strobe rises a few hundred ps after it falls
-vphase phasesource 0 pulse({vdd} 0 3.8n 200p 200p 2.3n 5n)
+* converter, so the comparators see the strobe's edges. The phase falls at 4 ns and every 4 ns
+* after and stays low for 2 ns; each strobe rises a few hundred ps after it falls
+vphase phasesource 0 pulse({vdd} 0 3.8n 200p 200p 1.8n 4n)
 xbuffer1 phaseb phasesource 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xbuffer2 phaseb phasesource vclock vclock sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 xdrive1 phase phaseb 0 0 sg13_hv_nmos w=3u l=0.6u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
@@ -106,41 +106,46 @@ let common[2] = 1.52
 echo "comparator bench: signal common modes 1.5, 1.48 and 1.52 V"
 
 * Bisect every threshold at each common mode
-* One transient: each strobe is read 3.8 ns after its phase falls, while the SR latch holds it,
-* and the next input is set during the reset that follows. Strobes 1 to 8 bisect in 128 mV on
-* either side of the ideal threshold at VCM, 9 and 10 time the decision, and 11 to 21 bisect at
+* One transient: each strobe is read 3.2 ns after its phase falls, while the SR latch holds it,
+* and the next input is set during the reset that follows. Strobes 1 to 7 bisect in 64 mV on
+* either side of the ideal threshold at VCM, 8 and 9 time the decision, and 10 to 17 bisect at
 * VCM - 20 mV and VCM + 20 mV.
-* The threshold moves with the signal common mode, nearly in proportion, by up to 20 mV at
-* 20 mV in the nominal runs. Six strobes in 32 mV on either side of the threshold at VCM keep
-* the 1 mV step of the first search at VCM - 20 mV; five strobes in 16 mV on either side of its
-* mirror image about the threshold at VCM do the same at VCM + 20 mV. A threshold that ends
-* within 1 mV of its window's edge may lie outside it, and voids the run
+* 64 mV holds every error that the 60 mV limit can pass. The threshold grows as the signal
+* common mode falls: at VCM - 20 mV it was 1.064 to 1.089 times the one at VCM in 12 mismatch
+* decks at three corners, and 1.08 times it within 2.4 mV. Four strobes in 8 mV on either side
+* of that estimate, rounded to the first search's 1 mV grid, keep the 1 mV step at VCM - 20 mV.
+* Four strobes in 8 mV on either side of the mirror image of that threshold about the one at
+* VCM, within 2.5 mV in the same decks, do the same at VCM + 20 mV. A threshold that ends
+* within 1 mV of its window's edge may lie outside it, and voids the run.
+* period and read must match the phase source vphase.
 let strobes = 0
 let misread = 0
 let clipped = 0
 let thresholds = vector(15)
 let first = vector(5)
 let edge = 4e-9
-let check = edge + 3.8e-9
+let period = 4e-9
+let read = 3.2e-9
+let check = edge + read
 stop when time > $&check
 * Cap steps at 100 ps, the setting on which the thresholds were recorded
-tran 100p 107.8n 0 100p
+tran 100p 71.2n 0 100p
 foreach round 0 1 2
   let cm = common[$round]
   let centre = ideal
-  let half = 0.128
-  let rounds = 8
+  let half = 0.064
+  let rounds = 7
   if $round = 1
-    let centre = threshold
-    let half = 0.032
-    let rounds = 6
+    let centre = threshold + 0.001 * floor(threshold * 80 + 0.5)
+    let half = 0.008
+    let rounds = 4
   end
   if $round = 2
     foreach k 0 1 2 3 4
       let centre[$k] = 2 * threshold[$k] - thresholds[5 + $k]
     end
-    let half = 0.016
-    let rounds = 5
+    let half = 0.008
+    let rounds = 4
   end
   let low = centre - half
   let high = centre + half
@@ -155,7 +160,7 @@ foreach round 0 1 2
         alter @vinp{$k}[pwl] = [ 0 $&plus 1 $&plus ]
         alter @vinn{$k}[pwl] = [ 0 $&minus 1 $&minus ]
       end
-      let check = check + 5e-9
+      let check = check + period
       stop when time > $&check
       resume
     end
@@ -177,7 +182,7 @@ foreach round 0 1 2
       let misread = misread + 1
       echo "comparator bench: strobe $&strobes was read while a clock was high"
     end
-    echo "comparator bench: bisection strobe $&strobes of 21 read"
+    echo "comparator bench: bisection strobe $&strobes of 17 read"
   end
   foreach k 0 1 2 3 4
     let found = (low[$k] + high[$k]) / 2
@@ -190,7 +195,7 @@ foreach round 0 1 2
     let threshold = (low + high) / 2
 
     * Decision strobes
-    * Strobes 9 and 10 sit 3.9 mV on either side of the threshold, each away from the decision
+    * Strobes 8 and 9 sit 3.9 mV on either side of the threshold, each away from the decision
     * that the output holds, so both edges of every comparator are timed
     foreach k 0 1 2 3 4
       let first[$k] = 1
@@ -207,7 +212,7 @@ foreach round 0 1 2
         alter @vinp{$k}[pwl] = [ 0 $&plus 1 $&plus ]
         alter @vinn{$k}[pwl] = [ 0 $&minus 1 $&minus ]
       end
-      let check = check + 5e-9
+      let check = check + period
       stop when time > $&check
       resume
       delete all
@@ -256,8 +261,7 @@ let index = vector(length(time))
 let last = length(time) - 1
 let halfa = v(vdda)[last] / 2
 let halfd = v(vddd)[last] / 2
-let strobe9 = edge + 8 * 5e-9 - 0.3e-9
-let strobe10 = edge + 9 * 5e-9 - 0.3e-9
+let timed = edge + 7 * period - 0.3e-9
 let decision = 0
 let edges = 0
 foreach k 0 1 2 3 4
@@ -266,9 +270,9 @@ foreach k 0 1 2 3 4
     set clock = flashclk
   end
   foreach n 0 1
-    let start = strobe9 + $n * 5e-9
+    let start = timed + $n * period
     let rise = (first[$k] * (1 - 2 * $n)) gt 0
-    let wrong = (time gt start) * (time lt (start + 3.8e-9)) * ((v(out$k) lt halfd) eq rise)
+    let wrong = (time gt start) * (time lt (start + read)) * ((v(out$k) lt halfd) eq rise)
     let clockup = (time gt start) * (v($clock) gt halfa)
     let i = vecmin(index + 1e9 * (1 - clockup))
     let j = vecmax(index * wrong) + 1
@@ -312,8 +316,8 @@ let ladder = (v(referencep)[last] - v(vrefp)[last]) / 50 * 1e6
 echo "comparator bench: the ladder draws $&ladder uA from VREFP"
 
 * Supply charge of the comparators
-* Eight strobes from 8.7 to 48.7 ns, scaled to one strobe every 100 ns
-let strobing = (time gt 8.7e-9) * (time lt 48.7e-9)
+* Eight strobes from the second on, scaled to one strobe every 100 ns
+let strobing = (time gt (edge + period - 0.3e-9)) * (time lt (edge + 9 * period - 0.3e-9))
 let charge = integ(i(vdda) * strobing)
 let power = -charge[last] / 8 * 1e7 * v(vdda)[last] * 1e6 / 5
 echo "comparator bench: $&power uW for each comparator at 10 MHz, clock driver excluded"
