@@ -4,7 +4,10 @@ Comparator thresholds by bisection
 * reltol 2e-3 takes a third of the CPU time of 1e-4 and moved no threshold in the runs compared.
 * Trapezoidal integration takes a quarter less time than gear; over 12 mismatch samples at
 * three corners it moved 3 of 60 thresholds by the 1 mV bisection step (runs/cpu_times.md).
-.options method=trap reltol=2e-3
+* trtol 1, which an XSPICE bridge on the outputs used to force: at trtol 3 or 7 trapezoidal
+* integration puts a numerical overshoot of 0.1 V on the latch nodes, which vgs_max_v
+* reports, and gear at trtol 7 gives decision_ns 3% short of gear at reltol 1e-4.
+.options method=trap reltol=2e-3 trtol=1
 
 * Supplies from a ramp
 * The clock driver has its own VDDA source, so the comparator supply charge is measured alone
@@ -75,14 +78,13 @@ xcomparator4 inp4 inn4 tap6 tap2 flashclk latch4 latchn4 vdda 0 comparator
 xshifter4 latch4 out4 vdda vddd 0 down_shifter
 
 * Logic loads
-* A kit gate input and an adc_bridge on every down-shifter output
-.model bridge adc_bridge(in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=1p fall_delay=1p)
+* A kit gate input on every down-shifter output. The converter's bridges into the
+* logic load no node, so the bench carries none.
 xload0 loadout0 out0 vddd 0 sg13g2_inv_1
 xload1 loadout1 out1 vddd 0 sg13g2_inv_1
 xload2 loadout2 out2 vddd 0 sg13g2_inv_1
 xload3 loadout3 out3 vddd 0 sg13g2_inv_1
 xload4 loadout4 out4 vddd 0 sg13g2_inv_1
-abridge [out0 out1 out2 out3 out4] [digital0 digital1 digital2 digital3 digital4] bridge
 
 .control
 set num_threads=1
