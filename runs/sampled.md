@@ -1,0 +1,93 @@
+# Sampled benches: run time and phase loads
+
+The gain and threshold rows run their benches 400 and 300 times, so those two benches set most of the sign-off's CPU time. These runs shorten both benches and then load their phase nets with the counted load of each net in place of 1 pF. Every figure is from `signoff sim signoff/napel.toml BENCH`, with the extracted front core (core_front) from `make layout` and every other block from its schematic. A CPU time is the user time of one ngspice run on one thread. Unless a row says otherwise, the two decks compared ran side by side, each on its own core, on an 8-core machine that carried five to seven other ngspice runs, so the times are loaded ones and the ratio between two decks is the figure to trust.
+
+## Gain bench, settled start
+
+The recorded bench ramped the supplies in 2 ns and read its holds 0.35 us later, after three samples, because the output common mode came down from VDDA over three periods. The bench of commit 3cabe40 starts with the supplies on, in phase 1 with Phi1, Phi1D and stage 2's code-0 short on, and with the OTA outputs, the CMFB node and stage 2's summing nodes at their settled values (doc/failures/gain-bench-settled-start.md). One sample sets stage 2's residue, and the holds of the second and third periods are measured, so the record is 303 ns in place of 503 ns. Its reltol is 1.5e-3 in place of 1e-3. Both benches carry 1 pF on each phase net here.
+
+| Corner, sample | Recorded bench (b77bcca) | Settled start (3cabe40) | Change | CPU time, recorded | CPU time, settled |
+|---|---|---|---|---|---|
+| tt 1 | 0.116374% | 0.116989% | +0.0006% | 16.1 s | 7.8 s |
+| tt 2 | 0.151861% | 0.153471% | +0.0016% | 14.6 s | 7.3 s |
+| slow_cold 1 | 0.118272% | 0.117422% | -0.0009% | 15.9 s | 8.1 s |
+| slow_cold 2 | 0.149981% | 0.147012% | -0.0030% | 12.4 s | 6.6 s |
+| slow_hot 1 | 0.158846% | 0.160021% | +0.0012% | 13.4 s | 7.3 s |
+| slow_hot 2 | 0.178806% | 0.181061% | +0.0023% | 11.9 s | 5.9 s |
+| fast_cold 1 | 0.121317% | 0.122681% | +0.0014% | 15.0 s | 8.5 s |
+| fast_cold 2 | 0.159955% | 0.161439% | +0.0015% | 13.8 s | 7.4 s |
+
+Every figure stays within 0.003% of gain of the recorded bench, against the 0.005% allowed, and a run takes 0.49 to 0.57 times the CPU time. On a machine with one to three other runs the recorded bench took 13.5 s at tt, so the settled start should take about 7 s on an idle core.
+
+The settings tried on the way, each on the deck that `signoff sim` wrote, run in a scratch folder:
+
+| Setting | tt 1 | Largest change against the recorded bench | Transient iterations, tt 1 |
+|---|---|---|---|
+| Recorded bench | 0.116374% | | 8742 |
+| Supplies on, `.ic` on the CMFB nodes, every switch off at the start | no operating point | | |
+| As above with a 1 Tohm shunt on every node | 0.109869% | -0.0065% at tt 1 | 5139 |
+| Supplies on, Phi1 and Phi2 both on for the first 5, 30 or 45 ns | 0.0055%, 0.1405%, 0.1483% | output common mode at VDDA | |
+| Phase-1 start, reltol 1e-3 | 0.117184% | -0.0022% at slow_cold 2 | 4884 |
+| Phase-1 start, reltol 1e-3, chgtol 1e-13 | 0.117494% | -0.0050% at slow_cold 2 | 3143 |
+| Phase-1 start, reltol 2e-3, chgtol 1e-13 | 0.117374% | +0.0056% at fast_cold 2 | 2557 |
+| Phase-1 start, reltol 1e-3, chgtol 3e-14 | slow_cold 2 and fast_cold 2 only | -0.0037% at slow_cold 2 | 3877 at slow_cold 2 |
+| Phase-1 start, reltol 1e-3, trtol 10 | slow_cold 2 only | -0.0034% at slow_cold 2 | 4138 at slow_cold 2 |
+| Phase-1 start, reltol 1.5e-3 (the bench) | 0.116989% | -0.0030% at slow_cold 2 | 4198 |
+| Phase-1 start, reltol 1e-3, step cap 5 ns | 0.085293% | -0.031% at tt 1 | 4626 |
+| Phase-1 start, reltol 1e-3, step cap 20 ns | 0.034961% | -0.081% at tt 1 | 4517 |
+
+The step cap stays at 2 ns: a larger cap moves the residue of the last hold by more than 0.1 mV. The remaining time points sit at the phase edges, about 190 of them in each cluster of edges.
+
+## Comparator bench, fewer and shorter strobes
+
+The recorded bench strobed 21 times, once every 5 ns: 8 strobes in 128 mV on either side of each ideal threshold at VCM, 2 for the decision time, and 6 and 5 at VCM - 20 mV and VCM + 20 mV. The bench of commit 7058fad strobes 17 times, once every 4 ns: 7 strobes in 64 mV at VCM, 2 for the decision time, and 4 in 8 mV at each of the other two common modes, each window on the first search's 1 mV grid. The window at VCM - 20 mV is centred on 1.08 times the threshold at VCM, and the one at VCM + 20 mV on the mirror image of that threshold about the one at VCM. In the 12 recorded decks those estimates came within 2.4 and 2.5 mV (standard deviations 0.9 and 1.1 mV), and a threshold that ends within 1 mV of its window's edge still voids the run. Its XSPICE bridge, which loaded no node and only forced trtol to 1, is gone, and trtol 1 is an option of the deck.
+
+Each row is one mismatch sample at VDDA 2.7 V and -40 C (`signoff sim signoff/napel.toml comparator --corner tt,slow_cold,fast_cold --samples 4 -j 2`). Each cell gives the recorded bench (b77bcca), then the new one (7058fad).
+
+| Corner, sample | threshold_error_mv | Thresholds moved, of 15 | decision_ns | vgs_max_v |
+|---|---|---|---|---|
+| tt 1 | 34 / 34 | 2 | 0.700 / 0.703 | 2.776 / 2.776 |
+| tt 2 | 43 / 44 | 3 | 0.701 / 0.704 | 2.778 / 2.778 |
+| tt 3 | 34 / 35 | 3 | 0.701 / 0.700 | 2.777 / 2.777 |
+| tt 4 | 28 / 28 | 1 | 0.700 / 0.699 | 2.778 / 2.778 |
+| slow_cold 1 | 34 / 34 | 2 | 0.829 / 0.824 | 2.775 / 2.774 |
+| slow_cold 2 | 44 / 44 | 0 | 0.826 / 0.828 | 2.777 / 2.777 |
+| slow_cold 3 | 34 / 34 | 0 | 0.827 / 0.824 | 2.777 / 2.776 |
+| slow_cold 4 | 28 / 28 | 3 | 0.830 / 0.827 | 2.777 / 2.777 |
+| fast_cold 1 | 34 / 34 | 2 | 0.607 / 0.606 | 2.777 / 2.777 |
+| fast_cold 2 | 43 / 43 | 1 | 0.611 / 0.610 | 2.779 / 2.779 |
+| fast_cold 3 | 35 / 35 | 1 | 0.607 / 0.608 | 2.778 / 2.778 |
+| fast_cold 4 | 27 / 28 | 1 | 0.605 / 0.606 | 2.779 / 2.776 |
+
+Of the 180 thresholds, 161 are the same and 19 moved by the 1 mV bisection step, none by more. decision_ns stays within 0.6% and vgs_max_v within 3 mV. The twelve runs took 158 s of CPU time for the recorded bench and 92 s for the new one, each as two runs at a time. Side by side, sample 1:
+
+| Corner | Recorded bench | New bench |
+|---|---|---|
+| tt | 10.7 s | 7.7 s |
+| slow_cold | 9.6 s | 7.0 s |
+| fast_cold | 10.4 s | 8.3 s |
+
+The new bench takes 0.72 to 0.80 times the CPU time. Its time points follow the comparators' regeneration and reset, about 110 a strobe, so shorter strobes save less than fewer strobes.
+
+Settings tried on the tt 1 deck, against the 17-strobe deck with trapezoidal integration at trtol 1 unless the row says 21 strobes. Gear at reltol 1e-4 is the reference for decision_ns and vgs_max_v; it moved no threshold.
+
+| Setting | Thresholds moved by 1 mV, of 15 | decision_ns | vgs_max_v | CPU time |
+|---|---|---|---|---|
+| 21 strobes, trapezoidal, trtol 1 (recorded) | | 0.700 | 2.776 | 10.3 s |
+| 21 strobes, step cap 200 ps | 1 | 0.705 | 2.776 | 10.5 s |
+| 21 strobes, chgtol 1e-13 | 10 | 0.688 | 2.881 | 7.2 s |
+| 21 strobes, chgtol 3e-14 | 3 | 0.702 | 2.846 | 8.3 s |
+| 21 strobes, gear, chgtol 1e-13 | 14, one by 3 mV | not found | 2.775 | 8.0 s |
+| 17 strobes, trapezoidal, trtol 1 (the bench) | | 0.705 | 2.776 | 7.0 s |
+| trapezoidal, trtol 2 | 4 | 0.704 | 2.786 | 6.5 s |
+| trapezoidal, trtol 3 | 6 | 0.701 | 2.865 | 4.5 s |
+| trapezoidal, trtol 7 | 4 | 0.696 | 2.878 | 3.8 s |
+| gear, trtol 7, reltol 2e-3 | 4 | 0.657 | 2.774 | 5.3 s |
+| gear, trtol 7, reltol 1e-3 | 3 | 0.683 | 2.774 | 6.0 s |
+| gear, trtol 7, reltol 5e-4 | 1 | 0.692 | 2.774 | 8.0 s |
+| gear, trtol 1, reltol 2e-3 | 0 | 0.700 | 2.776 | 9.3 s |
+| gear, trtol 7, reltol 1e-4 | 0 | 0.704 | 2.780 | 16.3 s |
+| gear, trtol 1, reltol 1e-4 | 0 | 0.707 | 2.782 | 29.3 s |
+| input steps as 0.2 ns ramps in place of steps | 0 | 0.705 | 2.776 | as the bench |
+
+Trapezoidal integration above trtol 1 puts a numerical overshoot on the latch nodes that vgs_max_v reports, and gear at trtol 7 gives a decision time 3 to 7% short. A run on the 12 decks with gear at trtol 7 and reltol 1e-3 took 82 s in place of 92 s, but put decision_ns 2.4 to 4.6% below the recorded bench, so the bench keeps trapezoidal integration at trtol 1.
