@@ -24,18 +24,19 @@ rrefn referencen vrefn 50
 xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 0 ladder
 
 * Clock through the comparator strobes
-* No kit standard cell takes VDDA, so two hv inverters at the rated lengths stand in for the
-* phase's up-shifter. The sub-ADC pair and the flash each get their own strobe block, as in the
-* converter, so the comparators see the strobe's edges. The phase falls at 4 ns and every 4 ns
-* after and stays low for 2 ns; each strobe rises a few hundred ps after it falls
+* No kit standard cell takes VDDA, so two hv inverters at the rated lengths, sized like the
+* up-shifter's last two stages, stand in for the phase's up-shifter. The sub-ADC pair and the
+* flash each get their own strobe block, as in the converter, so the comparators see the
+* strobe's edges. The phase falls at 4 ns and every 4 ns after and stays low for 2 ns; each
+* strobe rises a few hundred ps after it falls
 vphase phasesource 0 pulse({vdd} 0 3.8n 200p 200p 1.8n 4n)
-xbuffer1 phaseb phasesource 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xbuffer2 phaseb phasesource vclock vclock sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xdrive1 phase phaseb 0 0 sg13_hv_nmos w=3u l=0.6u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
-xdrive2 phase phaseb vclock vclock sg13_hv_pmos w=6u l=0.5u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u
-* The phase net's 1 pF, scaled by the driver's 6u against the up-shifter's 45u, gives the
-* strobes the phase's edges
-xwphase phase 0 cparasitic c=130f
+xbuffer1 phaseb phasesource 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xbuffer2 phaseb phasesource vclock vclock sg13_hv_pmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+xdrive1 phase phaseb 0 0 sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u pd=15.2u
+xdrive2 phase phaseb vclock vclock sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
+* Phi1's counted load less its junctions (runs/phase_loads.md), 264 fF, less the gates of
+* the bench's two strobes, 15.5 fF each
+xwphase phase 0 cparasitic c=233f
 xstrobe phase clk vclock 0 strobe
 xstrobeflash phase flashclk vclock 0 strobe
 

@@ -11,12 +11,18 @@ First-stage gain from two DC inputs
 * Phase driver at VDDA
 * The phase generator and its up-shifters would take about 20 CPU-s a run here, so each
 * VDDA phase comes from an hv inverter at the rated lengths, sized like the up-shifter's
-* last stage, into the 1 pF that the phases bench puts on every global phase net.
-.subckt phase_driver in out vdda vssa
-xn out in vssa vssa sg13_hv_nmos w=18u l=0.6u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
-xp out in vdda vdda sg13_hv_pmos w=45u l=0.5u ng=1 as=18p ad=18p ps=90.8u pd=90.8u
-xw out vssa cparasitic c=1p
+* last stage, into the counted load of its net that the bench leaves out.
+.subckt phase_driver in out vdda vssa params: load=60f
+xn out in vssa vssa sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u pd=15.2u
+xp out in vdda vdda sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
+xw out vssa cparasitic c={load}
 .ends phase_driver
+
+* DAC line driver at VDDA, sized like the DAC up-shifter's output stage
+.subckt dac_driver in out vdda vssa
+xn out in vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xp out in vdda vdda sg13_hv_pmos w=11u l=0.5u ng=1 as=4.4p ad=4.4p ps=22.8u pd=22.8u
+.ends dac_driver
 
 * Supplies on from the start
 * The start-up row shows the supply ramp. Here the operating point starts every
@@ -71,16 +77,22 @@ vsp2d sp2d 0 pulse({vdd} 0 54.5n 0.3n 0.3n 47.8n 100n)
 vsp2db sp2db 0 pulse(0 {vdd} 54.5n 0.3n 0.3n 47.8n 100n)
 vsen1 sen1 0 pulse(0 {vdd} 4.7n 0.3n 0.3n 47.9n 100n)
 vsen2 sen2 0 pulse(0 {vdd} 54.8n 0.3n 0.3n 47.8n 100n)
-xdp1 sp1 phi1 vdda 0 phase_driver
-xdp1b sp1b phi1b vdda 0 phase_driver
-xdp1d sp1d phi1d vdda 0 phase_driver
-xdp1db sp1db phi1db vdda 0 phase_driver
-xdp2 sp2 phi2 vdda 0 phase_driver
-xdp2b sp2b phi2b vdda 0 phase_driver
-xdp2d sp2d phi2d vdda 0 phase_driver
-xdp2db sp2db phi2db vdda 0 phase_driver
-xden1 sen1 en1 vdda 0 phase_driver
-xden2 sen2 en2 vdda 0 phase_driver
+
+* Phase loads
+* Each net carries the counted load beyond the front pair (runs/phase_loads.md): the gates
+* of the other pairs, the strobes and the track gates of stages 3 to 6, and the schematic
+* wire. Stages 1 and 2 track on the shared delayed phases here, so Phi1D and Phi2D and
+* their complements also carry their own stage's track gate and its line's 20 fF of wire.
+xdp1 sp1 phi1 vdda 0 phase_driver load=156f
+xdp1b sp1b phi1b vdda 0 phase_driver load=94f
+xdp1d sp1d phi1d vdda 0 phase_driver load=168f
+xdp1db sp1db phi1db vdda 0 phase_driver load=174f
+xdp2 sp2 phi2 vdda 0 phase_driver load=140f
+xdp2b sp2b phi2b vdda 0 phase_driver load=94f
+xdp2d sp2d phi2d vdda 0 phase_driver load=168f
+xdp2db sp2db phi2db vdda 0 phase_driver load=174f
+xden1 sen1 en1 vdda 0 phase_driver load=105f
+xden2 sen2 en2 vdda 0 phase_driver load=105f
 
 * Stage-1 hold at VDDD through a kit inverter, 0.4 ns ahead of Phi2D as at the up-shifter
 vshold shold 0 pulse({vddd} 0 54.1n 0.2n 0.2n 47.9n 100n)
@@ -104,8 +116,9 @@ xudz1 dz1 odz odzb vddd vdda 0 up_shifter_dac
 * from time zero, so that it defines stage 2's Cs at the operating point.
 vsz2 sz2 0 pulse(0 {vdd} 53.8n 0.3n 0.3n 51.5n 100n)
 vsz2b sz2b 0 pulse({vdd} 0 53.8n 0.3n 0.3n 51.5n 100n)
-xdz2 sz2 edz vdda 0 phase_driver
-xdz2b sz2b edzb vdda 0 phase_driver
+* Stage 2's DAC lines carry only its own switches, which the core holds
+xdz2 sz2 edz vdda 0 dac_driver
+xdz2b sz2b edzb vdda 0 dac_driver
 
 * Bias and the core pair
 * Stage 3 and the comparators on the OTA output are left out. Stage 3 samples on Phi1

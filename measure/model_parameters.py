@@ -40,6 +40,20 @@ COMPARATORS = ([(f"stage{k}_offset_hi_v", 0.125, "tap5 tap3", f"clk{k}") for k i
                   ("flash_offset_high_v", 0.25, "tap6 tap2", "flashclk")])
 BISECTION_STROBES = 9          # 256 mV window to 0.5 mV
 
+# Counted load in fF of each VDDA phase net that a pair deck drives, beyond what the deck
+# holds (runs/phase_loads.md): the other pairs' gates, the strobes, the six track gates and
+# the wire. Each deck's stages track on the shared delayed phases, so Phi1D and Phi2D and
+# their complements also carry the 20 fF wire of the deck's own tracking lines.
+PHASE_LOADS_FF = {
+    "front": {"phi1": 156, "phi1b": 94, "phi1d": 168, "phi1db": 174, "phi2": 140, "phi2b": 94,
+              "phi2d": 168, "phi2db": 174, "en1": 105, "en2": 105},
+    "back": {"phi1": 247, "phi1b": 250, "phi1d": 198, "phi1db": 211, "phi2": 237, "phi2b": 179,
+             "phi2d": 198, "phi2db": 212, "en1": 130, "en2": 130},
+}
+# Phi1's counted load less the threshold deck's seven strobes of 15.5 fF each; the deck's
+# strobes stand for Phi1's four and Phi2's three
+STROBE_PHASE_LOAD_FF = 156
+
 
 class ParameterError(ValueError):
     """A parameter file or a figure that can't be used."""
@@ -142,14 +156,20 @@ def pair_deck(pair, settings):
     vdd = float(settings["SIGNOFF_VDD"])
     vddd = float(settings["SIGNOFF_VDDD"])
     cell = {"front": "core_front", "back": "core_back"}[pair]
+    loads = PHASE_LOADS_FF[pair]
     lines = _preamble(f"Napel model: gains, settling and crosstalk of {cell}", settings) + [
         "",
-        "* Phase driver at VDDA, as in the gain bench",
-        ".subckt phase_driver in out vdda vssa",
-        "xn out in vssa vssa sg13_hv_nmos w=18u l=0.6u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u",
-        "xp out in vdda vdda sg13_hv_pmos w=45u l=0.5u ng=1 as=18p ad=18p ps=90.8u pd=90.8u",
-        "xw out vssa cparasitic c=1p",
+        "* Phase driver at VDDA, as in the gain bench, into its net's counted load",
+        ".subckt phase_driver in out vdda vssa params: load=60f",
+        "xn out in vssa vssa sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u pd=15.2u",
+        "xp out in vdda vdda sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u",
+        "xw out vssa cparasitic c={load}",
         ".ends phase_driver",
+        "* DAC line driver at VDDA, sized like the DAC up-shifter's output stage",
+        ".subckt dac_driver in out vdda vssa",
+        "xn out in vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u",
+        "xp out in vdda vdda sg13_hv_pmos w=11u l=0.5u ng=1 as=4.4p ad=4.4p ps=22.8u pd=22.8u",
+        ".ends dac_driver",
         "",
         "* supplies from a ramp",
         f"vdda vdda 0 pwl(0 0 2n {vdd})",
@@ -182,8 +202,9 @@ def pair_deck(pair, settings):
         f"vsp2db sp2db 0 pulse(0 {vdd} 54.5n 0.3n 0.3n 47.8n 100n)",
         f"vsen1 sen1 0 pulse(0 {vdd} 4.7n 0.3n 0.3n 47.9n 100n)",
         f"vsen2 sen2 0 pulse(0 {vdd} 54.8n 0.3n 0.3n 47.8n 100n)",
-        *[f"xd{n} s{n} {n.replace('p1', 'phi1').replace('p2', 'phi2').replace('en', 'en')} vdda 0 phase_driver"
-          for n in ("p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "en1", "en2")],
+        *[f"xd{n} s{n} {net} vdda 0 phase_driver load={loads[net]}f"
+          for n, net in ((n, n.replace('p1', 'phi1').replace('p2', 'phi2'))
+                         for n in ("p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "en1", "en2"))],
         "",
         "* odd-stage hold at VDDD through a kit inverter, 0.4 ns ahead of Phi2D",
         f"vshold shold 0 pulse({vddd} 0 54.1n 0.2n 0.2n 47.9n 100n)",
@@ -203,8 +224,8 @@ def pair_deck(pair, settings):
         "* even-stage code 0 from drivers, 1.2 ns after Phi1D like the decoder",
         f"vsz2 sz2 0 pulse({vdd} 0 5.6n 0.3n 0.3n 47.9n 100n)",
         f"vsz2b sz2b 0 pulse(0 {vdd} 5.6n 0.3n 0.3n 47.9n 100n)",
-        "xdz2 sz2 edz vdda 0 phase_driver",
-        "xdz2b sz2b edzb vdda 0 phase_driver",
+        "xdz2 sz2 edz vdda 0 dac_driver",
+        "xdz2b sz2b edzb vdda 0 dac_driver",
         "",
         "* bias and the core pair",
         "xbias ibias vbn vbcp vbp vdda 0 bias",
@@ -327,12 +348,12 @@ def comparator_deck(settings):
         "",
         "* phase from two hv inverters; it falls at 4 ns and every 5 ns after",
         f"vphase phasesource 0 pulse({vdd} 0 3.8n 200p 200p 2.3n 5n)",
-        "xbuffer1 phaseb phasesource 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u",
-        "xbuffer2 phaseb phasesource vclock vclock sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u",
-        "xdrive1 phase phaseb 0 0 sg13_hv_nmos w=3u l=0.6u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u",
-        "xdrive2 phase phaseb vclock vclock sg13_hv_pmos w=6u l=0.5u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u",
-        "* The comparator bench's 130 fF less about 8 fF for each of the five more strobe inputs",
-        "xwphase phase 0 cparasitic c=90f",
+        "* sized like the up-shifter's last two stages",
+        "xbuffer1 phaseb phasesource 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u",
+        "xbuffer2 phaseb phasesource vclock vclock sg13_hv_pmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u",
+        "xdrive1 phase phaseb 0 0 sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u pd=15.2u",
+        "xdrive2 phase phaseb vclock vclock sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u",
+        f"xwphase phase 0 cparasitic c={STROBE_PHASE_LOAD_FF}f",
         *[f"xstrobe{k} phase clk{k} vclock 0 strobe" for k in range(1, 7)],
         "xstrobeflash phase flashclk vclock 0 strobe",
         "",
