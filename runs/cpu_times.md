@@ -118,3 +118,18 @@ A clean-clone .ci/run of c1ed438 on 8 cores (`env -i` with an empty HOME, as CI 
 | testmode, residue decks + test record | tt, slow_cold, slow_hot, fast_cold | 190 to 203 s + 156 to 164 s + 1923 to 2116 s | 2374 to 2570 s |
 
 The converter runs shared their cores with the sampled runs for about 50 minutes and had a core each after that. The test-mode runs started about 50 minutes into the napel sign-off and ended between 1 and 5 minutes before the last converter run.
+
+## Sampled benches after the settled gain start and the shorter comparator search
+
+The gain bench now starts settled and records 303 ns, and the comparator bench strobes 17 times every 4 ns (runs/sampled.md). Each figure is the user time of one ngspice run through a deck that `signoff sim` wrote, with the counted phase loads of commit 333bfc8, run two at a time on an 8-core machine that carried five to seven other ngspice runs: loaded, not idle. Side by side under the same load, the gain bench took 0.49 to 0.57 times and the comparator bench 0.72 to 0.80 times the time of the benches they replace.
+
+| Bench | Runs | CPU time of one run, loaded | Runs in a sign-off |
+|---|---|---|---|
+| gain, recorded bench (b77bcca) | tt, slow_cold, slow_hot, fast_cold, samples 1 and 2 | 11.9 to 16.1 s | 400 |
+| gain, settled start, counted loads | tt, slow_cold, slow_hot, fast_cold, samples 1 and 2 | 5.9 to 9.5 s | 400 |
+| comparator, 21 strobes (b77bcca) | tt, slow_cold, fast_cold, sample 1 | 9.6 to 10.7 s | 300 |
+| comparator, 17 strobes, counted load | tt, slow_cold, fast_cold, sample 1 | 7.7 to 7.9 s | 300 |
+| model | tt | 58 s | 4 |
+| stability | slow_cold | 85 s | 4 |
+
+On a machine with one to three other runs the recorded gain bench took 13.5 s at tt, against the 17.5 s that CI's load gave, so the settled gain bench should take about 7 s on an idle core and the comparator bench about 7 s. With CI's load factor these give about 400 x 9 s = 3600 s for the gain row and 300 x 11 s = 3300 s for the threshold row, against 7000 s and 4650 s: an estimate from these ratios, not a CI run.

@@ -91,3 +91,49 @@ Settings tried on the tt 1 deck, against the 17-strobe deck with trapezoidal int
 | input steps as 0.2 ns ramps in place of steps | 0 | 0.705 | 2.776 | as the bench |
 
 Trapezoidal integration above trtol 1 puts a numerical overshoot on the latch nodes that vgs_max_v reports, and gear at trtol 7 gives a decision time 3 to 7% short. A run on the 12 decks with gear at trtol 7 and reltol 1e-3 took 82 s in place of 92 s, but put decision_ns 2.4 to 4.6% below the recorded bench, so the bench keeps trapezoidal integration at trtol 1.
+
+## Phase loads
+
+The gain bench and the model's pair decks drove each phase net from an inverter sized like the old up-shifter's last stage (18u and 45u) into 1 pF, and the comparator bench and the model's threshold deck drove the strobes' phase from a 3u and 6u inverter into 130 fF and 90 fF, which stood for 1 pF. Commit 333bfc8, on top of the shifters of commit 95dc90e, drives each net from an inverter sized like the new phase up-shifter's output stage (7.2u and 18u, after 2u and 5u) into the counted load of the net beyond what the deck holds, from the tables of runs/phase_loads.md.
+
+| Net | Gain bench and front-pair deck, fF | Back-pair deck, fF | Made of |
+|---|---|---|---|
+| Phi1 | 156 | 247 | the load beyond the front pair; for the back pair, Phi1's load less junctions (264 fF) less the pair's own gates |
+| Phi1B | 94 | 250 | as Phi1 (267 fF less the pair's gates) |
+| Phi2 | 140 | 237 | as Phi1 (254 fF) |
+| Phi2B | 94 | 179 | as Phi1 (196 fF) |
+| Phi1D | 168 | 198 | beyond the front pair (126 fF), the deck's own track gate (22 fF) and its tracking line's wire (20 fF), since the deck's stages track on the shared phase |
+| Phi1DB | 174 | 211 | as Phi1D (134, 20 and 20 fF) |
+| Phi2D | 168 | 198 | as Phi1D |
+| Phi2DB | 174 | 212 | as Phi1DB |
+| EN1, EN2 | 105 | 130 | as Phi1 |
+| Stage 2's DAC lines | none | none | driven like the DAC up-shifter's output stage (4u and 11u); nothing beyond the pair is on them |
+
+The comparator bench's phase carries 233 fF, Phi1's 264 fF less the gates of its two strobes (15.5 fF each), and the model's threshold deck 156 fF beside its seven strobes. The stability bench drives its phases from 4u and 8u inverters into 20 fF; it measures loops at held operating points, so its edges enter no figure, and it has no 1 pF to replace.
+
+Every run below is on the design with the resized shifters and the VDDA track gates of commit 95dc90e, so the gain figures differ from those above by that change too, and a changed netlist draws other mismatch samples.
+
+| Corner, sample | Gain error, 1 pF (3cabe40 bench) | Gain error, counted loads (333bfc8) | CPU time, 1 pF | CPU time, counted |
+|---|---|---|---|---|
+| tt 1 | 0.110144% | 0.108693% | 10.1 s | 9.5 s |
+| tt 2 | 0.058142% | 0.056842% | 8.6 s | 6.1 s |
+| slow_cold 1 | 0.109398% | 0.098141% | 6.7 s | 5.9 s |
+| slow_cold 2 | 0.052854% | 0.041948% | 7.0 s | 6.8 s |
+| slow_hot 1 | 0.139522% | 0.135566% | 8.7 s | 6.0 s |
+| slow_hot 2 | 0.087793% | 0.083436% | 7.4 s | 7.4 s |
+| fast_cold 1 | 0.117480% | 0.113323% | 9.9 s | 9.2 s |
+| fast_cold 2 | 0.067346% | 0.069607% | 8.5 s | 7.4 s |
+
+The counted loads move the gain error by -0.011 to +0.002% and the row stays met, at most 0.136% against 0.4%. The eight runs took 52 s of CPU time with 1 pF and 46 s with the counted loads, two at a time. An earlier run of 32 samples (8 at each corner) with the old shifters and loads counted by hand gave a figure in every run, the largest 0.213% at slow_hot.
+
+The comparator bench on the same 12 decks as above, counted load against the 130 fF of 7058fad:
+
+| Corner | threshold_error_mv, samples 1 to 4 | Thresholds moved by 1 mV, of 60 | decision_ns | vgs_max_v |
+|---|---|---|---|---|
+| tt | 34, 44, 35, 28 | 5 | 0.698 to 0.704 | 2.793 to 2.797 |
+| slow_cold | 34, 44, 34, 28 | 4 | 0.822 to 0.829 | 2.789 to 2.792 |
+| fast_cold | 34, 44, 35, 28 | 5 | 0.606 to 0.610 | 2.800 to 2.804 |
+
+The threshold row stays met at every corner, at most 44 mV against 60 mV, and no threshold moved by more than the 1 mV step. vgs_max_v rose by 13 to 27 mV, to 2.803 and 2.804 V at fast_cold samples 1 and 4, over the 2.8 V that the design holds: the faster phase edge kicks a strobe's inner node below ground (doc/failures/strobe-inner-undershoot.md). The twelve runs took 113 s of CPU time, two at a time; side by side with the 130 fF deck, sample 1 took 7.9 s against 7.5 s at tt, with 2075 time points against 1877.
+
+The model bench at tt (`signoff sim signoff/napel.toml model --corner tt`) gave sndr_db 48.611, against 44 dB (and 47 dB stretch), in 58 s of CPU time; with the loads counted by hand on the old shifters it gave 48.596. The stability bench at slow_cold gave 74.047 deg, against 55 deg, in 85 s, as before.
