@@ -134,6 +134,6 @@ The comparator bench on the same 12 decks as above, counted load against the 130
 | slow_cold | 34, 44, 34, 28 | 4 | 0.822 to 0.829 | 2.789 to 2.792 |
 | fast_cold | 34, 44, 35, 28 | 5 | 0.606 to 0.610 | 2.800 to 2.804 |
 
-The threshold row stays met at every corner, at most 44 mV against 60 mV, and no threshold moved by more than the 1 mV step. vgs_max_v rose by 13 to 27 mV, to 2.803 and 2.804 V at fast_cold samples 1 and 4, over the 2.8 V that the design holds: the faster phase edge kicks a strobe's inner node below ground (doc/failures/strobe-inner-undershoot.md). The twelve runs took 113 s of CPU time, two at a time; side by side with the 130 fF deck, sample 1 took 7.9 s against 7.5 s at tt, with 2075 time points against 1877.
+The threshold row stays met at every corner, at most 44 mV against 60 mV, and no threshold moved by more than the 1 mV step. A further run of 16 samples at each of the three corners (48 runs, 391 s of CPU time, two at a time) printed every threshold; no threshold at VCM - 20 mV or VCM + 20 mV ended more than 2.5 mV from its window's centre, against the 7 mV at which a run is voided, and the largest error was 44 mV. vgs_max_v rose by 13 to 27 mV, to 2.803 and 2.804 V at fast_cold samples 1 and 4, over the 2.8 V that the design holds: the faster phase edge kicks a strobe's inner node below ground (doc/failures/strobe-inner-undershoot.md). The twelve runs took 113 s of CPU time, two at a time; side by side with the 130 fF deck, sample 1 took 7.9 s against 7.5 s at tt, with 2075 time points against 1877.
 
 The model bench at tt (`signoff sim signoff/napel.toml model --corner tt`) gave sndr_db 48.611, against 44 dB (and 47 dB stretch), in 58 s of CPU time; with the loads counted by hand on the old shifters it gave 48.596. The stability bench at slow_cold gave 74.047 deg, against 55 deg, in 85 s, as before.
