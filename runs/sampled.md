@@ -17,7 +17,7 @@ The recorded bench ramped the supplies in 2 ns and read its holds 0.35 us later,
 | fast_cold 1 | 0.121317% | 0.122681% | +0.0014% | 15.0 s | 8.5 s |
 | fast_cold 2 | 0.159955% | 0.161439% | +0.0015% | 13.8 s | 7.4 s |
 
-Every figure stays within 0.003% of gain of the recorded bench, against the 0.005% allowed, and a run takes 0.49 to 0.57 times the CPU time. On a machine with one to three other runs the recorded bench took 13.5 s at tt, so the settled start should take about 7 s on an idle core.
+Every figure stays within 0.003% of gain of the recorded bench, inside the 0.005% aimed at, and a run takes 0.49 to 0.57 times the CPU time. On a machine with one to three other runs the recorded bench took 13.5 s at tt, so the settled start should take about 7 s on an idle core.
 
 The settings tried on the way, each on the deck that `signoff sim` wrote, run in a scratch folder:
 
@@ -26,7 +26,7 @@ The settings tried on the way, each on the deck that `signoff sim` wrote, run in
 | Recorded bench | 0.116374% | | 8742 |
 | Supplies on, `.ic` on the CMFB nodes, every switch off at the start | no operating point | | |
 | As above with a 1 Tohm shunt on every node | 0.109869% | -0.0065% at tt 1 | 5139 |
-| Supplies on, Phi1 and Phi2 both on for the first 5, 30 or 45 ns | 0.0055%, 0.1405%, 0.1483% | output common mode at VDDA | |
+| Supply ramp, Phi1 and Phi2 both on for the first 5, 30 or 45 ns | 0.0055%, 0.1405%, 0.1483% | output common mode at VDDA | |
 | Phase-1 start, reltol 1e-3 | 0.117184% | -0.0022% at slow_cold 2 | 4884 |
 | Phase-1 start, reltol 1e-3, chgtol 1e-13 | 0.117494% | -0.0050% at slow_cold 2 | 3143 |
 | Phase-1 start, reltol 2e-3, chgtol 1e-13 | 0.117374% | +0.0056% at fast_cold 2 | 2557 |
