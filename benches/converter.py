@@ -37,6 +37,8 @@ RAMP_NS = 20.0                                # supply ramp
 METHOD = "trap"
 MAX_STEP_NS = 2.0
 RELTOL = 1e-3
+# Print the simulated time this often while ngspice runs
+PROGRESS_NS = 500.0
 # The logic puts out a sample four periods after its stage-1 edge, midway through its output period.
 LATENCY_PERIODS = 4
 # Seed of the model's noise draws
@@ -155,13 +157,21 @@ def test_sources(vddd):
     return lines
 
 
+def stop_time_ns(test=False):
+    """Return the end of the sine record, or with test of the test-mode record."""
+    if test:
+        _, reads = test_schedule()
+        return reads[-1] + 5
+    return START_NS + (CONVERSIONS + LATENCY_PERIODS + 2) * PERIOD_NS
+
+
 def deck(settings, test=False):
     """Return the converter deck: a sine record, or with test a test-mode record at common mode."""
     vdd = float(settings["SIGNOFF_VDD"])
     vddd = float(settings["SIGNOFF_VDDD"])
+    stop_ns = stop_time_ns(test)
     if test:
         _, reads = test_schedule()
-        stop_ns = reads[-1] + 5
         title = "Napel converter in test mode, input at common mode"
         inputs = ["vinp inp_src 0 1.5", "rinp inp_src inp 50", "vinn inn_src 0 1.5", "rinn inn_src inn 50"]
         saves = ".save v(clk) v(code) v(readhi) v(readlo) v(done)"
@@ -176,7 +186,6 @@ def deck(settings, test=False):
                         f"echo \"{moment * 1e-9:.4e} $&hi $&lo $&ready\" >> readout.txt"]
         logic = logic_lines(vddd, test_sources(vddd), TEST_START_NS)
     else:
-        stop_ns = START_NS + (CONVERSIONS + LATENCY_PERIODS + 2) * PERIOD_NS
         half = AMPLITUDE_V / 2
         title = f"Napel converter, {CONVERSIONS} conversions of a 1 MHz -1 dBFS sine"
         inputs = [f"vinp inp_src 0 sin(1.5 {half} {INPUT_HZ} {START_NS}n)", "rinp inp_src inp 50",
@@ -244,9 +253,9 @@ def deck(settings, test=False):
         ".end", ""])
 
 
-def run_deck(folder, name, text, label="converter"):
-    """Write a deck, run it in ngspice in its folder, and stop when ngspice fails."""
-    if ngspice.run(folder, name, text, label) != 0:
+def run_deck(folder, name, text, label="converter", stop_ns=None):
+    """Write a deck, run it in ngspice in its folder with its progress, and stop when ngspice fails."""
+    if ngspice.run(folder, name, text, label, progress_ns=PROGRESS_NS, stop_ns=stop_ns) != 0:
         sys.exit(f"{label}: ngspice failed, see {name}.log")
 
 
@@ -255,7 +264,7 @@ def test_readout(settings, folder):
     logic = ROOT / "build/napel_logic.vvp"
     if not logic.exists():
         sys.exit(f"converter: {logic} is missing; run make logic first")
-    run_deck(folder, "testmode", deck(settings, test=True), "testmode")
+    run_deck(folder, "testmode", deck(settings, test=True), "testmode", stop_time_ns(test=True))
     readout = {}
     rows = [line.split() for line in (folder / "readout.txt").read_text().splitlines()
             if line.strip() and not line.startswith("#")]
@@ -394,7 +403,7 @@ def main():
     if not logic.exists():
         sys.exit(f"converter: {logic} is missing; run make logic first")
     print(f"converter: corner {os.environ.get('SIGNOFF_CORNER', '?')}, writing the deck", flush=True)
-    run_deck(folder, "converter", deck(settings))
+    run_deck(folder, "converter", deck(settings), stop_ns=stop_time_ns())
     power, vref = read_figures(folder / "record.txt")
     rows = read_columns(folder / "waves.txt", 10)
     times = [r[0] for r in rows]
