@@ -190,13 +190,17 @@ def deck(settings, test=False):
         title = f"Napel converter, {CONVERSIONS} conversions of a 1 MHz -1 dBFS sine"
         inputs = [f"vinp inp_src 0 sin(1.5 {half} {INPUT_HZ} {START_NS}n)", "rinp inp_src inp 50",
                   f"vinn inn_src 0 sin(1.5 {-half} {INPUT_HZ} {START_NS}n)", "rinn inn_src inn 50"]
-        saves = (".save v(xadc.p1h) v(clk) v(code) i(vdda) i(vddd) v(vrefp) v(vrefn) "
+        saves = (".save v(xadc.p1h) v(clk) v(code) i(vdda) i(vddd) i(vdda_clock) i(vddd_clock) v(vrefp) v(vrefn) "
                  "v(xadc.xcore1.sop) v(xadc.xcore1.son)")
         reading = [
             f"meas tran idda avg i(vdda) from={START_NS}n to={stop_ns}n",
             f"meas tran iddd avg i(vddd) from={START_NS}n to={stop_ns}n",
-            f"let power = -(idda * {vdd} + iddd * {vddd})",
+            f"meas tran idda_clock avg i(vdda_clock) from={START_NS}n to={stop_ns}n",
+            f"meas tran iddd_clock avg i(vddd_clock) from={START_NS}n to={stop_ns}n",
+            f"let clock = -(idda_clock * {vdd} + iddd_clock * {vddd})",
+            f"let power = -(idda * {vdd} + iddd * {vddd}) + clock",
             "echo \"power $&power\" > record.txt",
+            "echo \"clock $&clock\" >> record.txt",
             f"meas tran vrefp_avg avg v(vrefp) from={START_NS}n to={stop_ns}n",
             f"meas tran vrefn_avg avg v(vrefn) from={START_NS}n to={stop_ns}n",
             "let vref = vrefp_avg - vrefn_avg",
@@ -289,21 +293,22 @@ def test_readout(settings, folder):
 
 
 def read_figures(path):
-    """Return power and reference that the deck wrote."""
+    """Return the total power, the clock power and the reference that the deck wrote."""
+    names = ("power", "clock", "vref")
     values = {}
     for line in Path(path).read_text().split("\n"):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2 or fields[0] not in ("power", "vref"):
+        if len(fields) != 2 or fields[0] not in names:
             sys.exit(f"converter: unexpected line in {path}: {line!r}")
         try:
             values[fields[0]] = float(fields[1])
         except ValueError:
             sys.exit(f"converter: unreadable line in {path}: {line!r}")
-    if set(values) != {"power", "vref"}:
-        sys.exit(f"converter: {path} lacks power or reference")
-    return values["power"], values["vref"]
+    if set(values) != set(names):
+        sys.exit(f"converter: {path} lacks power, clock power or reference")
+    return values["power"], values["clock"], values["vref"]
 
 
 def falling_edges(times, values, level, after):
@@ -407,7 +412,7 @@ def main():
         sys.exit(f"converter: {logic} is missing; run make logic first")
     print(f"converter: corner {os.environ.get('SIGNOFF_CORNER', '?')}, writing the deck", flush=True)
     run_deck(folder, "converter", deck(settings), stop_ns=stop_time_ns())
-    power, vref = read_figures(folder / "record.txt")
+    power, clock_power, vref = read_figures(folder / "record.txt")
     rows = read_columns(folder / "waves.txt", 10)
     times = [r[0] for r in rows]
     vdd = float(settings["SIGNOFF_VDD"])
@@ -444,6 +449,7 @@ def main():
             table.write(f"{sample_time:.6e} {vin:+.6f} {code} {ideal_code(vin)} {error:+d}\n")
     print(f"code_error_lsb = {max(abs(e) for e in errors)}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"clock_power_mw = {clock_power * 1e3:.4f}")
     print(f"vref_v = {vref:.5f}")
     print(f"sample_delay_ns = {sum(delays) / len(delays) * 1e9:.3f}")
     print(f"aperture_delay_ns = {lag * 1e9:.3f}")
