@@ -54,6 +54,22 @@ def environment():
     return {n: os.environ[n] for n in names}
 
 
+def logic_ports(test=False):
+    """Return the logic's digital inputs and outputs as the deck names them, with the readout under test.
+
+    ngspice's eprvcd takes at most 93 names.
+    """
+    stages = range(6, 0, -1)
+    inputs = (["d_clk", "d_rst_n", "d_test", "d_stage2", "d_stage1", "d_stage0"]
+              + [f"d_{kind}{k}" for kind in ("hi", "lo") for k in stages] + ["d_f3", "d_f2", "d_f1"])
+    outputs = ([f"d_dout{b}" for b in range(7, -1, -1)] + [f"d_raw{b}" for b in range(13, -1, -1)]
+               + [f"d_{kind}{k}" for kind in ("force", "fplus", "fminus", "tapen") for k in stages]
+               + ["d_tapsign"])
+    if test:
+        outputs += [f"d_{kind}{b}" for kind in ("dhi", "dlo") for b in range(8, -1, -1)] + ["d_done"]
+    return inputs + outputs
+
+
 def logic_lines(vddd, test=None, start_ns=START_NS):
     """Return the logic in Icarus with its bridges, and the converter instance.
 
@@ -255,6 +271,8 @@ def deck(settings, test=False):
         "run",
         "echo converter: transient done",
         *reading,
+        "* Keep the logic's ports as the co-simulation saw them, for a replay in Icarus alone",
+        f"eprvcd {' '.join(logic_ports(test))} > logic.vcd",
         "echo converter: measures done",
         ".endc",
         ".end", ""])
