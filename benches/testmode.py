@@ -24,6 +24,9 @@ SEQUENCE = [(1, 0), (1, 1), (-1, -1), (-1, 0)]
 WARM_UP = 6
 # The logic edge lags the clock edge by its register and buffer
 LOGIC_DELAY_NS = 0.3
+# Counted load of each global phase net beyond the front pair, in fF (runs/phase_loads.md)
+PHASE_LOADS_FF = {"phi1": 156, "phi1b": 94, "phi1d": 126, "phi1db": 134, "phi2": 140, "phi2b": 94,
+                  "phi2d": 126, "phi2db": 134, "en1": 105, "en2": 105}
 
 
 def log(message):
@@ -118,7 +121,7 @@ def residue_deck(settings, pair):
         "rclk clksrc clkr 50",
         "xclk clk clkr stim 0 sg13g2_inv_1",
         "",
-        "* phase generator and the shared up-shifters, each line loaded as in the settling bench",
+        "* phase generator and the shared up-shifters",
         "xpg clk p1 p1d p2 p2d p1dn p2dn vddd 0 phase_generator",
         "xsp1 p1 phi1 phi1b vddd vdda 0 up_shifter",
         "xsp1d p1d phi1d phi1db vddd vdda 0 up_shifter",
@@ -127,8 +130,15 @@ def residue_deck(settings, pair):
         "xsp1dn p1dn en1 en1b vddd vdda 0 up_shifter",
         "xsp2dn p2dn en2 en2b vddd vdda 0 up_shifter",
     ]
-    for index, net in enumerate("phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db en1 en1b en2 en2b".split()):
-        lines.append(f"xl{index} {net} 0 cparasitic c=1p")
+    lines += [
+        "* Load every global phase net with the rest of its counted fan-out",
+        "* The loads beyond the front pair (runs/phase_loads.md): the gates of the other pairs,",
+        "* the strobes and the track gates of stages 3 to 6, and the schematic wire. The",
+        "* next stage's slice and the strobes instanced below are in them too, about 20 fF a",
+        "* net. The deck of stages 3 and 4 takes the same loads. en1b and en2b drive nothing.",
+    ]
+    for index, (net, load) in enumerate(PHASE_LOADS_FF.items()):
+        lines.append(f"xl{index} {net} 0 cparasitic c={load}f")
 
     # Test lines through kit buffers
     lines += ["", "* test lines of the stages under test, through kit buffers"]
@@ -137,16 +147,17 @@ def residue_deck(settings, pair):
     sign_windows = merge([e["tap"] for e in entries if e["sign"] > 0])
     lines.append(level_source("tapsign", sign_windows, vddd))
     lines.append("xbsign tapsign tapsign_src stim 0 sg13g2_buf_1")
-    for name, chosen, phase in (("odd", odd_entries, "p1d"), ("even", even_entries, "p2d")):
+    for name, chosen, phase in (("odd", odd_entries, "phi1d"), ("even", even_entries, "phi2d")):
         lines.append(level_source(f"tapen_{name}", merge([e["tap"] for e in chosen]), vddd))
         lines.append(f"xbtap_{name} tapen_{name} tapen_{name}_src stim 0 sg13g2_buf_1")
         lines.append(level_source(f"fplus_{name}", merge([e["force"] for e in chosen if e["code"] > 0]), vddd))
         lines.append(f"xbplus_{name} fplus_{name} fplus_{name}_src stim 0 sg13g2_buf_1")
         lines.append(level_source(f"fminus_{name}", merge([e["force"] for e in chosen if e["code"] < 0]), vddd))
         lines.append(f"xbminus_{name} fminus_{name} fminus_{name}_src stim 0 sg13g2_buf_1")
-        lines.append(f"xtg_{name} {phase} tapen_{name} track_{name} taptrack_{name} vddd 0 track_gate")
-        lines.append(f"xstr_{name} track_{name} {name[0]}track {name[0]}trackb vddd vdda 0 up_shifter")
-        lines.append(f"xstt_{name} taptrack_{name} {name[0]}tap {name[0]}tapb vddd vdda 0 up_shifter")
+        # Gate the shared delayed phase at VDDA with the stage's up-shifted test enable, as napel does
+        lines.append(f"xen_{name} tapen_{name} tapen_{name}h tapen_{name}hb vddd vdda 0 up_shifter_static")
+        lines.append(f"xtg_{name} {phase} {phase}b tapen_{name}h tapen_{name}hb {name[0]}track {name[0]}trackb "
+                     f"{name[0]}tap {name[0]}tapb vdda 0 track_gate")
         for net in (f"{name[0]}track", f"{name[0]}trackb", f"{name[0]}tap", f"{name[0]}tapb"):
             lines.append(f"xw{net} {net} 0 cparasitic c=20f")
     lines += [
@@ -155,7 +166,7 @@ def residue_deck(settings, pair):
         "xbforce force force_src stim 0 sg13g2_buf_1",
         "",
         "* tap selector",
-        "xssign tapsign sign signb vddd vdda 0 up_shifter",
+        "xssign tapsign sign signb vddd vdda 0 up_shifter_static",
         "xtapsel tap5 tap3 sign signb tapp tapn vdda 0 tap_select",
         "xwtapp tapp 0 cparasitic c=60f",
         "xwtapn tapn 0 cparasitic c=60f",
