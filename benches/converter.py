@@ -142,11 +142,11 @@ def logic_lines(vddd, test=None, start_ns=START_NS):
 # TEST rises just before the first conversion of the record. TEST_DONE follows 30
 # conversions later; then TEST_STAGE steps through 1 to 6, one period each, and each
 # readout is read just before the next step (the logic registers it at the CLK rise).
-# The first test conversion samples the taps three periods after TEST, near 1.3 us,
-# once the startup bench has every tap within 1 mV of its value at every corner, so
-# the test record starts 0.2 us before the sine record. The first readout is read
-# about two periods after TEST_DONE rises; test_readout() stops if TEST_DONE is low then.
-TEST_START_NS = 1000.0
+# The first test conversion samples the taps three periods after TEST, near 1.05 us,
+# once the startup bench has every tap within 1 mV of its value at every corner (1.0 us
+# after the ramp). The first readout is read about two periods after TEST_DONE rises;
+# test_readout() stops if TEST_DONE is low then.
+TEST_START_NS = 750.0
 TEST_READ_PERIODS = 31
 
 
