@@ -25,15 +25,19 @@ PERIOD_NS = 100.0
 CONVERSIONS = int(os.environ.get("NAPEL_CONVERSIONS", "64"))
 INPUT_HZ = 1.0e6
 AMPLITUDE_V = 0.5 * 10 ** (-1 / 20)          # -1 dBFS, differential peak
-START_NS = 1200.0                             # supply ramp and start-up before the record
 RAMP_NS = 20.0                                # supply ramp
+# Start-up before the record
+# The ladder's power-up path, on until 0.37 to 0.70 us after the ramp, moves stage 1's
+# residues by 6 to 8 mV while it is on. A record from 0.8 us samples first 0.13 us
+# after it turns off at the latest corner (runs/step_control.md, section "Start-up").
+START_NS = 800.0
 
 # Step control
-# Trapezoidal integration with steps of at most 2 ns keeps OTA1's residues within 0.17 mV
-# and every code of a run capped at 0.1 ns, in half its time (runs/startup.md). With a
-# 200 ns ramp both methods stopped at slow_cold with 'timestep too small'; a 20 ns ramp
-# passes at every corner. reltol 2e-3 and xtrtol 7 each moved a code, and xtrtol 3 moved
-# OTA1 by 0.6 mV.
+# Trapezoidal integration with steps of at most 2 ns, reltol 1e-3 and the trtol of 1
+# that the XSPICE devices impose keeps every OTA's residue at each hold end within 0.74
+# of 0.1 LSB at the input of a run capped at 0.1 ns, at tt and slow_cold. xtrtol 2, 3
+# and 7 and reltol 2e-3 each broke that limit or stopped in the supply ramp with
+# 'timestep too small' (runs/step_control.md).
 METHOD = "trap"
 MAX_STEP_NS = 2.0
 RELTOL = 1e-3
