@@ -1,0 +1,40 @@
+# Step control and start-up of the converter deck
+
+All figures are from the schematic, with the front pair from its extraction. Each run is the converter deck that deck() in benches/converter.py writes for a 2-conversion record (NAPEL_CONVERSIONS=2), at the circuits of commit 6b75428 (the tracking gated at VDDA, before the shifters were sized for their counted loads), run as plain ngspice on one thread in a scratch folder. Only the step settings, the start of the record and the saved nodes differ from the bench's deck. The machine ran five to eight other ngspice processes throughout, so a CPU time can be up to about 40% above an idle core's.
+
+## How a setting is judged
+
+Each OTA's differential output is read 1 ns before every crossing of Phi1 at VDDA through VDDA/2 after the record starts: a rise ends a hold of stages 1, 3 and 5, a fall one of stages 2, 4 and 6. That gives 16 hold ends for each OTA, 48 readings in all. A setting is accurate enough when every reading stays within 0.1 LSB referred to the input of the tight run's: 0.39 mV times the gain in front of the stage's output, so 0.78 mV for stage 1 and 1.56, 3.1, 6.3, 12.5 and 25 mV for stages 2 to 6. The tight run caps every step at 0.1 ns with gear integration. The share of the limit is the worst reading's difference over its stage's limit. The time points, iterations and load time come from ngspice's `rusage all`.
+
+## Step settings
+
+The record starts at 1.2 us. Every run uses KLU and a TMAX of 2 ns, except the tight run.
+
+| Corner | Setting | Time points (rejected) | Iterations | Load time | CPU time | Worst difference | Share of the limit |
+|---|---|---|---|---|---|---|---|
+| tt | gear, 0.1 ns cap (tight run) | 40529 (7092) | 117622 | 1054 s | 1250 s | | |
+| tt | trap, reltol 1e-3, trtol 1 (the deck as it was) | 16781 (4810) | 61075 | 585 s | 687 s | 0.58 mV, stage 1 | 0.74 |
+| tt | trap, reltol 1e-3, xtrtol 2 | 12357 (3349) | 46517 | 375 s | 438 s | 0.91 mV, stage 1 | 1.16 |
+| tt | trap, reltol 1e-3, xtrtol 3 | 9925 (2454) | 38137 | 341 s | 397 s | 1.59 mV, stage 1 | 2.03 |
+| tt | trap, reltol 1e-3, xtrtol 7 | 6392 (1378) | 27011 | 252 s | 295 s | 1.80 mV, stage 1 | 2.30 |
+| tt | trap, reltol 2e-3, xtrtol 3 | stopped at 8.6 ns in the supply ramp: timestep too small | | | 7 s | | |
+| slow_cold | gear, 0.1 ns cap (tight run) | 40551 (7235) | 118649 | 1070 s | 1267 s | | |
+| slow_cold | trap, reltol 1e-3, trtol 1 (the deck as it was) | 16637 (4591) | 60876 | 483 s | 570 s | 0.48 mV, stage 1 | 0.62 |
+| slow_cold | trap, reltol 1e-3, xtrtol 3 | 10125 (2582) | 39322 | 345 s | 406 s | 0.88 mV, stage 1 | 1.12 |
+| slow_cold | trap, reltol 1e-3, xtrtol 7 | stopped at 9.5 ns in the supply ramp: timestep too small | | | 7 s | | |
+| slow_cold | trap, reltol 2e-3, xtrtol 3 | 7189 (1763) | 29174 | 209 s | 248 s | 1.65 mV, stage 1 | 2.12 |
+
+reltol 2e-3 alone was not run, and xtrtol 2 at slow_cold was stopped once it had failed at tt. The worst reading is always one of stage 1, whose output moves by about 5.6 mV a ns of its sampling instant on this sine: the looser settings take larger steps across the falling edge of Phi1 and move the sampling instant by 0.1 to 0.3 ns. The later stages stay within 0.34 of their limits in every run.
+
+Only the deck as it was passes, so it stays: trapezoidal integration, steps of at most 2 ns, reltol 1e-3 and the trtol of 1 that the XSPICE devices impose. No run here had a "time reversal" message.
+
+## Start-up
+
+With the setting above, the record started at 0.4 us in place of 1.2 us. Each reading is compared with the tight run's at the same time after the record's start.
+
+| Corner | Record start | Hold ends of stage 1 off by more than its limit | Worst difference | CPU time |
+|---|---|---|---|---|
+| tt | 0.4 us | the first two conversions | 8.0 mV, stage 1 | 328 s |
+| slow_cold | 0.4 us | the first three conversions | 6.2 mV, stage 1 (stage 2 20.5 mV) | 336 s |
+
+Every reading from 0.3 us (tt) or 0.4 us (slow_cold) into the record, that is from 0.7 us or 0.8 us after time zero, is back within 0.52 of its limit. The moment matches the ladder's power-up path, which the startup bench sees turn off 0.52 us (tt) and 0.67 us (slow_cold) after the ramp: while it is on, stage 1's residues sit 6 to 8 mV away. The record therefore starts at 0.8 us, so that stage 1 samples first 0.13 us after the path has turned off at the latest corner (slow_hot, 0.70 us after the ramp).
