@@ -36,5 +36,6 @@ With the setting above, the record started at 0.4 us in place of 1.2 us. Each re
 |---|---|---|---|---|
 | tt | 0.4 us | the first two conversions | 8.0 mV, stage 1 | 328 s |
 | slow_cold | 0.4 us | the first three conversions | 6.2 mV, stage 1 (stage 2 20.5 mV) | 336 s |
+| slow_cold | 0.8 us | none | 0.53 mV, stage 1 (0.68 of its limit) | 476 s |
 
-Every reading from 0.3 us (tt) or 0.4 us (slow_cold) into the record, that is from 0.7 us or 0.8 us after time zero, is back within 0.52 of its limit. The moment matches the ladder's power-up path, which the startup bench sees turn off 0.52 us (tt) and 0.67 us (slow_cold) after the ramp: while it is on, stage 1's residues sit 6 to 8 mV away. The record therefore starts at 0.8 us, so that stage 1 samples first 0.13 us after the path has turned off at the latest corner (slow_hot, 0.70 us after the ramp).
+Every reading from 0.3 us (tt) or 0.4 us (slow_cold) into the record, that is from 0.7 us or 0.8 us after time zero, is back within 0.52 of its limit. The moment matches the ladder's power-up path, which the startup bench sees turn off 0.52 us (tt) and 0.67 us (slow_cold) after the ramp: while it is on, stage 1's residues sit 6 to 8 mV away. The record therefore starts at 0.8 us, so that stage 1 samples first 0.13 us after the path has turned off at the latest corner (slow_hot, 0.70 us after the ramp). A record from 0.8 us at tt was not compared; tt's path turns off 0.15 us sooner than slow_cold's.
