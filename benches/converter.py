@@ -25,18 +25,24 @@ PERIOD_NS = 100.0
 CONVERSIONS = int(os.environ.get("NAPEL_CONVERSIONS", "64"))
 INPUT_HZ = 1.0e6
 AMPLITUDE_V = 0.5 * 10 ** (-1 / 20)          # -1 dBFS, differential peak
-START_NS = 1200.0                             # supply ramp and start-up before the record
 RAMP_NS = 20.0                                # supply ramp
+# Start-up before the record
+# The ladder's power-up path, on until 0.37 to 0.70 us after the ramp, moves stage 1's
+# residues by 6 to 8 mV while it is on. A record from 0.8 us samples first 0.13 us
+# after it turns off at the latest corner (runs/step_control.md, section "Start-up").
+START_NS = 800.0
 
 # Step control
-# Trapezoidal integration with steps of at most 2 ns keeps OTA1's residues within 0.17 mV
-# and every code of a run capped at 0.1 ns, in half its time (runs/startup.md). With a
-# 200 ns ramp both methods stopped at slow_cold with 'timestep too small'; a 20 ns ramp
-# passes at every corner. reltol 2e-3 and xtrtol 7 each moved a code, and xtrtol 3 moved
-# OTA1 by 0.6 mV.
+# Trapezoidal integration with steps of at most 2 ns, reltol 1e-3 and the trtol of 1
+# that the XSPICE devices impose keeps every OTA's residue at each hold end within 0.74
+# of 0.1 LSB at the input of a run capped at 0.1 ns, at tt and slow_cold. xtrtol 2, 3
+# and 7 and reltol 2e-3 each broke that limit or stopped in the supply ramp with
+# 'timestep too small' (runs/step_control.md).
 METHOD = "trap"
 MAX_STEP_NS = 2.0
 RELTOL = 1e-3
+# Print the simulated time this often while ngspice runs
+PROGRESS_NS = 500.0
 # The logic puts out a sample four periods after its stage-1 edge, midway through its output period.
 LATENCY_PERIODS = 4
 # Seed of the model's noise draws
@@ -50,6 +56,22 @@ def environment():
     if missing:
         sys.exit(f"converter: {', '.join(missing)} not set; run this bench through signoff")
     return {n: os.environ[n] for n in names}
+
+
+def logic_ports(test=False):
+    """Return the logic's digital inputs and outputs as the deck names them, with the readout under test.
+
+    ngspice's eprvcd takes at most 93 names.
+    """
+    stages = range(6, 0, -1)
+    inputs = (["d_clk", "d_rst_n", "d_test", "d_stage2", "d_stage1", "d_stage0"]
+              + [f"d_{kind}{k}" for kind in ("hi", "lo") for k in stages] + ["d_f3", "d_f2", "d_f1"])
+    outputs = ([f"d_dout{b}" for b in range(7, -1, -1)] + [f"d_raw{b}" for b in range(13, -1, -1)]
+               + [f"d_{kind}{k}" for kind in ("force", "fplus", "fminus", "tapen") for k in stages]
+               + ["d_tapsign"])
+    if test:
+        outputs += [f"d_{kind}{b}" for kind in ("dhi", "dlo") for b in range(8, -1, -1)] + ["d_done"]
+    return inputs + outputs
 
 
 def logic_lines(vddd, test=None, start_ns=START_NS):
@@ -124,11 +146,11 @@ def logic_lines(vddd, test=None, start_ns=START_NS):
 # TEST rises just before the first conversion of the record. TEST_DONE follows 30
 # conversions later; then TEST_STAGE steps through 1 to 6, one period each, and each
 # readout is read just before the next step (the logic registers it at the CLK rise).
-# The first test conversion samples the taps three periods after TEST, near 1.3 us,
-# once the startup bench has every tap within 1 mV of its value at every corner, so
-# the test record starts 0.2 us before the sine record. The first readout is read
-# about two periods after TEST_DONE rises; test_readout() stops if TEST_DONE is low then.
-TEST_START_NS = 1000.0
+# The first test conversion samples the taps three periods after TEST, near 1.05 us,
+# once the startup bench has every tap within 1 mV of its value at every corner (1.0 us
+# after the ramp). The first readout is read about two periods after TEST_DONE rises;
+# test_readout() stops if TEST_DONE is low then.
+TEST_START_NS = 750.0
 TEST_READ_PERIODS = 31
 
 
@@ -155,13 +177,21 @@ def test_sources(vddd):
     return lines
 
 
+def stop_time_ns(test=False):
+    """Return the end of the sine record, or with test of the test-mode record."""
+    if test:
+        _, reads = test_schedule()
+        return reads[-1] + 5
+    return START_NS + (CONVERSIONS + LATENCY_PERIODS + 2) * PERIOD_NS
+
+
 def deck(settings, test=False):
     """Return the converter deck: a sine record, or with test a test-mode record at common mode."""
     vdd = float(settings["SIGNOFF_VDD"])
     vddd = float(settings["SIGNOFF_VDDD"])
+    stop_ns = stop_time_ns(test)
     if test:
         _, reads = test_schedule()
-        stop_ns = reads[-1] + 5
         title = "Napel converter in test mode, input at common mode"
         inputs = ["vinp inp_src 0 1.5", "rinp inp_src inp 50", "vinn inn_src 0 1.5", "rinn inn_src inn 50"]
         saves = ".save v(clk) v(code) v(readhi) v(readlo) v(done)"
@@ -176,18 +206,21 @@ def deck(settings, test=False):
                         f"echo \"{moment * 1e-9:.4e} $&hi $&lo $&ready\" >> readout.txt"]
         logic = logic_lines(vddd, test_sources(vddd), TEST_START_NS)
     else:
-        stop_ns = START_NS + (CONVERSIONS + LATENCY_PERIODS + 2) * PERIOD_NS
         half = AMPLITUDE_V / 2
         title = f"Napel converter, {CONVERSIONS} conversions of a 1 MHz -1 dBFS sine"
         inputs = [f"vinp inp_src 0 sin(1.5 {half} {INPUT_HZ} {START_NS}n)", "rinp inp_src inp 50",
                   f"vinn inn_src 0 sin(1.5 {-half} {INPUT_HZ} {START_NS}n)", "rinn inn_src inn 50"]
-        saves = (".save v(xadc.p1h) v(clk) v(code) i(vdda) i(vddd) v(vrefp) v(vrefn) "
+        saves = (".save v(xadc.p1h) v(clk) v(code) i(vdda) i(vddd) i(vdda_clock) i(vddd_clock) v(vrefp) v(vrefn) "
                  "v(xadc.xcore1.sop) v(xadc.xcore1.son)")
         reading = [
             f"meas tran idda avg i(vdda) from={START_NS}n to={stop_ns}n",
             f"meas tran iddd avg i(vddd) from={START_NS}n to={stop_ns}n",
-            f"let power = -(idda * {vdd} + iddd * {vddd})",
+            f"meas tran idda_clock avg i(vdda_clock) from={START_NS}n to={stop_ns}n",
+            f"meas tran iddd_clock avg i(vddd_clock) from={START_NS}n to={stop_ns}n",
+            f"let clock = -(idda_clock * {vdd} + iddd_clock * {vddd})",
+            f"let power = -(idda * {vdd} + iddd * {vddd}) + clock",
             "echo \"power $&power\" > record.txt",
+            "echo \"clock $&clock\" >> record.txt",
             f"meas tran vrefp_avg avg v(vrefp) from={START_NS}n to={stop_ns}n",
             f"meas tran vrefn_avg avg v(vrefn) from={START_NS}n to={stop_ns}n",
             "let vref = vrefp_avg - vrefn_avg",
@@ -242,14 +275,16 @@ def deck(settings, test=False):
         "run",
         "echo converter: transient done",
         *reading,
+        "* Keep the logic's ports as the co-simulation saw them, for a replay in Icarus alone",
+        f"eprvcd {' '.join(logic_ports(test))} > logic.vcd",
         "echo converter: measures done",
         ".endc",
         ".end", ""])
 
 
-def run_deck(folder, name, text, label="converter"):
-    """Write a deck, run it in ngspice in its folder, and stop when ngspice fails."""
-    if ngspice.run(folder, name, text, label) != 0:
+def run_deck(folder, name, text, label="converter", stop_ns=None):
+    """Write a deck, run it in ngspice in its folder with its progress, and stop when ngspice fails."""
+    if ngspice.run(folder, name, text, label, progress_ns=PROGRESS_NS, stop_ns=stop_ns) != 0:
         sys.exit(f"{label}: ngspice failed, see {name}.log")
 
 
@@ -258,7 +293,7 @@ def test_readout(settings, folder):
     logic = ROOT / "build/napel_logic.vvp"
     if not logic.exists():
         sys.exit(f"converter: {logic} is missing; run make logic first")
-    run_deck(folder, "testmode", deck(settings, test=True), "testmode")
+    run_deck(folder, "testmode", deck(settings, test=True), "testmode", stop_time_ns(test=True))
     readout = {}
     rows = [line.split() for line in (folder / "readout.txt").read_text().splitlines()
             if line.strip() and not line.startswith("#")]
@@ -280,21 +315,22 @@ def test_readout(settings, folder):
 
 
 def read_figures(path):
-    """Return power and reference that the deck wrote."""
+    """Return the total power, the clock power and the reference that the deck wrote."""
+    names = ("power", "clock", "vref")
     values = {}
     for line in Path(path).read_text().split("\n"):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2 or fields[0] not in ("power", "vref"):
+        if len(fields) != 2 or fields[0] not in names:
             sys.exit(f"converter: unexpected line in {path}: {line!r}")
         try:
             values[fields[0]] = float(fields[1])
         except ValueError:
             sys.exit(f"converter: unreadable line in {path}: {line!r}")
-    if set(values) != {"power", "vref"}:
-        sys.exit(f"converter: {path} lacks power or reference")
-    return values["power"], values["vref"]
+    if set(values) != set(names):
+        sys.exit(f"converter: {path} lacks power, clock power or reference")
+    return values["power"], values["clock"], values["vref"]
 
 
 def falling_edges(times, values, level, after):
@@ -397,8 +433,8 @@ def main():
     if not logic.exists():
         sys.exit(f"converter: {logic} is missing; run make logic first")
     print(f"converter: corner {os.environ.get('SIGNOFF_CORNER', '?')}, writing the deck", flush=True)
-    run_deck(folder, "converter", deck(settings))
-    power, vref = read_figures(folder / "record.txt")
+    run_deck(folder, "converter", deck(settings), stop_ns=stop_time_ns())
+    power, clock_power, vref = read_figures(folder / "record.txt")
     rows = read_columns(folder / "waves.txt", 10)
     times = [r[0] for r in rows]
     vdd = float(settings["SIGNOFF_VDD"])
@@ -435,6 +471,7 @@ def main():
             table.write(f"{sample_time:.6e} {vin:+.6f} {code} {ideal_code(vin)} {error:+d}\n")
     print(f"code_error_lsb = {max(abs(e) for e in errors)}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"clock_power_mw = {clock_power * 1e3:.4f}")
     print(f"vref_v = {vref:.5f}")
     print(f"sample_delay_ns = {sum(delays) / len(delays) * 1e9:.3f}")
     print(f"aperture_delay_ns = {lag * 1e9:.3f}")
