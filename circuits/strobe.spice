@@ -8,14 +8,17 @@
 .subckt strobe phase strobe vdda vssa
 
 * Sense the phase low
-* N 4u against P 2u puts the trip below mid-rail, well under the switch's VCM + Vth
-xs1n sensed phase vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* N 3u against P 2u puts the trip below mid-rail, well under the switch's VCM + Vth.
+* N 4u pulled sensed down so fast that its edge coupled the inner node 0.10 V below ground
+xs1n sensed phase vssa vssa sg13_hv_nmos w=3u l=0.6u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
 xs1p sensed phase vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * Restore the polarity
 * N 3u pulls the inner node down fast on the strobe's rising path
 xs2n inner sensed vssa vssa sg13_hv_nmos w=3u l=0.6u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
 xs2p inner sensed vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* Hold the inner node against the sensed edge, coupled through xs2n and xs2p's overlap
+xcinner inner vssa cap_cmim w=2.5u l=2.5u
 
 * Drive the comparator clocks
 * For up to three comparators, about 0.15 pF of tail and reset gates. P 3u, not 12u: the

@@ -4,6 +4,6 @@ With the phase driven like the up-shifter's output stage into Phi1's counted loa
 
 The phase now rises in about 0.3 ns. The first inverter pulls the sensed node down from 2.76 to 0.49 V within 0.1 ns, and that edge couples through the second inverter's gate-drain overlap into the inner node, which is still low: it goes to -0.10 V before the second inverter's PMOS lifts it. The slower phase of the old bench hid this.
 
-## Outcome
+## Fix
 
-Open. The strobe is as it was; the figure has no row of its own and stands beside the gate-overstress items of signoff/pending. A slower fall of the sensed node (a narrower first NMOS, which also moves the strobe's trip point) or a stronger pull-up on the inner node would keep the inner node within 0.1 V of the rails.
+The first inverter's NMOS is now 3 um in place of 4 um, which slows the sensed node's fall, and a 2.5 x 2.5 um MIM capacitor on the inner node holds it against what still couples through. In `signoff sim signoff/napel.toml comparator --samples 0` the inner node is no longer the largest pair: vgs_max_v is 2.783 V at fast_cold with VDDA 2.7 V, 3.691 V at fast_cold (the comparator's latch node, as before the counted load) and 3.687 V at slow_cold with VDDA 3.6 V. On a copy of the fast_cold deck the narrower NMOS alone gave 3.695 V and a 20 fF wire element alone 3.692 V. The decision in the sampling bench at slow_hot takes 2.733 ns, inside its 3 ns (runs/overstress.md, section "Strobe inner node").
