@@ -34,9 +34,9 @@ xbuffer1 phaseb phasesource 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 as=0.8p ad=0.8p ps
 xbuffer2 phaseb phasesource vclock vclock sg13_hv_pmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
 xdrive1 phase phaseb 0 0 sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u pd=15.2u
 xdrive2 phase phaseb vclock vclock sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
-* Phi1's counted load less its junctions (runs/phase_loads.md), 264 fF, less the gates of
-* the bench's two strobes, 15.5 fF each
-xwphase phase 0 cparasitic c=233f
+* Phi1's counted load less its junctions (runs/phase_loads.md), 253 fF, less the gates of
+* the bench's two strobes, 12.7 fF each
+xwphase phase 0 cparasitic c=228f
 xstrobe phase clk vclock 0 strobe
 xstrobeflash phase flashclk vclock 0 strobe
 

@@ -83,11 +83,11 @@ vsen2 sen2 0 pulse(0 {vdd} 54.8n 0.3n 0.3n 47.8n 100n)
 * of the other pairs, the strobes and the track gates of stages 3 to 6, and the schematic
 * wire. Stages 1 and 2 track on the shared delayed phases here, so Phi1D and Phi2D and
 * their complements also carry their own stage's track gate and its line's 20 fF of wire.
-xdp1 sp1 phi1 vdda 0 phase_driver load=156f
+xdp1 sp1 phi1 vdda 0 phase_driver load=144f
 xdp1b sp1b phi1b vdda 0 phase_driver load=94f
 xdp1d sp1d phi1d vdda 0 phase_driver load=168f
 xdp1db sp1db phi1db vdda 0 phase_driver load=174f
-xdp2 sp2 phi2 vdda 0 phase_driver load=140f
+xdp2 sp2 phi2 vdda 0 phase_driver load=132f
 xdp2b sp2b phi2b vdda 0 phase_driver load=94f
 xdp2d sp2d phi2d vdda 0 phase_driver load=168f
 xdp2db sp2db phi2db vdda 0 phase_driver load=174f

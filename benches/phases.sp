@@ -30,11 +30,11 @@ xsp2dn p2dn phi2dn phi2dnb vddd vdda 0 up_shifter
 * The bench loads of the phase net loads (runs/phase_loads.md): the gates and wire on
 * each net in the analog top, less the track gates, which are instanced here. en1b and
 * en2b drive nothing.
-xl1 phi1 0 cparasitic c=264f
+xl1 phi1 0 cparasitic c=253f
 xl2 phi1b 0 cparasitic c=267f
 xl3 phi1d 0 cparasitic c=124f
 xl4 phi1db 0 cparasitic c=149f
-xl5 phi2 0 cparasitic c=254f
+xl5 phi2 0 cparasitic c=246f
 xl6 phi2b 0 cparasitic c=196f
 xl7 phi2d 0 cparasitic c=124f
 xl8 phi2db 0 cparasitic c=150f

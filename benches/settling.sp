@@ -64,11 +64,11 @@ xsp2dn p2dn en2 en2b vddd vdda 0 up_shifter
 * the strobes and the track gates of stages 3 to 6, and the schematic wire.
 * The stage-3 slice and the strobes instanced below are in them too, about 20 fF a net.
 * en1b and en2b drive nothing.
-xl1 phi1 0 cparasitic c=156f
+xl1 phi1 0 cparasitic c=144f
 xl2 phi1b 0 cparasitic c=94f
 xl3 phi1d 0 cparasitic c=126f
 xl4 phi1db 0 cparasitic c=134f
-xl5 phi2 0 cparasitic c=140f
+xl5 phi2 0 cparasitic c=132f
 xl6 phi2b 0 cparasitic c=94f
 xl7 phi2d 0 cparasitic c=126f
 xl8 phi2db 0 cparasitic c=134f

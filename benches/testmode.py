@@ -25,7 +25,7 @@ WARM_UP = 6
 # The logic edge lags the clock edge by its register and buffer
 LOGIC_DELAY_NS = 0.3
 # Counted load of each global phase net beyond the front pair, in fF (runs/phase_loads.md)
-PHASE_LOADS_FF = {"phi1": 156, "phi1b": 94, "phi1d": 126, "phi1db": 134, "phi2": 140, "phi2b": 94,
+PHASE_LOADS_FF = {"phi1": 144, "phi1b": 94, "phi1d": 126, "phi1db": 134, "phi2": 132, "phi2b": 94,
                   "phi2d": 126, "phi2db": 134, "en1": 105, "en2": 105}
 
 

@@ -45,14 +45,14 @@ BISECTION_STROBES = 9          # 256 mV window to 0.5 mV
 # the wire. Each deck's stages track on the shared delayed phases, so Phi1D and Phi2D and
 # their complements also carry the 20 fF wire of the deck's own tracking lines.
 PHASE_LOADS_FF = {
-    "front": {"phi1": 156, "phi1b": 94, "phi1d": 168, "phi1db": 174, "phi2": 140, "phi2b": 94,
+    "front": {"phi1": 144, "phi1b": 94, "phi1d": 168, "phi1db": 174, "phi2": 132, "phi2b": 94,
               "phi2d": 168, "phi2db": 174, "en1": 105, "en2": 105},
-    "back": {"phi1": 247, "phi1b": 250, "phi1d": 198, "phi1db": 211, "phi2": 237, "phi2b": 179,
+    "back": {"phi1": 236, "phi1b": 250, "phi1d": 198, "phi1db": 211, "phi2": 228, "phi2b": 179,
              "phi2d": 198, "phi2db": 212, "en1": 130, "en2": 130},
 }
-# Phi1's counted load less the threshold deck's seven strobes of 15.5 fF each; the deck's
+# Phi1's counted load less the threshold deck's seven strobes of 12.7 fF each; the deck's
 # strobes stand for Phi1's four and Phi2's three
-STROBE_PHASE_LOAD_FF = 156
+STROBE_PHASE_LOAD_FF = 164
 
 
 class ParameterError(ValueError):

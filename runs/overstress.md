@@ -124,3 +124,25 @@ The clock power, from the phases bench's VDDA and VDDD branches that feed only t
 | C11 | d97e6ed | slow_hot | 0.5 to 23 | 1.209 | 2.770 | | 12 s |
 
 The comparator bench itself is unchanged, and its blocks are the comparator, the strobe, the down-shifter and the ladder. At slow_cold 3.6 V its largest figure, 3.722 V, was the buffer node reset, which the rising-edge pull-up xm26 lifted above VDDA through its channel as the output followed it (doc/failures/comparator-buffer-bootstrap.md). With the followers at 0.7 um in place of 1 um (commit d97e6ed) both corners are within VDDA + 0.1 V, and the decision at slow_hot takes 0.03 ns longer.
+
+## Strobe inner node
+
+With the phase nets at their counted loads the phase rises in about 0.3 ns, and its edge, through the strobe's first inverter and the second inverter's gate-drain overlap, pulled the strobe's inner node about 0.10 V below ground (doc/failures/strobe-inner-undershoot.md). Runs S1 to S6 are plain ngspice on copies of the comparator bench's deck at fast_cold (VDDA 3.6 V, nominal sample) that `signoff sim signoff/napel.toml comparator --corner fast_cold --samples 0` wrote at commit c056ee4, with only the strobe changed. Runs S7 to S13 are `signoff sim` at commit 071dc14, which has the S5 strobe; "3.6 V" is `--at vdd=3.6` and "2.7 V" `--at vdd=2.7`. All figures are from the schematic, and each CPU time is that of one run on a machine that carried 10 to 14 other ngspice runs.
+
+| Run | Strobe | Bench and corner | vgs_max_v | Largest from | Other figures | CPU time |
+|---|---|---|---|---|---|---|
+| S1 | as committed before | comparator, fast_cold | 3.706 | inner node of the sub-ADC strobe | decision_ns 0.477 | about 14 s |
+| S2 | 10 fF wire element on the inner node | comparator, fast_cold | 3.699 | inner node of the sub-ADC strobe | decision_ns 0.476 | about 14 s |
+| S3 | 20 fF wire element on the inner node | comparator, fast_cold | 3.692 | inner node of the flash strobe | decision_ns 0.477 | about 14 s |
+| S4 | first NMOS 3 um | comparator, fast_cold | 3.695 | inner node of the sub-ADC strobe | decision_ns 0.476 | about 14 s |
+| S5 | first NMOS 3 um, 2.5 x 2.5 um MIM on the inner node | comparator, fast_cold | 3.691 | latch node setn of comparator 0 | decision_ns 0.477 | about 14 s |
+| S6 | 3.6 x 3.6 um MIM on the inner node | comparator, fast_cold | 3.691 | inner node of the sub-ADC strobe | decision_ns 0.477 | about 14 s |
+| S7 | S5 | comparator, fast_cold | 3.691 | | threshold_error_mv 0.5 to 19, decision_ns 0.478 | 15 s |
+| S8 | S5 | comparator, fast_cold 2.7 V | 2.783 | | threshold_error_mv 0.5 to 26, decision_ns 0.624 | not timed |
+| S9 | S5 | comparator, slow_cold 3.6 V | 3.687 | | threshold_error_mv 0.5 to 20, decision_ns 0.631 | 16 s |
+| S10 | S5 | comparator, tt | 3.384 | | threshold_error_mv 0.5 to 20, decision_ns 0.718 | 13 s |
+| S11 | S5 | comparator, slow_hot | 2.772 | | threshold_error_mv 0.5 to 23, decision_ns 1.214 | 11 s |
+| S12 | S5 | sampling, slow_hot | | | aperture_delay_ns 0.394, sample_lead_ns 0.906, strobe 0.643 ns after the top plate opens and 0.594 ns before the hold ends, decision_ns 2.733 | 172 s |
+| S13 | S5 | sampling, fast_cold | | | aperture_delay_ns 0.093, sample_lead_ns 0.090, strobe 0.290 and 0.296 ns, decision_ns 1.007 | 183 s |
+
+The narrower first NMOS moves the strobe's edges by a few tens of picoseconds: the decision from the strobe to a DAC line at slow_hot takes 2.733 ns, inside its 3 ns budget.

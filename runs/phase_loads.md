@@ -18,9 +18,9 @@ The junctions include those of the driving up-shifter's own output stage.
 
 | Net | Gate width, um | Gates, fF | Junctions, fF | Wire, fF | Drawn wire, fF | Total, fF | Bench load, fF | Beyond the front pair, fF |
 |---|---|---|---|---|---|---|---|---|
-| p1h | 48.0 | 129 | 8 | 60 | 75 | 272 | 264 | 156 |
+| p1h | 44.0 | 118 | 8 | 60 | 75 | 261 | 253 | 144 |
 | p1hb | 52.0 | 111 | 8 | 60 | 96 | 275 | 267 | 94 |
-| p2h | 38.0 | 103 | 8 | 60 | 91 | 262 | 254 | 140 |
+| p2h | 35.0 | 94 | 8 | 60 | 91 | 253 | 246 | 132 |
 | p2hb | 28.0 | 60 | 8 | 60 | 76 | 203 | 196 | 94 |
 | p1dh | 44.5 | 111 | 8 | 60 | 19 | 197 | 124 | 126 |
 | p1dhb | 56.0 | 128 | 8 | 60 | 21 | 216 | 149 | 134 |
