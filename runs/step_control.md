@@ -39,3 +39,21 @@ With the setting above, the record started at 0.4 us in place of 1.2 us. Each re
 | slow_cold | 0.8 us | none | 0.53 mV, stage 1 (0.68 of its limit) | 476 s |
 
 Every reading from 0.3 us (tt) or 0.4 us (slow_cold) into the record, that is from 0.7 us or 0.8 us after time zero, is back within 0.52 of its limit. The moment matches the ladder's power-up path, which the startup bench sees turn off 0.52 us (tt) and 0.67 us (slow_cold) after the ramp: while it is on, stage 1's residues sit 6 to 8 mV away. The record therefore starts at 0.8 us, so that stage 1 samples first 0.13 us after the path has turned off at the latest corner (slow_hot, 0.70 us after the ramp). A record from 0.8 us at tt was not compared; tt's path turns off 0.15 us sooner than slow_cold's.
+
+## Breakpoints across Phi1's fall
+
+The looser settings above moved stage 1's sampling instant, so these runs kept the steps short where stage 1 samples and loosened them elsewhere: a source whose PWL corners are breakpoints every 0.1 ns from 0.5 to 4.5 ns after each CLK fall (Phi1 falls 1.8 ns after it at tt), with xtrtol 3 or 7. Each run is the converter deck of commit c056ee4 as `signoff sim signoff/napel.toml converter` wrote it (slow_cold through deck() in benches/converter.py with that corner's model header), stopped at 2.4 us, so that each OTA has 32 hold ends from the 0.8 us start. The tight run caps every step at 0.1 ns with gear integration. The readings and the limit are as in the first section. The machine ran six to ten other ngspice processes.
+
+| Corner | Setting | Time points (rejected) | Iterations | Load time | CPU time | Worst difference | Share of the limit |
+|---|---|---|---|---|---|---|---|
+| tt | gear, 0.1 ns cap (tight run) | 46221 (7497) | 132598 | 1474 s | 1668 s | | |
+| tt | trap, trtol 1 (the deck as it is) | 18659 (5121) | 67604 | 810 s | 866 s | 0.31 mV, stage 1 | 0.39 |
+| tt | trap, xtrtol 3, breakpoints | 14208 (2344) | 52032 | 631 s | 662 s | 1.17 mV, stage 1 | 1.50 |
+| tt | trap, xtrtol 7, breakpoints | 10432 (1127) | 39561 | 480 s | 493 s | 2.08 mV, stage 1 | 2.67 |
+| slow_cold | gear, 0.1 ns cap (tight run) | 47090 (7884) | 138573 | 1544 s | 1752 s | | |
+| slow_cold | trap, xtrtol 3, breakpoints | 14546 (2433) | 53804 | 668 s | 708 s | 0.60 mV, stage 1 | 0.77 |
+| slow_cold | trap, xtrtol 7, breakpoints | 10941 (1290) | 42360 | 432 s | 507 s | 1.80 mV, stage 1 | 2.31 |
+| fast_cold | trap, xtrtol 7, breakpoints, stopped at 1.6 us | stopped at 6.6 ns in the supply ramp: timestep too small | | | 22 s | | |
+| fast_cold | as above, with breakpoints every 0.1 ns through the ramp | passed the ramp; not compared | | | 318 s | | |
+
+The breakpoints did not help. With them, stage 1's residue at every hold end differs from the tight run's by 0.4 to 0.5% of the residue itself (2.08 mV on 401 mV, 1.14 mV on 227 mV at xtrtol 7), with the residue's sign: a gain error of the hold, not a moved sampling instant, which would follow the input's slope. The deck as it is stays within 0.39 of the limit. The converter therefore keeps trapezoidal integration with trtol 1, and the looser settings stay rejected.
