@@ -4,7 +4,9 @@ Design review
 Before design work started, the architecture was read by reviewers who had only the
 specification, its locked limits and the plan. They worked concrete cases through it
 and reported only faults that they could show. The plan was then fixed; no limit was
-eased. A second reading of the plan added the test-mode case at the end of the table.
+eased. A second reading of the plan added the test-mode case, row 19. From row 20 the
+cases come from a reading of the built converter, its netlists, records and a whole
+sign-off on a clean clone.
 
 Each row names the test or run that covers it. A run that exists names its bench; a
 case whose bench is not built yet says so and stands in signoff/pending.
@@ -203,3 +205,39 @@ findings are rows 13 to 18. No limit was eased.
      - phases bench, which times the gated lines against the other phase
        (``track_gap_12_ns``, ``track_gap_21_ns``), and a transistor-level residue check of
        stage 1 under test: run (runs/testmode.md); testmode bench: built
+   * - 20
+     - The latch pull-downs of the 37 level shifters were 0.45 um long and switched with up
+       to 3.7 V between drain and source at fast_cold, while the kit's process
+       specification gives the hv NMOS its 3.3 V maximum from 0.6 um.
+     - serious
+     - Every hv device that sees VDDA across two terminals has at least 0.6 um (NMOS) or
+       0.5 um (PMOS), with widths scaled to keep the ratios; the latch nodes, the track
+       gates' enables and the strobe's inner node were held within VDDA + 0.1 V.
+     - scripts/hv_lengths.py (runs/hv_lengths.md); phases and comparator benches printing
+       ``vgs_max_v`` at fast_cold and at slow_cold with VDDA 3.6 V: run
+       (runs/overstress.md, sections "Rated lengths and VDDA track gates" and "Strobe
+       inner node")
+   * - 21
+     - Every block bench loaded each global phase net with 1 pF, so its edges were several
+       times slower than the chip's, and the clock power from the phases bench (2.78 mW)
+       exceeded the power of the whole converter.
+     - serious
+     - scripts/phase_loads.py counts the gates, junctions and wire on every phase and
+       tracking net from the netlists; each bench loads its nets with those counts, and
+       the converter deck feeds the phase generator and the shifters from their own supply
+       branch, where it measures the clock power.
+     - runs/phase_loads.md; phases, gain, comparator, settling, crosstalk, sampling,
+       startup and model benches with the counted loads: run (runs/sampled.md,
+       runs/overstress.md); converter bench's ``clock_power_mw``: run, see the README's results
+   * - 22
+     - The sign-off took about 41,000 CPU-s, and on a slower 8-core machine it ran past
+       CI's 120 minutes; the converter deck held 1,983 MOSFETs, 708 of them in 37 level
+       shifters each sized for 1 pF.
+     - serious
+     - Each stage's tracking is gated at VDDA from the shared delayed phases, the shifters
+       are sized for their counted loads (1,761 MOSFETs), the converter's record starts at
+       0.8 us, the gain bench starts settled and the comparator bench strobes 17 times.
+       Looser step control was tried and rejected on the residues.
+     - runs/cpu_times.md, runs/step_control.md and runs/sampled.md: recorded; the CPU time
+       of a converter run and of the whole sign-off stay open in signoff/pending
+       (converter-cpu, ci-time)

@@ -165,3 +165,14 @@ The gain bench now starts settled and records 303 ns, and the comparator bench s
 | stability | slow_cold | 85 s | 4 |
 
 On a machine with one to three other runs the recorded gain bench took 13.5 s at tt, against the 17.5 s that CI's load gave, so the settled gain bench should take about 7 s on an idle core and the comparator bench about 7 s. With CI's load factor these give about 400 x 9 s = 3600 s for the gain row and 300 x 11 s = 3300 s for the threshold row, against 7000 s and 4650 s: an estimate from these ratios, not a CI run.
+
+## Converter and test mode after the lean shifters
+
+`signoff sim signoff/napel.toml converter --corner tt --samples 0` and the same for testmode, at commit c056ee4 (the lean shifters, the VDDA track gates, the counted phase loads, the 0.8 us start of the record and the test record 0.25 us sooner), side by side on an 8-core machine that carried six to fourteen other ngspice runs. The CPU time is the user and system time of the command.
+
+| Bench | Corner | Figures | CPU time |
+|---|---|---|---|
+| converter, 64 conversions (7.8 us) with the model's pair decks | tt | code_error_lsb 1, power_mw 1.731, clock_power_mw 0.506, model_error_lsb 1 | 2716 s |
+| testmode, residue decks and test record (4.5 us) | tt | readout_error_lsb 1 | 1887 s |
+
+The converter ran 390 CPU-s a microsecond of record under this load, against about 490 before (section "Converter deck, test record against sine record").

@@ -146,3 +146,17 @@ With the phase nets at their counted loads the phase rises in about 0.3 ns, and 
 | S13 | S5 | sampling, fast_cold | | | aperture_delay_ns 0.093, sample_lead_ns 0.090, strobe 0.290 and 0.296 ns, decision_ns 1.007 | 183 s |
 
 The narrower first NMOS moves the strobe's edges by a few tens of picoseconds: the decision from the strobe to a DAC line at slow_hot takes 2.733 ns, inside its 3 ns budget.
+
+With the strobe of S5 in place, Phi1 and Phi2 carry 11 fF and 8 fF less gate (runs/phase_loads.md), and the benches' loads follow (commit bafac59). The phases bench there, from `signoff sim signoff/napel.toml phases`, and the comparator bench (`--samples 0`), on a machine with six to ten other runs:
+
+| Run | Bench | Corner | gap_12_ns | gap_21_ns | track_after_top_ns | decode_ns | decode_off_ns | edge_max_ns | power_mw | vgs_max_v | CPU time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| P18 | phases | tt | 0.979 | 0.960 | 0.663 | 0.969 | 1.532 | 1.326 | 0.571 | 3.378 | 158 s |
+| P19 | phases | fast_cold | 0.644 | 0.631 | 0.461 | 0.570 | 1.016 | 0.819 | 0.661 | 3.688 | 171 s |
+| P20 | phases | slow_hot | 1.435 | 1.406 | 0.906 | 1.650 | 2.543 | 2.319 | 0.389 | 2.771 | 149 s |
+| P21 | phases | slow_cold 3.6 V | 1.171 | 1.139 | 0.541 | 2.676 | 2.971 | 1.480 | 0.803 | 3.669 | 161 s |
+| C12 | comparator | fast_cold | | | | | | | | 3.691 | 14 s |
+| C13 | comparator | slow_cold 3.6 V | | | | | | | | 3.687 | 13 s |
+
+Every figure of vgs_max_v is within VDDA + 0.1 V, at fast_cold and at the 3.6 V slow_cold crossing.
+
