@@ -339,13 +339,28 @@ title names.
 Reliability
 -----------
 
-The kit rates the sg13_hv gates at 3.3 V for NMOS with L of at least 0.6 um and PMOS
-with L of at least 0.5 um. Every hv device whose gate swings the full VDDA uses those
-lengths. Between 3.3 V and 3.6 V of VDDA the macro relies on that rating's tolerance:
-at fast_cold (VDDA 3.6 V) the largest gate voltage is 3.69 V in the comparator bench and
-3.70 V in the phases bench, within VDDA + 0.1 V (schematic, runs/overstress.md). At the
-crossing corner slow_cold at 3.6 V, outside the sign-off corners, the phases bench gave
-3.711 V; that row is open in signoff/pending.
+The kit rates the sg13_hv devices at 3.3 V for NMOS with L of at least 0.6 um and PMOS
+with L of at least 0.5 um. Every hv device that sees VDDA across any two of its
+terminals uses those lengths, the latch pull-downs of the level shifters among them
+(scripts/hv_lengths.py lists them in runs/hv_lengths.md). Between 3.3 V and 3.6 V of
+VDDA the macro relies on that rating's tolerance, and no gate sees more than VDDA +
+0.1 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - fast_cold (VDDA 3.6 V)
+     - slow_cold at VDDA 3.6 V (a crossing, outside the sign-off corners)
+   * - phases (phase generator, up-shifters, track gates)
+     - 3.688 V
+     - 3.669 V
+   * - comparator (strobes, comparators, down-shifters)
+     - 3.691 V
+     - 3.687 V
+
+Each figure is the largest gate-to-terminal voltage that the bench prints as
+``vgs_max_v``, from the schematic (runs/overstress.md, runs P19, P21, C12 and C13).
 
 Open items
 ----------
@@ -353,9 +368,8 @@ Open items
 signoff/pending lists every row and item that is not met yet, with its reason. The
 items that bear on your use of the macro are these:
 
-* The phase generator and its up-shifters take more power than the plan's budget.
 * In test mode the stage under test draws charge from the ladder taps as it begins to
   track them, which moves a readout by up to about 1 LSB; the tester limits allow for it.
-* At fast_cold one hv gate sees 3.711 V with the track gates, 11 mV over VDDA + 0.1 V.
-* The logic block's global metal density is below the kit's 35% until chip-level fill.
+* The logic block's global metal density is below the kit's 35% until chip-level fill,
+  and the routed logic takes more power than the plan's budget.
 * The model's noise is an estimate from the sampling capacitors, doubled for the OTA.

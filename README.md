@@ -34,7 +34,7 @@ The front core pair (OTA1 with the networks of stages 1 and 2, and their test-ta
 | flow_slack_slow, flow_slack_fast | 0 ns | 0.2745 ns and 0.1160 ns (hold) | routed logic | met | CI c1ed438 |
 | flow_violations | 0 | 3 global density markers (Metal1 to Metal3 at 28 to 32% against 35%) after the kit's filler; 0 routing and 0 antenna | routed logic | open, three attempts recorded | CI c1ed438; runs/flow.md |
 
-Every failure of a row and every part that is still open stands with its reason in signoff/pending, which CI prints. The open items that are not rows are the converter's CPU time, the clock and logic power against the plan's budget, the extracted core's output common mode, the gate stress at the crossing slow_cold_high and at fast_cold with the track gates, the charge that the stage under test draws from the ladder taps, the extracted settling at slow_hot with the tap switches, and the model's OTA noise, which is the plan's estimate and not a .noise figure.
+Every failure of a row and every part that is still open stands with its reason in signoff/pending, which CI prints. The open items that are not rows are the converter's CPU time and the sign-off's, the logic power against the plan's budget, the extracted core's output common mode, the charge that the stage under test draws from the ladder taps, the extracted settling at slow_hot with the tap switches, and the model's OTA noise, which is the plan's estimate and not a .noise figure.
 
 Three planted faults in circuits and layout and one in the logic check that the benches catch a designer's slips: a short NMOS cascode (stability), two swapped capacitor slices in the drawn array (settling on the drawn core), a small stage-1 feedback unit (the model's SNDR, through the gain that its decks measure), and a stage code aligned a conversion late (the logic bench).
 
