@@ -53,7 +53,7 @@ flow: setup
 # Convert a sine on transistors at one corner, with the drawn core extracted
 sine: logic layout
 	@command -v $(SIGNOFF) >/dev/null || { echo "sine: the sign-off command $(SIGNOFF) is not on the PATH"; exit 1; }
-	NAPEL_CONVERSIONS=$(CONVERSIONS) $(SIGNOFF) sim signoff/napel.toml converter --corner $(CORNER)
+	bash scripts/sine.sh $(CORNER) $(CONVERSIONS) $(SIGNOFF)
 
 # Run each block's shortest bench at the crossing corners (not part of CI)
 crossings: logic layout
