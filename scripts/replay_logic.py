@@ -82,6 +82,15 @@ def settled(changes):
     return kept
 
 
+def after(changes, moment):
+    """Return the level at moment as a first change, then the changes after it."""
+    level = "0"
+    for t, v in changes:
+        if t <= moment:
+            level = v
+    return [(moment, level)] + [(t, v) for t, v in changes if t > moment]
+
+
 def main():
     folder = Path(sys.argv[1])
     inputs, outputs = port_map()
@@ -103,10 +112,13 @@ def main():
         fields = line.split()
         if len(fields) == 3 and fields[1] in replayed:
             replayed[fields[1]].append((round(float(fields[0]) * 1e6), fields[2]))
+    # Compare from the reset's release: before it the record holds the VCD's initial 0
+    # where Icarus has an unknown that it does not print
+    release = next(t for t, n, v in changes if n == "d_rst_n" and v == "1")
     differences = 0
     for node in sorted(outputs):
-        recorded = settled([(t, v) for t, n, v in changes if n == node])
-        alone = settled(replayed[node])
+        recorded = after(settled([(t, v) for t, n, v in changes if n == node]), release)
+        alone = after(settled(replayed[node]), release - DELAY_FS)
         if len(recorded) != len(alone):
             print(f"replay: {node} changes {len(recorded)} times in the record, {len(alone)} times alone")
             differences += 1
