@@ -176,3 +176,14 @@ On a machine with one to three other runs the recorded gain bench took 13.5 s at
 | testmode, residue decks and test record (4.5 us) | tt | readout_error_lsb 1 | 1887 s |
 
 The converter ran 390 CPU-s a microsecond of record under this load, against about 490 before (section "Converter deck, test record against sine record").
+
+## Sign-off with one worker a core
+
+A clean-clone .ci/run of a4ae528 on 8 cores (`env -i` with an empty HOME) ran the napel sign-off with 16 workers. It was stopped after 65 minutes, when the 400 gain runs and the 300 threshold runs had ended and the model runs had started. The converter and test-mode runs had then taken, by `ps`:
+
+| Bench | Runs | CPU time so far | Record simulated | CPU time a microsecond of record |
+|---|---|---|---|---|
+| converter | tt, slow_cold, slow_hot, fast_cold | 1798 to 1808 s in 3911 s of wall time | 3.0 to 3.5 us of 7.8 us | about 550 s |
+| testmode (test record) | tt, slow_cold, slow_hot, fast_cold | 1445 to 1482 s in 3008 to 3101 s | 2.0 to 2.5 us of 4.5 us | |
+
+The same converter deck at tt took 390 CPU-s a microsecond through `signoff sim` with six to fourteen other runs on the machine (section "Converter and test mode after the lean shifters"). .ci/run now runs the sign-off with one worker a core (doc/failures/ci-run-time.md).

@@ -15,3 +15,9 @@ The fix has four parts:
 - .ci/run gives the sign-off twice as many workers as cores, so that every core stays busy until the last run ends, and runs signoff/core.toml beside it.
 
 The clean-clone .ci/run of c1ed438 then passed in 5700 s (runs/cpu_times.md, section "Whole sign-off of c1ed438"). The sign-off still takes about 41000 CPU-s, so it cannot take much less on 8 cores. The plan's 30 minutes stays open in signoff/pending as ci-time. The converter and test-mode benches have time-outs of 150 and 120 minutes, since their runs share cores while the sampled rows run.
+
+## Twice as many workers as cores
+
+With the lean shifters and the counted phase loads, a converter run took 2716 CPU-s at tt through `signoff sim` on a machine that carried six to fourteen other runs, 390 CPU-s a microsecond of record. In a clean-clone .ci/run of a4ae528 with 16 workers on 8 cores, the four converter runs had taken about 1800 CPU-s each after 65 minutes and were only 3.0 to 3.5 us into their 7.8 us record: 550 CPU-s a microsecond, about 40% more CPU time for the same work, at half a core each. That run was stopped there and did not end (runs/cpu_times.md, section "Sign-off with one worker a core").
+
+Each ngspice run of this deck works through a large matrix and model data set, so sixteen of them on eight cores slow each other beyond the share of a core that each gets. .ci/run now gives the sign-off one worker a core. The converter and test-mode rows stand first, so their eight runs start at once with a core each, and the sampled runs follow as the test-mode runs end.
