@@ -1,0 +1,7 @@
+# Time reversal in the Icarus co-simulation
+
+The converter's log in the clean-clone CI of 3db9878 held 2 (tt) and 3 (fast_cold) errors "time reversal in Icarus Shim VPI", each near a CLK edge. ngspice had sent Icarus an event at a time point that it then rejected, and sent the next event at an earlier time; Icarus cannot step back, so the shim applies that event at the time that Icarus has already reached.
+
+To see what that does to the logic's samples, the converter deck now keeps the logic's ports as the co-simulation saw them in logic.vcd, and scripts/replay_logic.py applies every recorded input change at its recorded time to the logic in plain Icarus, where no step is taken back, and compares each output's changes with the record's from the reset's release. The logic registers its inputs only at CLK edges, and the comparators' codes settle nanoseconds before those edges, so an event applied a few picoseconds late should not change a register.
+
+RESULTS_PLACEHOLDER
