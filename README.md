@@ -40,7 +40,7 @@ Three planted faults in circuits and layout and one in the logic check that the 
 
 `make crossings` runs each block's shortest bench at four corners where process, supply, temperature and passives cross, outside CI; runs/crossings.md has the results.
 
-With the test-mode circuits the converter deck became 1.7 times slower, and the first whole CI with the test-mode bench ran over CI's two hours. doc/failures/ci-run-time.md gives the cause and the fix, and runs/cpu_times.md the runs. .ci/run now gives signoff/napel.toml's sign-off twice as many workers as cores, since signoff gives each run one core and starts the runs in the order of the specification's rows, and it runs signoff/core.toml beside it. The clean-clone .ci/run of c1ed438 passed (exit 0, SIGNOFF OPEN for napel with only flow_violations failing, SIGNOFF PASS for core) in 5700 s on 8 cores; its converter runs took 3447 to 3783 CPU-s and its test-mode runs 2272 to 2483 CPU-s. signoff/pending lists the gap to the plan's 30 minutes as ci-time. `signoff run` runs only the benches that a row uses, so the startup, phases and sampling benches are not run in CI. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
+The last clean-clone .ci/run, of 5ea0e43, took 5524 s (92 minutes) on 8 cores with one worker a core and ended SIGNOFF FAIL for napel and SIGNOFF PASS for core. Three rows failed there that are not on signoff/pending: conversion at slow_hot (2 LSB, from the bench's sampling instant), gain_error (two runs whose settled start found no operating point) and threshold (65 mV at fast_cold, sample 21). runs/cpu_times.md, section "Whole sign-off of 5ea0e43", gives what was read of each. The results table above is from the earlier CI of c1ed438. signoff/pending lists the gap to the plan's 30 minutes as ci-time. `signoff run` runs only the benches that a row uses, so the startup, phases and sampling benches are not run in CI. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
 
 ## Setting up and running
 
