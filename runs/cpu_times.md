@@ -190,14 +190,14 @@ The same converter deck at tt took 390 CPU-s a microsecond through `signoff sim`
 
 ## Whole sign-off of 5ea0e43
 
-A clean-clone .ci/run of 5ea0e43 on 8 cores (`env -i` with an empty HOME), with one worker a core, took 5524 s (92 minutes; 670 CPU-minutes of user time) and ended SIGNOFF FAIL for napel and SIGNOFF PASS for core. The napel spec check ran for 5129 s. The converter runs took 3339 CPU-s at slow_hot and 3480 to 3590 s of wall time each.
+A clean-clone .ci/run of 5ea0e43 on 8 cores (`env -i` with an empty HOME), with one worker a core, took 5524 s (92 minutes; 670 CPU-minutes of user time) and ended SIGNOFF FAIL for napel and SIGNOFF PASS for core. The napel spec check ran for 5129 s. The converter run at slow_hot took 3339 CPU-s in 3566 s of wall time; the other converter runs' times were not read before the run folder was removed.
 
 Rows that failed, which are not on signoff/pending:
 
 | Row | Figure | Cause, as far as it was read |
 |---|---|---|
-| conversion | 2 LSB at slow_hot (1 at the other corners) | The codes at slow_hot are the same as at tt; the errors follow the input's slope. One constant delay fitted to each record puts the converter's sampling instant 1.17 ns (slow_hot), 0.68 ns (tt), 0.49 ns (slow_cold) and 0.39 ns (fast_cold) before the bench's instant, and leaves at most 0.35 to 0.58 LSB. The bench's instant does not count the bottom plate's lag, which the VDDA track gates' slower tracking-line fall lengthened. |
-| gain_error | 2 of 400 runs gave no value (tt sample 29 and one more): the operating point of the settled start failed | not read further |
+| conversion | 2 LSB at slow_hot (1 at the other corners) | The codes of the first 11 samples at slow_hot are the same as at tt (the rest were not compared); the errors follow the input's slope. One constant delay fitted to each record puts the converter's sampling instant 1.17 ns (slow_hot), 0.68 ns (tt), 0.49 ns (slow_cold) and 0.39 ns (fast_cold) before the bench's instant, and leaves at most 0.35 to 0.58 LSB. The bench's instant does not count the bottom plate's lag; that the VDDA track gates' tracking-line fall lengthened it is a guess that no run has checked. |
+| gain_error | 2 of 400 runs gave no value: at tt sample 29 the operating point of the settled start failed; the other run was not read | not read further |
 | threshold | 65 mV at fast_cold (VDDA 2.7 V), sample 21; 3 of 1467 values over 60 mV | not read further; the strobe and the phase loads changed since the last passing run |
 
 The fitted delays are from a least-squares fit of each record's analog code error against the input's slope, with an offset, read from codes.txt of each converter run; that fit is not in the bench.
