@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from measure.model_parameters import (ParameterError, block_parameters, code_difference,  # noqa: E402
                                       run_model, write_parameters)
 from measure import ngspice  # noqa: E402
-from measure.quantizer import code_errors, ideal_code  # noqa: E402
+from measure.quantizer import code_errors, fit_delay, ideal_code  # noqa: E402
 from measure.tables import read_columns  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -45,6 +45,12 @@ RELTOL = 1e-3
 PROGRESS_NS = 500.0
 # The logic puts out a sample four periods after its stage-1 edge, midway through its output period.
 LATENCY_PERIODS = 4
+# Sampling instant
+# The instant is one constant delay from Phi1's mid-rail crossing, fitted to the record
+# on this grid with gain and offset left unfitted. Neither the top-plate switch's
+# opening nor the summing node's tracking lag gave it within 1.2 ns at every corner
+# (runs/converter.md).
+DELAY_GRID_NS = (-5.0, 5.0, 0.01)
 # Seed of the model's noise draws
 MODEL_SEED = 20261223
 
@@ -210,8 +216,7 @@ def deck(settings, test=False):
         title = f"Napel converter, {CONVERSIONS} conversions of a 1 MHz -1 dBFS sine"
         inputs = [f"vinp inp_src 0 sin(1.5 {half} {INPUT_HZ} {START_NS}n)", "rinp inp_src inp 50",
                   f"vinn inn_src 0 sin(1.5 {-half} {INPUT_HZ} {START_NS}n)", "rinn inn_src inn 50"]
-        saves = (".save v(xadc.p1h) v(clk) v(code) i(vdda) i(vddd) i(vdda_clock) i(vddd_clock) v(vrefp) v(vrefn) "
-                 "v(xadc.xcore1.sop) v(xadc.xcore1.son)")
+        saves = ".save v(xadc.p1h) v(clk) v(code) i(vdda) i(vddd) i(vdda_clock) i(vddd_clock) v(vrefp) v(vrefn)"
         reading = [
             f"meas tran idda avg i(vdda) from={START_NS}n to={stop_ns}n",
             f"meas tran iddd avg i(vddd) from={START_NS}n to={stop_ns}n",
@@ -225,7 +230,7 @@ def deck(settings, test=False):
             f"meas tran vrefn_avg avg v(vrefn) from={START_NS}n to={stop_ns}n",
             "let vref = vrefp_avg - vrefn_avg",
             "echo \"vref $&vref\" >> record.txt",
-            "wrdata waves.txt v(xadc.p1h) v(clk) v(code) v(xadc.xcore1.sop) v(xadc.xcore1.son)",
+            "wrdata waves.txt v(xadc.p1h) v(clk) v(code)",
         ]
         logic = logic_lines(vddd)
     return "\n".join([
@@ -343,57 +348,9 @@ def falling_edges(times, values, level, after):
     return edges
 
 
-def interpolate(times, values, moment):
-    """Return a waveform's value at a moment, interpolated between its time points."""
-    index = bisect.bisect_right(times, moment)
-    if index <= 0 or index >= len(times):
-        sys.exit(f"converter: no data around {moment} s")
-    share = (moment - times[index - 1]) / (times[index] - times[index - 1])
-    return values[index - 1] + share * (values[index] - values[index - 1])
-
-
-def input_slope(moment):
-    """Return the slope of the differential input sine in V/s."""
-    omega = 2 * math.pi * INPUT_HZ
-    return AMPLITUDE_V * omega * math.cos(omega * (moment - START_NS * 1e-9))
-
-
-def sampling_instants(times, phase, summing, starts, vdd):
-    """Return the tracking lag of stage 1 and how long before Phi1's mid-rail crossing it samples.
-
-    While the top plates are reset, the differential summing node follows the input's
-    slope through the reset switches, and its voltage over that slope is the tracking
-    lag. Once Phi1 has fallen to 10% of VDDA both switch devices are off and the
-    stored charge is fixed: the same ratio there tells how long before that moment
-    the charge was the input's. Only samples on a steep part of the sine are used.
-    Each sample's figure also carries a small error in proportion to the input over
-    its slope, so a straight line through them is taken at zero input.
-    """
-    lags, leads, ratios = [], [], []
-    omega = 2 * math.pi * INPUT_HZ
-    steepest = AMPLITUDE_V * omega
-    for fall in starts:
-        track = fall - 2e-9
-        opened = falling_edges(times, phase, 0.1 * vdd, fall)
-        if not opened or opened[0] > fall + 5e-9:
-            sys.exit(f"converter: Phi1 does not fall to 10% of VDDA after {fall} s")
-        opened = opened[0]
-        if abs(input_slope(track)) < 0.5 * steepest or abs(input_slope(opened)) < 0.5 * steepest:
-            continue
-        lags.append(interpolate(times, summing, track) / input_slope(track))
-        leads.append(fall - opened + interpolate(times, summing, opened) / input_slope(opened))
-        ratios.append(math.tan(omega * (opened - START_NS * 1e-9)) / omega)
-    if not lags:
-        sys.exit("converter: no sample falls on a steep part of the sine, so no sampling instant is known")
-    # Fit the leads against the input over its slope
-    count = len(leads)
-    mean_ratio = sum(ratios) / count
-    mean_lead = sum(leads) / count
-    spread = sum((r - mean_ratio) ** 2 for r in ratios)
-    if count < 2 or spread < (0.1 / omega) ** 2:
-        return max(lags), mean_lead
-    gradient = sum((r - mean_ratio) * (l - mean_lead) for r, l in zip(ratios, leads)) / spread
-    return max(lags), mean_lead - gradient * mean_ratio
+def input_voltage(moment):
+    """Return the differential input of the sine record at a moment in seconds."""
+    return AMPLITUDE_V * math.sin(2 * math.pi * INPUT_HZ * (moment - START_NS * 1e-9))
 
 
 def value_at(times, values, moment):
@@ -435,7 +392,7 @@ def main():
     print(f"converter: corner {os.environ.get('SIGNOFF_CORNER', '?')}, writing the deck", flush=True)
     run_deck(folder, "converter", deck(settings), stop_ns=stop_time_ns())
     power, clock_power, vref = read_figures(folder / "record.txt")
-    rows = read_columns(folder / "waves.txt", 10)
+    rows = read_columns(folder / "waves.txt", 6)
     times = [r[0] for r in rows]
     vdd = float(settings["SIGNOFF_VDD"])
     vddd = float(settings["SIGNOFF_VDDD"])
@@ -444,26 +401,29 @@ def main():
     if len(starts) != CONVERSIONS or len(clocks) != CONVERSIONS:
         sys.exit(f"converter: {len(starts)} sampling edges and {len(clocks)} clock edges, not {CONVERSIONS}")
 
-    # Find where stage 1 actually samples
-    summing = [r[7] - r[9] for r in rows]
-    lag, lead = sampling_instants(times, [r[1] for r in rows], summing, starts, vdd)
-    print(f"converter: stage 1 tracks {lag * 1e9:.3f} ns behind its input and samples "
-          f"{lead * 1e9:.3f} ns before Phi1 crosses VDDA/2", flush=True)
-
-    # Compare with an ideal quantizer at each sampling instant
+    # Read each sample's code
     output = [r[5] for r in rows]
-    codes, inputs, delays, instants = [], [], [], []
-    for edge, clock_time in zip(starts, clocks):
-        sample_time = edge - lead
+    codes = []
+    for edge in starts:
         code = value_at(times, output, edge + LATENCY_PERIODS * PERIOD_NS * 1e-9)
         rounded = round(code)
         if abs(code - rounded) > 0.05:
-            sys.exit(f"converter: code {code} for the sample at {sample_time} s is between two codes")
+            sys.exit(f"converter: code {code} for the sample after {edge} s is between two codes")
         codes.append(int(rounded))
-        phase = 2 * math.pi * INPUT_HZ * (sample_time - START_NS * 1e-9)
-        inputs.append(AMPLITUDE_V * math.sin(phase))
-        delays.append(sample_time - clock_time)
-        instants.append(sample_time)
+
+    # Fit the sampling instant
+    low, high, step = (x * 1e-9 for x in DELAY_GRID_NS)
+    try:
+        delay = fit_delay(codes, starts, input_voltage, low, high, step)
+    except ValueError as error:
+        sys.exit(f"converter: no sampling instant: {error}")
+    print(f"converter: stage 1 samples {-delay * 1e9:.2f} ns before Phi1 crosses VDDA/2, "
+          "fitted to the record", flush=True)
+
+    # Compare with an ideal quantizer at each sampling instant
+    instants = [edge + delay for edge in starts]
+    inputs = [input_voltage(moment) for moment in instants]
+    delays = [moment - clock_time for moment, clock_time in zip(instants, clocks)]
     errors = code_errors(codes, inputs)
     with open(folder / "codes.txt", "w") as table:
         table.write("# time_s input_v code ideal error\n")
@@ -473,8 +433,7 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"clock_power_mw = {clock_power * 1e3:.4f}")
     print(f"vref_v = {vref:.5f}")
-    print(f"sample_delay_ns = {sum(delays) / len(delays) * 1e9:.3f}")
-    print(f"aperture_delay_ns = {lag * 1e9:.3f}")
+    print(f"aperture_delay_ns = {sum(delays) / len(delays) * 1e9:.3f}")
 
     # Convert the same inputs with the model
     print("converter: the model on the same inputs, from this corner's block decks", flush=True)

@@ -6,7 +6,11 @@ First-stage gain from two DC inputs
 * less than half the time; reltol 1.5e-3 moves it by at most a further 0.002% and saves
 * another seventh. The sign-off runs this deck 400 times, so its length sets much of
 * the sign-off's run time.
-.options method=gear reltol=1.5e-3 klu
+* KLU found no operating point for 2 of the 400 mismatch decks (tt sample 29): it
+* reported a singular matrix at once and every node went to NaN. A 1e15 ohm shunt on
+* every node lets it find one, and moved that deck's figure by 0.0002% against the
+* default solver (runs/sampled.md).
+.options method=gear reltol=1.5e-3 klu rshunt=1e15
 
 * Phase driver at VDDA
 * The phase generator and its up-shifters would take about 20 CPU-s a run here, so each

@@ -241,3 +241,15 @@ findings are rows 13 to 18. No limit was eased.
      - runs/cpu_times.md, runs/step_control.md and runs/sampled.md: recorded; the CPU time
        of a converter run and of the whole sign-off stay open in signoff/pending
        (converter-cpu, ci-time)
+   * - 24
+     - The converter bench took the ideal quantizer's input where it estimated stage 1's
+       charge to be frozen, from the top plate's switch and its tracking lag. The real
+       instant came 0.39 to 1.17 ns earlier, so the conversion row read 2 LSB at slow_hot
+       in the clean-clone CI of 5ea0e43, and the model took its inputs at the same late
+       instants.
+     - serious
+     - The bench fits one constant delay from Phi1's mid-rail crossing to its own record,
+       with gain and offset left unfitted, and gives the ideal quantizer and the model the
+       inputs at that instant; ``aperture_delay_ns`` is CLK's fall to it.
+     - tests/test_delay_fit.py (known delays); converter bench at every corner: run, see
+       the README's results; a transistor record near 4.9 MHz is not built yet

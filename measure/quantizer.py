@@ -35,3 +35,34 @@ def code_errors(codes, inputs, full_scale=FULL_SCALE_V, bits=BITS):
 def worst_code_error(codes, inputs, full_scale=FULL_SCALE_V, bits=BITS):
     """Return the largest absolute code error, in LSB."""
     return max(abs(e) for e in code_errors(codes, inputs, full_scale, bits))
+
+
+def fit_delay(codes, edges, signal, low, high, step, full_scale=FULL_SCALE_V, bits=BITS):
+    """Return the one constant delay after each edge at which the codes best match the signal.
+
+    signal(t) gives the differential input in volts. The delay d minimizes
+    sum((code + 0.5 - 2**bits * (signal(edge + d) / full_scale + 0.5))**2) on a grid
+    from low to high; gain and offset are not fitted. Codes at either end of the
+    range are left out, since a clipped code says nothing of the instant.
+    """
+    codes = list(codes)
+    edges = list(edges)
+    if len(codes) != len(edges):
+        raise ValueError(f"{len(codes)} codes against {len(edges)} edges")
+    if not step > 0 or not high > low:
+        raise ValueError(f"no grid from {low} to {high} in steps of {step}")
+    top = (1 << bits) - 1
+    pairs = [(c, e) for c, e in zip(codes, edges) if 0 < c < top]
+    if len(pairs) < 2:
+        raise ValueError("fewer than two unclipped codes to fit a delay to")
+    scale = (1 << bits) / full_scale
+    best = None
+    count = int(round((high - low) / step))
+    for k in range(count + 1):
+        delay = low + k * step
+        cost = sum((c + 0.5 - scale * (signal(e + delay) + 0.5 * full_scale)) ** 2 for c, e in pairs)
+        if best is None or cost < best[0]:
+            best = (cost, delay)
+    if best[1] <= low + step / 2 or best[1] >= high - step / 2:
+        raise ValueError(f"the best delay {best[1]} lies at an end of the grid from {low} to {high}")
+    return best[1]

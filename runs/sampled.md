@@ -137,3 +137,9 @@ The comparator bench on the same 12 decks as above, counted load against the 130
 The threshold row stays met at every corner, at most 44 mV against 60 mV, and no threshold moved by more than the 1 mV step. A further run of 16 samples at each of the three corners (48 runs, 391 s of CPU time, two at a time) printed every threshold; no threshold at VCM - 20 mV or VCM + 20 mV ended more than 2.5 mV from its window's centre, against the 7 mV at which a run is voided, and the largest error was 44 mV. vgs_max_v rose by 13 to 27 mV, to 2.803 and 2.804 V at fast_cold samples 1 and 4, over the 2.8 V that the design holds: the faster phase edge kicks a strobe's inner node below ground (doc/failures/strobe-inner-undershoot.md). The twelve runs took 113 s of CPU time, two at a time; side by side with the 130 fF deck, sample 1 took 7.9 s against 7.5 s at tt, with 2075 time points against 1877.
 
 The model bench at tt (`signoff sim signoff/napel.toml model --corner tt`) gave sndr_db 48.611, against 44 dB (and 47 dB stretch), in 58 s of CPU time; with the loads counted by hand on the old shifters it gave 48.596. The stability bench at slow_cold gave 74.047 deg, against 55 deg, in 85 s, as before.
+
+## Gain bench operating point
+
+In the clean-clone CI of 5ea0e43, 2 of the 400 gain runs gave no figure. In tt sample 29 (`signoff sim signoff/napel.toml gain --corner tt --samples 30`) KLU reported a singular matrix at a ladder resistor's inner node from its first iteration, every node went to NaN, and gmin stepping, source stepping and the transient operating point all failed. The same deck without the `.ic` lines failed the same way, and so did gminsteps=100 and gmin=1e-11. The default sparse solver found the operating point and gave 0.0630%. With KLU and rshunt=1e15 (1 fS from every node to ground) the deck gave 0.0631%, and rshunt=1e12 gave 0.0657%.
+
+The bench now runs with rshunt=1e15. Over samples 0 to 28 at tt, which ran before and after, the figure moved by at most 0.0012%, within the 0.002% that reltol 1.5e-3 is recorded to move it; the 30 runs gave 0.0153% to 0.1924% against 0.4%.
