@@ -56,12 +56,12 @@ xcomparator1 inp1 inn1 tap3 tap5 clk latch1 latchn1 vdda 0 comparator
 xshifter1 latch1 out1 vdda vddd 0 down_shifter
 
 * Flash comparators at -Vref/2, 0 and +Vref/2
-* Wired to the taps as in the flash, each on its own source
+* Wired to the taps and sized as in the flash, each on its own source
 vinp2 sourcep2 0 pwl(0 1.375 1 1.375)
 vinn2 sourcen2 0 pwl(0 1.625 1 1.625)
 rinp2 sourcep2 inp2 50
 rinn2 sourcen2 inn2 50
-xcomparator2 inp2 inn2 tap2 tap6 flashclk latch2 latchn2 vdda 0 comparator
+xcomparator2 inp2 inn2 tap2 tap6 flashclk latch2 latchn2 vdda 0 comparator lpair=1.2u
 xshifter2 latch2 out2 vdda vddd 0 down_shifter
 
 vinp3 sourcep3 0 pwl(0 1.5 1 1.5)
@@ -75,7 +75,7 @@ vinp4 sourcep4 0 pwl(0 1.625 1 1.625)
 vinn4 sourcen4 0 pwl(0 1.375 1 1.375)
 rinp4 sourcep4 inp4 50
 rinn4 sourcen4 inn4 50
-xcomparator4 inp4 inn4 tap6 tap2 flashclk latch4 latchn4 vdda 0 comparator
+xcomparator4 inp4 inn4 tap6 tap2 flashclk latch4 latchn4 vdda 0 comparator lpair=1.2u
 xshifter4 latch4 out4 vdda vddd 0 down_shifter
 
 * Logic loads
@@ -115,8 +115,10 @@ echo "comparator bench: signal common modes 1.5, 1.48 and 1.52 V"
 * VCM - 20 mV and VCM + 20 mV.
 * 64 mV holds every error that the 60 mV limit can pass. The threshold grows as the signal
 * common mode falls: at VCM - 20 mV it was 1.064 to 1.089 times the one at VCM in 12 mismatch
-* decks at three corners, and 1.08 times it within 2.4 mV. Four strobes in 8 mV on either side
-* of that estimate, rounded to the first search's 1 mV grid, keep the 1 mV step at VCM - 20 mV.
+* decks at three corners, and 1.08 times it within 2.4 mV; for the flash's +-Vref/2
+* comparators at L 1.2u, 1.055 to 1.065 times in 22 decks at fast_cold, so their windows
+* take 1.06. Four strobes in 8 mV on either side of that estimate, rounded to the first
+* search's 1 mV grid, keep the 1 mV step at VCM - 20 mV.
 * Four strobes in 8 mV on either side of the mirror image of that threshold about the one at
 * VCM, within 2.5 mV in the same decks, do the same at VCM + 20 mV. A threshold that ends
 * within 1 mV of its window's edge may lie outside it, and voids the run.
@@ -126,6 +128,13 @@ let misread = 0
 let clipped = 0
 let thresholds = vector(15)
 let first = vector(5)
+* Threshold growth at VCM - 20 mV, in mV per V of threshold at VCM
+let growth = vector(5)
+let growth[0] = 80
+let growth[1] = 80
+let growth[2] = 60
+let growth[3] = 80
+let growth[4] = 60
 let edge = 4e-9
 let period = 4e-9
 let read = 3.2e-9
@@ -139,7 +148,7 @@ foreach round 0 1 2
   let half = 0.064
   let rounds = 7
   if $round = 1
-    let centre = threshold + 0.001 * floor(threshold * 80 + 0.5)
+    let centre = threshold + 0.001 * floor(threshold * growth + 0.5)
     let half = 0.008
     let rounds = 4
   end

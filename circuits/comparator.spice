@@ -1,6 +1,6 @@
 * StrongARM comparator
 
-.subckt comparator inp inn refp refn clk outp outn vdda vssa
+.subckt comparator inp inn refp refn clk outp outn vdda vssa params: wpair=7u lpair=0.6u
 
 * Clocked tail
 * L 0.6u is rated for the full clock swing. W 6u brings the latch nodes down 0.4 ns sooner
@@ -10,11 +10,18 @@ xm0 tail clk vssa vssa sg13_hv_nmos w=6u l=0.6u ng=1 as=2.4p ad=2.4p ps=12.8u pd
 * Signal and reference pairs
 * W*L 4.2 um^2 gives 3.4 mV of Vth sigma. L 0.6u gives fT 10 GHz at VGS 1.2 V (gm/ID 3.5),
 * where L 1u gives 3.4 GHz, and keeps the dL share of beta mismatch at 0.5%
-* Both pairs are alike, so the threshold is refp - refn at any common mode
-xm1 drainp inp tail vssa sg13_hv_nmos w=7u l=0.6u ng=1 as=2.8p ad=2.8p ps=14.8u pd=14.8u
-xm2 drainn inn tail vssa sg13_hv_nmos w=7u l=0.6u ng=1 as=2.8p ad=2.8p ps=14.8u pd=14.8u
-xm3 drainp refn tail vssa sg13_hv_nmos w=7u l=0.6u ng=1 as=2.8p ad=2.8p ps=14.8u pd=14.8u
-xm4 drainn refp tail vssa sg13_hv_nmos w=7u l=0.6u ng=1 as=2.8p ad=2.8p ps=14.8u pd=14.8u
+* Both pairs are alike, but the tail is shared, so a signal common mode 20 mV below the
+* references' moves the threshold by about 7.5% of refp - refn. The flash's +-Vref/2
+* comparators take lpair 1.2u: the higher overdrive cuts that to 6%, and the larger area
+* cuts the mismatch of their strongly unbalanced pairs (runs/sampled.md)
+xm1 drainp inp tail vssa sg13_hv_nmos w={wpair} l={lpair} ng=1 as={0.4u * wpair} ad={0.4u * wpair}
++ ps={0.8u + 2 * wpair} pd={0.8u + 2 * wpair}
+xm2 drainn inn tail vssa sg13_hv_nmos w={wpair} l={lpair} ng=1 as={0.4u * wpair} ad={0.4u * wpair}
++ ps={0.8u + 2 * wpair} pd={0.8u + 2 * wpair}
+xm3 drainp refn tail vssa sg13_hv_nmos w={wpair} l={lpair} ng=1 as={0.4u * wpair} ad={0.4u * wpair}
++ ps={0.8u + 2 * wpair} pd={0.8u + 2 * wpair}
+xm4 drainn refp tail vssa sg13_hv_nmos w={wpair} l={lpair} ng=1 as={0.4u * wpair} ad={0.4u * wpair}
++ ps={0.8u + 2 * wpair} pd={0.8u + 2 * wpair}
 
 * Regenerative latch
 * Rated lengths, since every latch gate swings the full VDDA

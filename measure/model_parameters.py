@@ -33,11 +33,12 @@ NAMES = tuple(f"stage{k}_{field}" for k in range(1, 7) for field in STAGE_FIELDS
 
 # Comparators of the threshold deck: sub-ADC hi and lo of each stage, then the flash
 # Each stage's pair has its own strobe, as in the converter.
-COMPARATORS = ([(f"stage{k}_offset_hi_v", 0.125, "tap5 tap3", f"clk{k}") for k in range(1, 7)]
-               + [(f"stage{k}_offset_lo_v", -0.125, "tap3 tap5", f"clk{k}") for k in range(1, 7)]
-               + [("flash_offset_low_v", -0.25, "tap2 tap6", "flashclk"),
-                  ("flash_offset_middle_v", 0.0, "vcm vcm", "flashclk"),
-                  ("flash_offset_high_v", 0.25, "tap6 tap2", "flashclk")])
+# The flash's +-Vref/2 comparators carry its longer pairs.
+COMPARATORS = ([(f"stage{k}_offset_hi_v", 0.125, "tap5 tap3", f"clk{k}", "") for k in range(1, 7)]
+               + [(f"stage{k}_offset_lo_v", -0.125, "tap3 tap5", f"clk{k}", "") for k in range(1, 7)]
+               + [("flash_offset_low_v", -0.25, "tap2 tap6", "flashclk", " lpair=1.2u"),
+                  ("flash_offset_middle_v", 0.0, "vcm vcm", "flashclk", ""),
+                  ("flash_offset_high_v", 0.25, "tap6 tap2", "flashclk", " lpair=1.2u")])
 BISECTION_STROBES = 9          # 256 mV window to 0.5 mV
 
 # Counted load in fF of each VDDA phase net that a pair deck drives, beyond what the deck
@@ -359,14 +360,14 @@ def comparator_deck(settings):
         "",
         "* comparators, each at its ideal threshold to start",
     ]
-    for k, (name, ideal, references, clock) in enumerate(COMPARATORS):
+    for k, (name, ideal, references, clock, size) in enumerate(COMPARATORS):
         lines += [
             f"* {name}",
             f"vinp{k} sourcep{k} 0 pwl(0 {1.5 + ideal / 2} 1 {1.5 + ideal / 2})",
             f"vinn{k} sourcen{k} 0 pwl(0 {1.5 - ideal / 2} 1 {1.5 - ideal / 2})",
             f"rinp{k} sourcep{k} inp{k} 50",
             f"rinn{k} sourcen{k} inn{k} 50",
-            f"xcomparator{k} inp{k} inn{k} {references} {clock} latch{k} latchn{k} vdda 0 comparator",
+            f"xcomparator{k} inp{k} inn{k} {references} {clock} latch{k} latchn{k} vdda 0 comparator{size}",
             f"xshifter{k} latch{k} out{k} vdda vddd 0 down_shifter",
             f"xload{k} loadout{k} out{k} vddd 0 sg13g2_inv_1",
         ]
@@ -377,7 +378,7 @@ def comparator_deck(settings):
         ".control",
         "set num_threads=1",
         f"let ideal = vector({count})",
-        *[f"let ideal[{k}] = {ideal}" for k, (_, ideal, _, _) in enumerate(COMPARATORS)],
+        *[f"let ideal[{k}] = {ideal}" for k, (_, ideal, *_) in enumerate(COMPARATORS)],
         "let low = ideal - 0.128",
         "let high = ideal + 0.128",
         "let middle = ideal",
@@ -425,7 +426,7 @@ def comparator_deck(settings):
         "  echo \"model comparators: $&misread strobes were misread, so no offset is printed\"",
         "else",
     ]
-    for k, (name, _, _, _) in enumerate(COMPARATORS):
+    for k, (name, *_) in enumerate(COMPARATORS):
         lines += [f"  let offset = threshold[{k}] - ideal[{k}]", f"  echo \"{name} = $&offset\""]
     lines += ["end", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -522,7 +523,7 @@ def block_parameters(settings, folder, label, seed):
                 values[f"stage{k}_tau_ns"] = found["tau_ns"]
                 values[f"stage{k}_crosstalk"] = found["crosstalk"]
     # Comparators
-    names = [name for name, _, _, _ in COMPARATORS]
+    names = [name for name, *_ in COMPARATORS]
     log = run_deck("comparators", comparator_deck(settings), folder, label)
     offsets = read_figures(log, names)
     for name in names:

@@ -18,10 +18,10 @@ The kit's process specification (section HV-NMOS) rates the hv devices for 3.3 V
 | bias.spice | bias | xp1c | sg13_hv_pmos | 15.8u | 0.5u |  |
 | bias.spice | bias | xp2 | sg13_hv_pmos | 1.6u | 1u |  |
 | comparator.spice | comparator | xm0 | sg13_hv_nmos | 6u | 0.6u |  |
-| comparator.spice | comparator | xm1 | sg13_hv_nmos | 7u | 0.6u |  |
-| comparator.spice | comparator | xm2 | sg13_hv_nmos | 7u | 0.6u |  |
-| comparator.spice | comparator | xm3 | sg13_hv_nmos | 7u | 0.6u |  |
-| comparator.spice | comparator | xm4 | sg13_hv_nmos | 7u | 0.6u |  |
+| comparator.spice | comparator | xm1 | sg13_hv_nmos | {wpair} | {lpair} |  |
+| comparator.spice | comparator | xm2 | sg13_hv_nmos | {wpair} | {lpair} |  |
+| comparator.spice | comparator | xm3 | sg13_hv_nmos | {wpair} | {lpair} |  |
+| comparator.spice | comparator | xm4 | sg13_hv_nmos | {wpair} | {lpair} |  |
 | comparator.spice | comparator | xm5 | sg13_hv_nmos | 2u | 0.6u |  |
 | comparator.spice | comparator | xm6 | sg13_hv_nmos | 2u | 0.6u |  |
 | comparator.spice | comparator | xm7 | sg13_hv_pmos | 1u | 0.5u |  |

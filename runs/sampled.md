@@ -143,3 +143,29 @@ The model bench at tt (`signoff sim signoff/napel.toml model --corner tt`) gave 
 In the clean-clone CI of 5ea0e43, 2 of the 400 gain runs gave no figure. In tt sample 29 (`signoff sim signoff/napel.toml gain --corner tt --samples 30`) KLU reported a singular matrix at a ladder resistor's inner node from its first iteration, every node went to NaN, and gmin stepping, source stepping and the transient operating point all failed. The same deck without the `.ic` lines failed the same way, and so did gminsteps=100 and gmin=1e-11. The default sparse solver found the operating point and gave 0.0630%. With KLU and rshunt=1e15 (1 fS from every node to ground) the deck gave 0.0631%, and rshunt=1e12 gave 0.0657%.
 
 The bench now runs with rshunt=1e15. Over samples 0 to 28 at tt, which ran before and after, the figure moved by at most 0.0012%, within the 0.002% that reltol 1.5e-3 is recorded to move it; the 30 runs gave 0.0153% to 0.1924% against 0.4%.
+
+## Flash comparators at L 1.2u
+
+In the clean-clone CI of 5ea0e43 the threshold row read 65 mV at fast_cold (VDDA 2.7 V, -40 C), sample 21, against 60 mV: comparator 4, the flash's +Vref/2 comparator, sat at 292.5 mV at VCM, 315 mV at VCM - 20 mV and 270.5 mV at VCM + 20 mV. Samples 0 to 21 at fast_cold, run on each earlier commit with `signoff sim signoff/napel.toml comparator --corner fast_cold --at vdd=2.7 --at temp=-40 --samples 22`, gave:
+
+| Commit | Largest error, samples 0 to 21 | Comparator 4 in sample 21 |
+|---|---|---|
+| c1ed438 (last passing CI) | 43 mV (sample 2) | not read |
+| 7058fad (17 strobes) | 49 mV (sample 20) | -25.5 mV |
+| 333bfc8 (counted phase loads) | 49 mV (sample 20) | -25.5 mV |
+| d97e6ed (0.7 um followers) | 50 mV (sample 20) | -25.5 mV |
+| 071dc14 (3 um sensed NMOS and the strobe's MIM capacitor) | 65 mV (sample 21) | +65 mV |
+
+The strobe's new MIM capacitor is one more device with mismatch ahead of the comparators in the netlist, so from 071dc14 on every sample draws other mismatch numbers: the row did not move because the circuit changed, but because a new set of 100 samples holds a worse comparator. Over the 22 samples the threshold at VCM had standard deviations of 7.5 to 9.9 mV for comparators 0, 1 and 3, and 8.2 and 12.1 mV for the flash's -Vref/2 and +Vref/2 comparators, whose pairs each sit 250 mV off balance. Their thresholds also move by about 21 mV, 8% of 250 mV, at VCM -+ 20 mV, so an offset of 37 mV at VCM reaches the limit.
+
+Variants of the two outer flash comparators, the same 22 decks:
+
+| Pairs | sd at VCM, -Vref/2 and +Vref/2 | Mean at VCM | Threshold at VCM - 20 mV over VCM | Largest error | decision_ns |
+|---|---|---|---|---|---|
+| W 7u L 0.6u (as built) | 8.2, 12.1 mV | -5.4, +5.9 mV | about 1.08 | 65 mV | 0.621 to 0.630 |
+| W 14u L 0.6u, tail W 12u | 6.5, 9.7 mV | -11.8, +12.2 mV | about 1.10 | 67 mV | 0.613 to 0.627 |
+| W 3.5u L 0.6u | 10.5, 15.4 mV | -2.0, +3.4 mV | not read | no figure (a window clipped) | 0.612 to 0.626 |
+| W 3.5u L 1.2u | 8.0, 11.1 mV | -1.2, +2.7 mV | not read | no figure (the windows, centred at 1.08, clipped) | 0.700 to 0.715 |
+| W 7u L 1.2u | 6.3, 8.7 mV | -4.8, +6.0 mV | 1.055 to 1.065 | 46 mV | 0.713 to 0.724 |
+
+The flash's -Vref/2 and +Vref/2 comparators now have W 7u and L 1.2u pairs, and the bench centres their windows at VCM - 20 mV on 1.06 times the threshold at VCM. The middle comparator and the sub-ADC comparators keep L 0.6u. The longer pairs add about 19 fF of gate to each of OTA3's outputs for each of the two comparators.
