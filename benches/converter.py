@@ -47,9 +47,9 @@ PROGRESS_NS = 500.0
 LATENCY_PERIODS = 4
 # Sampling instant
 # The instant is one constant delay from Phi1's mid-rail crossing, fitted to the record
-# on this grid with gain and offset left unfitted. Neither the top-plate switch's
-# opening nor the summing node's tracking lag gave it within 1.2 ns at every corner
-# (runs/converter.md).
+# on this grid with gain and offset left unfitted. An estimate from the top plate's
+# switch and the summing node's tracking lag fell up to 1.17 ns late, since it missed
+# the bottom plate (doc/failures/sampling-instant.md).
 DELAY_GRID_NS = (-5.0, 5.0, 0.01)
 # Seed of the model's noise draws
 MODEL_SEED = 20261223

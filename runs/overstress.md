@@ -160,3 +160,15 @@ With the strobe of S5 in place, Phi1 and Phi2 carry 11 fF and 8 fF less gate (ru
 
 Every figure of vgs_max_v is within VDDA + 0.1 V, at fast_cold and at the 3.6 V slow_cold crossing.
 
+## Flash pairs at L 1.2u
+
+With the flash's outer comparators at L 1.2u (commit faa347f, runs/sampled.md, section "Flash comparators at L 1.2u"), the comparator bench with `--samples 0`, on a machine that carried a whole sign-off:
+
+| Run | Corner | threshold_error_mv | decision_ns | vgs_max_v | CPU time |
+|---|---|---|---|---|---|
+| C14 | fast_cold | 0.5 to 16 | 0.559 | 3.691 | not timed |
+| C15 | slow_cold 3.6 V | 0.5 to 16 | 0.729 | 3.687 | not timed |
+| C16 | slow_hot | 0.5 to 19 | none: 8 of 10 edges | 2.772 | not timed |
+
+At slow_hot the -Vref/2 and +Vref/2 comparators each kept their held decision at one of the two decision strobes, 3.9 mV past the threshold, so the bench printed no decision time. The same deck with 7.8 mV of overdrive timed all ten edges, the two flash comparators at 1.23 to 1.33 ns, and with ideal sources on tap2 and tap6 the two edges were still missed, so the memory is the comparators' own and not the taps' kickback. It lies between 3.4 mV (the overdrive less the bisection's 0.5 mV) and 7.8 mV. It comes from the bench's 2 ns reset, against about 50 ns between strobes in the converter. With 8 mismatch samples at slow_hot (VDDA 2.7 V, 85 C), 8 of 8 runs missed edges at L 1.2u, 3 of 8 at L 1.0u and 2 of 8 with the L 0.6u pairs of commit 39a6073 (comparators 3 and 4). The threshold at L 1.0u reached 50 mV in samples 0 to 21 at fast_cold, against 46 mV at 1.2u, so the flash keeps 1.2u. At the flash's input one LSB of the converter is 250 mV, so a memory of a few mV there moves no code.
+
