@@ -43,7 +43,7 @@ Summary
    * - Supplies
      - VDDA 2.7 to 3.6 V, VDDD 1.08 to 1.32 V, -40 to 85 C
    * - Power at tt
-     - 2.40 mW analog and 0.2 to 0.3 mW logic (see Power)
+     - 1.74 mW analog and 0.2 to 0.3 mW logic (see Power)
    * - Drawn core
      - 142.2 um x 490.4 um (69733 um2): OTA1 with stages 1 and 2; the logic block is
        350 um x 350 um after the stock flow
@@ -128,12 +128,14 @@ three periods after stage 1, and the logic registers the corrected code at the C
    * - Interval
      - Value
      - Source
-   * - Sampling instant after the CLK fall (at the CLK pin's inverter output)
-     - 0.84 ns (fast_cold) to 1.54 ns (slow_hot); 1.17 ns at tt
-     - converter bench, extracted core, clean-clone CI of c1ed438
-   * - Tracking lag of stage 1 (aperture delay)
-     - 0.10 ns (fast_cold) to 0.40 ns (slow_hot)
-     - the same
+   * - Aperture delay: the sampling instant after the CLK fall (at the CLK pin's inverter
+       output), fitted to each 64-conversion record
+     - 0.55 ns (fast_cold) to 1.20 ns (slow_cold); 0.68 ns at tt; each within about
+       0.35 ns, the fit's resolution on that record
+     - converter bench, extracted core, clean-clone CI of faa347f
+   * - Tracking lag of stage 1's summing node behind the input
+     - 0.09 ns (fast_cold) to 0.40 ns (slow_hot)
+     - sampling bench, schematic, runs 11 to 14 in runs/sampling.md
    * - Non-overlap gap between the phases
      - at least 0.5 ns at fast_cold (0.63 ns)
      - phases bench, schematic
@@ -178,12 +180,12 @@ names the runs it comes from.
 
 .. include:: electrical_table.rst
 
-Every row in the table comes from one whole sign-off with the test-mode circuits in
-place. The threshold row there shows the signed error, whose largest magnitude, -49 mV,
-lies below the row's 60 mV; that run judged only the largest positive error, 47 mV, and
-the comparator bench now prints each error as a magnitude. The routed logic's 3 markers
-are the global density rules of Metal1 to Metal3 after the kit's filler (runs/flow.md,
-run 11), which stay open.
+Every row in the table comes from one whole sign-off on a clean clone. The converter
+bench compares each code with an ideal quantizer at the sampling instant that it fits to
+its own record, with gain and offset left unfitted. The start-up row is met with 5 ns to
+spare at slow_hot, where the bench's 0.1 us steps put the settling between 0.895 and
+0.995 us. The routed logic's 3 markers are the global density rules of Metal1 to Metal3
+after the kit's filler (runs/flow.md, run 11), which stay open.
 
 Power
 -----
@@ -195,9 +197,11 @@ Power
      - Power at tt
      - Source
    * - Analog, from VDDA, VDDD (phase generator, shifters, decode) and IBIAS
-     - 2.40 mW over 64 conversions (1.88 mW before the test-mode track gates and their
-       up-shifters)
-     - converter bench at tt, clean-clone CI of c1ed438; CI of 4a960cd before
+     - 1.74 mW over 64 conversions
+     - converter bench at tt, extracted core, clean-clone CI of faa347f
+   * - Of which the phase generator and the shifters of the phases and test lines
+     - 0.50 mW
+     - the same, measured on their own supply branch
    * - Logic, routed
      - 0.22 mW at the slow corner, 0.33 mW at the fast one, with the flow's default
        switching activity
@@ -330,7 +334,8 @@ title names.
 .. figure:: plots/code_error.png
 
    Code error over the 64-conversion record of a 1 MHz -1 dBFS sine at the four corners,
-   against an ideal quantizer at each run's sampling instant (scripts/plot_code_error.py).
+   against an ideal quantizer at each run's fitted sampling instant, clean-clone CI of
+   faa347f (scripts/plot_code_error.py).
 
 .. figure:: core.png
 
@@ -360,7 +365,7 @@ VDDA the macro relies on that rating's tolerance, and no gate sees more than VDD
      - 3.687 V
 
 Each figure is the largest gate-to-terminal voltage that the bench prints as
-``vgs_max_v``, from the schematic (runs/overstress.md, runs P19, P21, C12 and C13).
+``vgs_max_v``, from the schematic (runs/overstress.md, runs P19, P21, C14 and C15).
 
 Open items
 ----------

@@ -98,8 +98,8 @@ case whose bench is not built yet says so and stands in signoff/pending.
      - The ideal quantizer takes the input at each run's simulated sampling instant, where
        stage 1's charge is frozen (the top-plate switch opening less the tracking lag), and
        the bench prints that delay and the lag.
-     - converter bench prints ``sample_delay_ns`` and ``aperture_delay_ns``, sampling bench
-       the lag at every corner: run (0.09 to 0.40 ns of lag)
+     - converter bench prints ``aperture_delay_ns``, since row 24 the instant fitted to its
+       record; sampling bench the lag at every corner: run (0.09 to 0.40 ns of lag)
    * - 11
      - The gain-error basis took the worst of 100 samples as 2.5 sigma, which most seed
        sets exceed.

@@ -20,27 +20,28 @@ The front core pair (OTA1 with the networks of stages 1 and 2, and their test-ta
 
 | Row | Limit | Figure | Netlist | Status | Run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion | 1.5 LSB | 1 LSB at every corner over 64 conversions | extracted core | met | CI c1ed438 |
-| power | 10 mW at tt | 2.40 mW over 64 conversions, and the logic 0.22 to 0.33 mW in the flow's report | extracted core; routed logic | met | CI c1ed438; runs/flow.md, run 11 |
-| settling | 0.1% FS, extracted, 2.7 V | 0.0426% at slow_hot; 0.0120 to 0.0159% elsewhere | extracted core | met | CI c1ed438 |
-| crosstalk | 0.05% FS, extracted, 2.7 V | 0.0331% at slow_cold | extracted core | met | CI c1ed438 |
-| gain_error | 0.4%, 100 samples | 0.226% at slow_hot, worst of 400 samples | extracted core | met | CI c1ed438 |
-| stability | 55 deg | 74.0 deg, OTA3's common-mode loop in phase 1 at slow_cold; twelve loops of the three OTAs | schematic | met | CI c1ed438 |
-| threshold | 60 mV, 100 samples, 2.7 V, -40 C | 49 mV in magnitude (-49 mV) at tt, slow_cold and fast_cold, over VCM and VCM +- 20 mV; that run printed signed errors and judged 47 mV | schematic | met | CI c1ed438 |
-| sndr | 44 dB (47 dB stretch) | 48.54 to 48.68 dB at the four corners, 4096 codes of a 4.89 MHz -1 dBFS sine | model from extracted-core decks | met | CI c1ed438 |
-| agreement | 1 LSB | 1 LSB at every corner over 64 conversions | model against extracted core | met, at the limit | CI c1ed438 |
-| test_mode | 1 LSB | 1 LSB at every corner | extracted core and schematic | met, at the limit | CI c1ed438 |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic and model in Icarus | met | CI c1ed438 |
-| flow_slack_slow, flow_slack_fast | 0 ns | 0.2745 ns and 0.1160 ns (hold) | routed logic | met | CI c1ed438 |
-| flow_violations | 0 | 3 global density markers (Metal1 to Metal3 at 28 to 32% against 35%) after the kit's filler; 0 routing and 0 antenna | routed logic | open, three attempts recorded | CI c1ed438; runs/flow.md |
+| conversion_typical, conversion | 1.5 LSB | 1 LSB at every corner over 64 conversions, against an ideal quantizer at each record's fitted sampling instant | extracted core | met | CI faa347f |
+| test_mode | 1 LSB | 1 LSB at every corner | extracted core and schematic | met, at the limit | CI faa347f |
+| power | 10 mW at tt | 1.74 mW over 64 conversions, 0.50 mW of it in the phase generator and shifters; the logic 0.22 to 0.33 mW in the flow's report | extracted core; routed logic | met | CI faa347f; runs/flow.md, run 11 |
+| settling | 0.1% FS, extracted, 2.7 V | 0.0374% at slow_hot; 0.0143 to 0.0374% over the corners | extracted core | met | CI faa347f |
+| crosstalk | 0.05% FS, extracted, 2.7 V | 0.0365% at slow_cold | extracted core | met | CI faa347f |
+| gain_error | 0.4%, 100 samples | 0.227% at slow_hot, worst of 400 samples | extracted core | met | CI faa347f |
+| stability | 55 deg | 74.0 deg, OTA3's common-mode loop in phase 1 at slow_cold; twelve loops of the three OTAs | schematic | met | CI faa347f |
+| startup | 1.0 us | 0.995 us at slow_hot (0.495 to 0.895 us elsewhere), in the bench's 0.1 us steps | schematic | met, 5 ns to spare | CI faa347f |
+| threshold | 60 mV, 100 samples, 2.7 V, -40 C | 47 mV at tt, sample 21, over VCM and VCM +- 20 mV | schematic | met | CI faa347f |
+| sndr | 44 dB (47 dB stretch) | 48.54 to 48.68 dB at the four corners, 4096 codes of a 4.89 MHz -1 dBFS sine | model from extracted-core decks | met | CI faa347f |
+| agreement | 1 LSB | 1 LSB at every corner over 64 conversions | model against extracted core | met, at the limit | CI faa347f |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic and model in Icarus | met | CI faa347f |
+| flow_slack_slow, flow_slack_fast | 0 ns | 0.2745 ns and 0.1160 ns (hold) | routed logic | met | CI faa347f |
+| flow_violations | 0 | 3 global density markers (Metal1 to Metal3 at 28 to 32% against 35%) after the kit's filler; 0 routing and 0 antenna | routed logic | open, three attempts recorded | CI faa347f; runs/flow.md |
 
-Every failure of a row and every part that is still open stands with its reason in signoff/pending, which CI prints. The open items that are not rows are the converter's CPU time and the sign-off's, the logic power against the plan's budget, the extracted core's output common mode, the charge that the stage under test draws from the ladder taps, the extracted settling at slow_hot with the tap switches, and the model's OTA noise, which is the plan's estimate and not a .noise figure.
+Every failure of a row and every part that is still open stands with its reason in signoff/pending, which CI prints. The open items that are not rows are the converter's CPU time and the sign-off's, the logic power against the plan's budget, the extracted core's output common mode, the charge that the stage under test draws from the ladder taps, the extracted settling at slow_hot with the tap switches, the comparator bench's decision time at slow_hot, and the model's OTA noise, which is the plan's estimate and not a .noise figure.
 
 Three planted faults in circuits and layout and one in the logic check that the benches catch a designer's slips: a short NMOS cascode (stability), two swapped capacitor slices in the drawn array (settling on the drawn core), a small stage-1 feedback unit (the model's SNDR, through the gain that its decks measure), and a stage code aligned a conversion late (the logic bench).
 
 `make crossings` runs each block's shortest bench at four corners where process, supply, temperature and passives cross, outside CI; runs/crossings.md has the results.
 
-The last clean-clone .ci/run, of 5ea0e43, took 5524 s (92 minutes) on 8 cores with one worker a core and ended SIGNOFF FAIL for napel and SIGNOFF PASS for core. Three rows failed there that are not on signoff/pending: conversion at slow_hot (2 LSB, from the bench's sampling instant), gain_error (two runs whose settled start found no operating point) and threshold (65 mV at fast_cold, sample 21). runs/cpu_times.md, section "Whole sign-off of 5ea0e43", gives what was read of each. The results table above is from the earlier CI of c1ed438. signoff/pending lists the gap to the plan's 30 minutes as ci-time. `signoff run` runs only the benches that a row uses, so the startup, phases and sampling benches are not run in CI. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
+The last clean-clone .ci/run, of faa347f, took 5071 s (85 minutes) and 36,000 CPU-s on 8 cores, with an empty HOME, and ended SIGNOFF OPEN for napel, which is not signed off: its one failing row, flow_violations, stands in signoff/pending, and SIGNOFF PASS for core. A converter run took 3,052 to 3,396 CPU-s there and a test-mode run 2,025 to 2,273 (runs/cpu_times.md, section "Whole sign-off of faa347f"). signoff/pending lists the gap to the plan's 30 minutes and to 20,000 CPU-s as ci-time. `signoff run` runs only the benches that a row uses, so the phases and sampling benches are not run in CI. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
 
 ## Setting up and running
 

@@ -55,7 +55,7 @@ Two benches run the model:
 | Bench | Record | Figure |
 |---|---|---|
 | model (benches/model.py) | 4096 samples of a -1 dBFS sine at 2003/4096 of 10 MHz (4.89 MHz) | sndr_db |
-| converter (benches/converter.py) | the transistor converter's own inputs at its simulated sampling instants | model_error_lsb, the largest difference from the transistor codes |
+| converter (benches/converter.py) | the transistor converter's own inputs at the sampling instant fitted to its record | model_error_lsb, the largest difference from the transistor codes |
 
 Each runs its own block decks at its corner, so the two share no results. The block decks take 75 to 90 CPU-s a corner (runs/model.md).
 

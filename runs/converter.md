@@ -1,6 +1,6 @@
 # Converter runs
 
-Each run below is the converter bench (benches/converter.py) on the schematic at tt, unless it says otherwise. Codes are compared with an ideal quantizer that takes the input at the simulated sampling instant.
+Each run below is the converter bench (benches/converter.py) on the schematic at tt, unless it says otherwise. Codes are compared with an ideal quantizer that takes the input at the sampling instant: up to run 12 the bench estimated it from the waveforms, and from run 13 on it fits one constant delay to the record (doc/failures/sampling-instant.md).
 
 | Run | Record | Result | Cause and next step |
 |---|---|---|---|
@@ -16,3 +16,4 @@ Each run below is the converter bench (benches/converter.py) on the schematic at
 | 10 | the same at fast_cold | 1 LSB; 2.26 mW; VREFP - VREFN 0.4988 V; sampling 0.784 ns after CLK falls; aperture delay 0.095 ns; 864 CPU-s | met on the shorter record, extracted front core |
 | 11 | 8 conversions at slow_hot, `signoff sim` on commit d9106cb: extracted front core as in run 9, with the comparator, strobe and up-shifter repairs against gate overstress | 1 LSB; 1.32 mW; VREFP - VREFN 0.4990 V; sampling 1.551 ns after CLK falls; aperture delay 0.396 ns; 827 CPU-s | met on the shorter record |
 | 12 | 64 conversions, `signoff sim` at tt on ddb1162, with the test-mode track gates and tap switches (extracted front core) and the model's agreement; run side by side with three test-mode runs, about 60 minutes of wall time | 1 LSB; 2.4032 mW; VREFP - VREFN 0.49893 V; sampling 1.174 ns after CLK falls; aperture delay 0.183 ns; model_error_lsb 1 | met, agreement at its limit |
+| 13 | 8 conversions at slow_hot, `signoff sim` on 39a6073 with the flash's outer comparators at L 1.2u (as faa347f), sampling instant fitted to the record | 1 LSB (three codes -1, five as ideal); 1.255 mW, clock 0.326 mW; VREFP - VREFN 0.49897 V; fitted instant 1.65 ns before Phi1's mid-rail crossing, 1.091 ns after CLK falls; the model's agreement not computed, since its threshold deck stopped on a bug in the comparator list, fixed in faa347f | met on the shorter record; on 8 samples the codes hold only four phases of the sine, so the fitted instant is loose |

@@ -201,3 +201,29 @@ Rows that failed, which are not on signoff/pending:
 | threshold | 65 mV at fast_cold (VDDA 2.7 V), sample 21; 3 of 1467 values over 60 mV | not read further; the strobe and the phase loads changed since the last passing run |
 
 The fitted delays are from a least-squares fit of each record's analog code error against the input's slope, with an offset, read from codes.txt of each converter run; that fit is not in the bench.
+
+The three rows were then repaired: the converter bench fits the sampling instant to its record (doc/failures/sampling-instant.md), the gain bench sets rshunt=1e15 for KLU (runs/sampled.md, section "Gain bench operating point"), and the flash's outer comparators have L 1.2u pairs (runs/sampled.md, section "Flash comparators at L 1.2u").
+
+## Whole sign-off of faa347f
+
+A clean-clone .ci/run of faa347f on 8 cores (`env -i` with an empty HOME, one worker a core) took 5071 s (84.5 minutes; 600 CPU-minutes, 36,000 CPU-s, of user time for the whole CI, with the build, the core's sign-off and the faults). It ended SIGNOFF OPEN for napel, whose only failing row is flow_violations on signoff/pending, and SIGNOFF PASS for core. The napel spec check ran for 4717 s and its faults for 237 s. Machines running CI were not otherwise loaded; the 120 minutes of CI's limit leave this run a margin of 42%, not the factor of two that a machine twice as slow would need.
+
+CPU times that the benches printed (ngspice's own figure for each deck):
+
+| Bench | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| converter, 64-conversion deck | 3106 s | 3396 s | 3052 s | 3258 s |
+| converter, with the model's block decks | 3201 s | 3479 s | 3135 s | 3352 s |
+| testmode, test record | 1817 s | 1907 s | 1694 s | 1884 s |
+| testmode, with its two residue decks | 2170 s | 2273 s | 2025 s | 2239 s |
+
+The four converter runs and the four test-mode runs took the eight workers first, 2 minutes into CI; the test-mode runs held theirs for 2342 to 2587 s of wall time, and the first of the 400 gain runs started 47 minutes into CI. The gain and comparator benches print no CPU time.
+
+| Row | Figure | Where |
+|---|---|---|
+| conversion | 1 LSB at every corner; fitted sampling instants 0.98 (tt), 1.15 (slow_cold), 2.08 (slow_hot) and 0.53 ns (fast_cold) before Phi1's mid-rail crossing, 0.678, 1.204, 0.661 and 0.545 ns after CLK falls | converter |
+| agreement | 1 LSB at every corner | converter |
+| power | 1.7386 mW at tt, clock 0.5034 mW; 1.218 (slow_cold), 1.245 (slow_hot) and 2.027 mW (fast_cold) | converter |
+| gain_error | 0.2267% at slow_hot, sample 70; every run gave a figure | gain |
+| threshold | 47 mV at tt, sample 21 (VDDA 2.7 V, -40 C) | comparator |
+| startup | 0.995 us at slow_hot; 0.595 (tt), 0.895 (slow_cold), 0.495 us (fast_cold) | startup |
