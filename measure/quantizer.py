@@ -6,12 +6,17 @@ FULL_SCALE_V = 1.0
 BITS = 8
 
 
+def analog_code(vin, full_scale=FULL_SCALE_V, bits=BITS):
+    """Return a differential input in volts on the code scale, before rounding down."""
+    return (vin / full_scale + 0.5) * (1 << bits)
+
+
 def ideal_code(vin, full_scale=FULL_SCALE_V, bits=BITS):
     """Return the ideal offset-binary code of a differential input in volts."""
     if not isinstance(vin, (int, float)) or not math.isfinite(vin):
         raise ValueError(f"input {vin!r} is not a finite number")
     top = (1 << bits) - 1
-    code = math.floor((vin / full_scale + 0.5) * (1 << bits))
+    code = math.floor(analog_code(vin, full_scale, bits))
     return min(max(code, 0), top)
 
 
@@ -55,12 +60,11 @@ def fit_delay(codes, edges, signal, low, high, step, full_scale=FULL_SCALE_V, bi
     pairs = [(c, e) for c, e in zip(codes, edges) if 0 < c < top]
     if len(pairs) < 2:
         raise ValueError("fewer than two unclipped codes to fit a delay to")
-    scale = (1 << bits) / full_scale
     best = None
     count = int(round((high - low) / step))
     for k in range(count + 1):
         delay = low + k * step
-        cost = sum((c + 0.5 - scale * (signal(e + delay) + 0.5 * full_scale)) ** 2 for c, e in pairs)
+        cost = sum((c + 0.5 - analog_code(signal(e + delay), full_scale, bits)) ** 2 for c, e in pairs)
         if best is None or cost < best[0]:
             best = (cost, delay)
     if best[1] <= low + step / 2 or best[1] >= high - step / 2:
