@@ -2,31 +2,14 @@ First-stage gain from two DC inputs
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/core.spice
 
-* KLU at reltol 1e-3 gives the figure within 0.003% of the default solver at 1e-4, in
-* less than half the time; reltol 1.5e-3 moves it by at most a further 0.002% and saves
-* another seventh. The sign-off runs this deck 400 times, so its length sets much of
-* the sign-off's run time.
-* KLU found no operating point for 2 of the 400 mismatch decks (tt sample 29): it
-* reported a singular matrix at once and every node went to NaN. A 1e15 ohm shunt on
-* every node lets it find one, and moved that deck's figure by 0.0002% against the
-* default solver (runs/sampled.md).
+* KLU at reltol 1.5e-3 gives the figure within 0.0003% of the default solver at
+* reltol 1e-4 at slow_hot, in a third to a quarter of the time. The sign-off runs this deck 400
+* times, so its length sets much of the sign-off's run time.
+* KLU found no operating point for 2 of the 400 mismatch decks of the bench with ideal
+* phase drivers (tt sample 29): it reported a singular matrix at once and every node
+* went to NaN. A 1e15 ohm shunt on every node lets it find one, and moved that deck's
+* figure by 0.0002% against the default solver (runs/sampled.md).
 .options method=gear reltol=1.5e-3 klu rshunt=1e15
-
-* Phase driver at VDDA
-* The phase generator and its up-shifters would take about 20 CPU-s a run here, so each
-* VDDA phase comes from an hv inverter at the rated lengths, sized like the up-shifter's
-* last stage, into the counted load of its net that the bench leaves out.
-.subckt phase_driver in out vdda vssa params: load=60f
-xn out in vssa vssa sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u pd=15.2u
-xp out in vdda vdda sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
-xw out vssa cparasitic c={load}
-.ends phase_driver
-
-* DAC line driver at VDDA, sized like the DAC up-shifter's output stage
-.subckt dac_driver in out vdda vssa
-xn out in vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xp out in vdda vdda sg13_hv_pmos w=11u l=0.5u ng=1 as=4.4p ad=4.4p ps=22.8u pd=22.8u
-.ends dac_driver
 
 * Supplies on from the start
 * The start-up row shows the supply ramp. Here the operating point starts every
@@ -54,7 +37,7 @@ xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 0 ladder
 .ic v(xcore.sep)=1.46 v(xcore.sen)=1.46
 
 * Stage-1 input through 50 ohm
-* +100 mV for the samples taken at 51.5 and 151.5 ns, -100 mV for the one at 251.5 ns.
+* +100 mV for the samples taken near 51.5 and 151.5 ns, -100 mV for the one near 251.5 ns.
 * The first sample only sets stage 2's residue ahead of the first measured hold, so
 * both measured holds start from the same stage-2 residue, and the share of the
 * sharing stage's residue that leaks into a hold cancels in the gain.
@@ -64,97 +47,123 @@ vinn innsrc 0 pwl(0 {1.5 - vin/2} 175n {1.5 - vin/2} 176n {1.5 + vin/2})
 rinp inpsrc inp 50
 rinn innsrc inn 50
 
-* Phases at VDDA
-* Timing of the phase generator at tt for a CLK that rises at 100 ns * k:
-* Phi1 3.5 to 51.5 ns, Phi1D 4.4 to 52.6 ns, Phi2 53.6 to 101.5 ns, Phi2D 54.5 to 102.6 ns,
-* each pair enable low from 0.3 ns after its delayed phase rises until 0.3 ns after it falls.
-* Each source gives the complement of its net, which a driver inverts.
-* Phi1 and Phi1D are on from time zero, so that stage 1's reset and tracking switches
-* and the CMFB switches of phase 1 define their nodes at the operating point.
-vsp1 sp1 0 pulse(0 {vdd} 51.5n 0.3n 0.3n 51.7n 100n)
-vsp1b sp1b 0 pulse({vdd} 0 51.5n 0.3n 0.3n 51.7n 100n)
-vsp1d sp1d 0 pulse(0 {vdd} 52.6n 0.3n 0.3n 51.5n 100n)
-vsp1db sp1db 0 pulse({vdd} 0 52.6n 0.3n 0.3n 51.5n 100n)
-vsp2 sp2 0 pulse({vdd} 0 53.6n 0.3n 0.3n 47.6n 100n)
-vsp2b sp2b 0 pulse(0 {vdd} 53.6n 0.3n 0.3n 47.6n 100n)
-vsp2d sp2d 0 pulse({vdd} 0 54.5n 0.3n 0.3n 47.8n 100n)
-vsp2db sp2db 0 pulse(0 {vdd} 54.5n 0.3n 0.3n 47.8n 100n)
-vsen1 sen1 0 pulse(0 {vdd} 4.7n 0.3n 0.3n 47.9n 100n)
-vsen2 sen2 0 pulse(0 {vdd} 54.8n 0.3n 0.3n 47.8n 100n)
+* Clock through 50 ohm and a kit inverter
+* CLK falls at 50 ns + k * 100 ns and rises 50 ns later. It is high from time zero,
+* so that the operating point starts in phase 1, with Phi1, Phi1D and stage 2's code-0
+* short on: stage 1's reset and tracking switches, the CMFB switches of phase 1 and
+* stage 2's hold then define every capacitor node.
+vclk clksrc 0 pulse(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)
+rclk clksrc clkr 50
+xclk clk clkr stim 0 sg13g2_inv_1
 
-* Phase loads
-* Each net carries the counted load beyond the front pair (runs/phase_loads.md): the gates
-* of the other pairs, the strobes and the track gates of stages 3 to 6, and the schematic
-* wire. Stages 1 and 2 track on the shared delayed phases here, so Phi1D and Phi2D and
-* their complements also carry their own stage's track gate and its line's 20 fF of wire.
-xdp1 sp1 phi1 vdda 0 phase_driver load=144f
-xdp1b sp1b phi1b vdda 0 phase_driver load=94f
-xdp1d sp1d phi1d vdda 0 phase_driver load=168f
-xdp1db sp1db phi1db vdda 0 phase_driver load=174f
-xdp2 sp2 phi2 vdda 0 phase_driver load=132f
-xdp2b sp2b phi2b vdda 0 phase_driver load=94f
-xdp2d sp2d phi2d vdda 0 phase_driver load=168f
-xdp2db sp2db phi2db vdda 0 phase_driver load=174f
-xden1 sen1 en1 vdda 0 phase_driver load=105f
-xden2 sen2 en2 vdda 0 phase_driver load=105f
+* Phase generator and the six global up-shifters
+* The phases come from the blocks themselves, so every edge, and the lead of one net
+* of a pair over the other, is the one the converter has at the run's corner.
+xpg clk p1 p1d p2 p2d p1dn p2dn vddd 0 phase_generator
+xsp1 p1 phi1 phi1b vddd vdda 0 up_shifter
+xsp1d p1d phi1d phi1db vddd vdda 0 up_shifter
+xsp2 p2 phi2 phi2b vddd vdda 0 up_shifter
+xsp2d p2d phi2d phi2db vddd vdda 0 up_shifter
+xsp1dn p1dn en1 en1b vddd vdda 0 up_shifter
+xsp2dn p2dn en2 en2b vddd vdda 0 up_shifter
 
-* Stage-1 hold at VDDD through a kit inverter, 0.4 ns ahead of Phi2D as at the up-shifter
-vshold shold 0 pulse({vddd} 0 54.1n 0.2n 0.2n 47.9n 100n)
-xhold hold1 shold stim 0 sg13g2_inv_1
+* Load every global phase net with the rest of its counted fan-out
+* The loads beyond the front pair (runs/phase_loads.md): the gates of the other pairs,
+* the strobes and the track gates of stages 3 to 6, and the schematic wire.
+* en1b and en2b drive nothing.
+xl1 phi1 0 cparasitic c=144f
+xl2 phi1b 0 cparasitic c=94f
+xl3 phi1d 0 cparasitic c=126f
+xl4 phi1db 0 cparasitic c=134f
+xl5 phi2 0 cparasitic c=132f
+xl6 phi2b 0 cparasitic c=94f
+xl7 phi2d 0 cparasitic c=126f
+xl8 phi2db 0 cparasitic c=134f
+xl9 en1 0 cparasitic c=105f
+xl10 en2 0 cparasitic c=105f
 
-* Stage-1 code 0 through kit buffers, the decoder and its up-shifters
-* The comparator inputs of the decoder sit at ground, since the force input masks them.
+* Tracking lines of stages 1 and 2 through their gates, test taps off
+* The test enables change only while the converter is idle, so sources hold them.
+* Each gated line drives only its own stage's switches and 20 fF of wire, as in napel.
+vten ten 0 0
+vtenb tenb 0 {vdd}
+xtg1 phi1d phi1db ten tenb otrack otrackb otap otapb vdda 0 track_gate
+xtg2 phi2d phi2db ten tenb etrack etrackb etap etapb vdda 0 track_gate
+xlt1 otrack 0 cparasitic c=20f
+xlt2 otrackb 0 cparasitic c=20f
+xlt3 otap 0 cparasitic c=20f
+xlt4 otapb 0 cparasitic c=20f
+xlt5 etrack 0 cparasitic c=20f
+xlt6 etrackb 0 cparasitic c=20f
+xlt7 etap 0 cparasitic c=20f
+xlt8 etapb 0 cparasitic c=20f
+
+* Code 0 in both stages through kit buffers, the decoders and their up-shifters
+* Only stage 1's code enters the figure; stage 2 shorts its Cs in its hold. The
+* comparator inputs of the decoders sit at ground, since the force inputs mask them.
 vhigh highsrc 0 {vddd}
 vlow lowsrc 0 0
-xbf1 force1 highsrc stim 0 sg13g2_buf_1
-xbp1 fplus1 lowsrc stim 0 sg13g2_buf_1
-xbm1 fminus1 lowsrc stim 0 sg13g2_buf_1
-xdec1 0 0 hold1 force1 fplus1 fminus1 dp1 dn1 dz1 vddd 0 dac_decode
+xbf force highsrc stim 0 sg13g2_buf_1
+xbp fplus lowsrc stim 0 sg13g2_buf_1
+xbm fminus lowsrc stim 0 sg13g2_buf_1
+xdec1 0 0 p2d force fplus fminus dp1 dn1 dz1 vddd 0 dac_decode
 xudp1 dp1 odp odpb vddd vdda 0 up_shifter_dac
 xudn1 dn1 odn odnb vddd vdda 0 up_shifter_dac
 xudz1 dz1 odz odzb vddd vdda 0 up_shifter_dac
-
-* Stage-2 code 0 from drivers
-* Only stage 1's code enters the figure. Stage 2 shorts its Cs in its hold, 1.2 ns
-* after Phi1D like the decoder, and its +1 and -1 switches stay off. The short is on
-* from time zero, so that it defines stage 2's Cs at the operating point.
-vsz2 sz2 0 pulse(0 {vdd} 53.8n 0.3n 0.3n 51.5n 100n)
-vsz2b sz2b 0 pulse({vdd} 0 53.8n 0.3n 0.3n 51.5n 100n)
-* Stage 2's DAC lines carry only its own switches, which the core holds
-xdz2 sz2 edz vdda 0 dac_driver
-xdz2b sz2b edzb vdda 0 dac_driver
+xdec2 0 0 p1d force fplus fminus dp2 dn2 dz2 vddd 0 dac_decode
+xudp2 dp2 edp edpb vddd vdda 0 up_shifter_dac
+xudn2 dn2 edn ednb vddd vdda 0 up_shifter_dac
+xudz2 dz2 edz edzb vddd vdda 0 up_shifter_dac
 
 * Bias and the core pair
-* Stage 3 and the comparators on the OTA output are left out. Stage 3 samples on Phi1
-* only, and the comparators add a few tens of fF, which slows a hold but does not move
-* its settled residue. The settling and crosstalk benches carry both.
+* The test-tap lines sit on the ladder taps.
 xbias ibias vbn vbcp vbp vdda 0 bias
-* Both stages track on the shared delayed phases, and their test-tap switches stay off
-* with the tap lines on the ladder taps.
 xcore inp inn outp outn vrefp vrefn vcm phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db en1 en2
-+ phi1d phi1db 0 vdda phi2d phi2db 0 vdda tap5 tap3
-+ odp odpb odn odnb odz odzb 0 vdda 0 vdda edz edzb vbn vbcp vbp vdda 0 core_front
++ otrack otrackb otap otapb etrack etrackb etap etapb tap5 tap3
++ odp odpb odn odnb odz odzb edp edpb edn ednb edz edzb vbn vbcp vbp vdda 0 core_front
 
-* output wires to the next pair and the comparators, which the level above draws
+* output wires to the next pair and the comparators, as the level above draws them
 xwop outp 0 cparasitic c=20f
 xwon outn 0 cparasitic c=20f
 
+* Stage 3 of the next pair as the load
+* One slice tracks the OTA output on Phi1D. In its hold it sits at code 0 with its
+* output at VCM, close to where OTA2 keeps it.
+* Its tracking on the shared Phi1D stands for its own gated line; its test taps are off.
+xstage3 outp outn sum3p sum3n vcm vcm vrefp vrefn vcm
++ phi1 phi1b phi1d phi1db phi2d phi2db 0 vdda 0 vdda phi2d phi2db vdda 0 tap5 tap3 0 vdda mdac
+
+* Sub-ADC comparators of stages 2 and 3 on the OTA output, clocked by their strobes
+* With stage 3 they load the OTA output, and so shape its move as the phases switch,
+* which stage 2 stores: without them the figure at slow_hot was 0.03% smaller.
+xstrobe2 phi2 strobe2 vdda 0 strobe
+xstrobe3 phi1 strobe3 vdda 0 strobe
+xch2 outp outn tap5 tap3 strobe2 ch2 chb2 vdda 0 comparator
+xcl2 outp outn tap3 tap5 strobe2 cl2 clb2 vdda 0 comparator
+xch3 outp outn tap5 tap3 strobe3 ch3 chb3 vdda 0 comparator
+xcl3 outp outn tap3 tap5 strobe3 cl3 clb3 vdda 0 comparator
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(phi1) v(phi2) v(phi2b) v(vdda) v(vcm)
+save v(outp) v(outn) v(inp) v(inn) v(phi1) v(phi2) v(phi2b) v(etrack) v(vdda) v(vcm)
+save v(xcore.sep) v(xcore.sen) v(xcore.esp1) v(xcore.efp1) v(xcore.esp2) v(xcore.efp2)
+save v(xcore.esn1) v(xcore.efn1) v(xcore.esn2) v(xcore.efn2)
 echo "gain: settled start, one sample for stage 2, then +100 mV and -100 mV"
-* Cap steps at 2 ns; 5 ns moved the figure by 0.03%
-tran 2n 303n 0 2n
-let residue = v(outp) - v(outn)
+* Cap steps at 0.25 ns: at slow_hot 0.5 ns moved the figure by 0.002%, 1 ns by 0.007%
+* and 2 ns by 0.025%, for 10% less CPU time
+tran 0.25n 306n 0 0.25n
 let input = v(inp) - v(inn)
+* Stage 2 stores stage 1's residue across its capacitors, bottom plates against top plates
+let bottomp = (v(xcore.esp1) + v(xcore.efp1) + v(xcore.esp2) + v(xcore.efp2)) / 4
+let bottomn = (v(xcore.esn1) + v(xcore.efn1) + v(xcore.esn2) + v(xcore.efn2)) / 4
+let stored = (bottomp - v(xcore.sep)) - (bottomn - v(xcore.sen))
 let va = v(vdda)[length(v(vdda)) - 1]
 let top = 0.9 * va
-let bottom = 0.1 * va
 let middle = 0.5 * va
 
 * Mark every measure as missing until it runs
 * Measures write to /dev/null, because every "name = number" line is a figure.
-foreach name sample_a sample_b end_a end_b lead_a lead_b
+foreach name sample_a sample_b off_a off_b offb_a offb_b track_a track_b
   let $name = -1
 end
 let residue_a = 1e3
@@ -169,29 +178,33 @@ meas tran sample_b when v(phi1)=middle fall=1 td=240n > /dev/null
 meas tran input_a find input at=$&sample_a > /dev/null
 meas tran input_b find input at=$&sample_b > /dev/null
 
-* Read each residue just before Phi2 starts to fall
-* The CMFB share and stage-2 reset switches kick the output as Phi2 falls, and on the
-* chip the up-shifter's complement leads by about 0.4 ns. The residue is read 0.5 ns
-* ahead of whichever of Phi2 and its complement moves first.
-meas tran end_a when v(phi2)=top fall=1 td=190n > /dev/null
-meas tran end_b when v(phi2)=top fall=1 td=290n > /dev/null
-meas tran lead_a when v(phi2b)=bottom rise=1 td=190n > /dev/null
-meas tran lead_b when v(phi2b)=bottom rise=1 td=290n > /dev/null
-let read_a = end_a - 0.5n
-if lead_a lt end_a
-  let read_a = lead_a - 0.5n
+* Read each residue where stage 2 has stored it
+* Stage 2's top plates are open once Phi2 has fallen through VDDA/2 and its complement
+* risen through it. The stored residue is read at the later of the two instants: once
+* the top plates float, every later move of the bottom plates shifts the voltage across
+* the capacitors by the top plates' share of parasitic capacitance. The bottom plates
+* track the OTA output until stage 2's tracking line falls.
+meas tran off_a when v(phi2)=middle fall=1 td=190n > /dev/null
+meas tran off_b when v(phi2)=middle fall=1 td=290n > /dev/null
+meas tran offb_a when v(phi2b)=middle rise=1 td=190n > /dev/null
+meas tran offb_b when v(phi2b)=middle rise=1 td=290n > /dev/null
+meas tran track_a when v(etrack)=top fall=1 td=190n > /dev/null
+meas tran track_b when v(etrack)=top fall=1 td=290n > /dev/null
+let read_a = off_a
+if offb_a gt off_a
+  let read_a = offb_a
 end
-let read_b = end_b - 0.5n
-if lead_b lt end_b
-  let read_b = lead_b - 0.5n
+let read_b = off_b
+if offb_b gt off_b
+  let read_b = offb_b
 end
-meas tran residue_a find residue at=$&read_a > /dev/null
-meas tran residue_b find residue at=$&read_b > /dev/null
+meas tran residue_a find stored at=$&read_a > /dev/null
+meas tran residue_b find stored at=$&read_b > /dev/null
 meas tran vcm_b find v(vcm) at=$&read_b > /dev/null
 
 * Count the measures that failed
 let missing = 0
-foreach name sample_a sample_b end_a end_b lead_a lead_b vcm_b
+foreach name sample_a sample_b off_a off_b offb_a offb_b track_a track_b vcm_b
   if $name lt 0
     let missing = missing + 1
   end
@@ -201,6 +214,13 @@ foreach name residue_a residue_b input_a input_b
     let missing = missing + 1
   end
 end
+* Count a read that comes after the bottom plates have started to open
+if read_a gt track_a
+  let missing = missing + 1
+end
+if read_b gt track_b
+  let missing = missing + 1
+end
 
 * Report
 * Print the error as a magnitude, since the limit is a maximum alone, which a negative
@@ -208,11 +228,13 @@ end
 if missing gt 0
   echo "gain: $&missing measures failed, so no figure is printed"
 else
+  let lead_a = 1e9 * (off_a - offb_a)
   let step_in = input_a - input_b
   let gain = (residue_a - residue_b) / step_in
   let error = (gain / 2 - 1) * 100
   let size = abs(error)
-  echo "gain: inputs $&input_a V and $&input_b V, residues $&residue_a V and $&residue_b V, VCM $&vcm_b V"
+  echo "gain: inputs $&input_a V and $&input_b V, stored residues $&residue_a V and $&residue_b V, VCM $&vcm_b V"
+  echo "gain: Phi2's complement crosses VDDA/2 $&lead_a ns before Phi2"
   echo "gain: error $&error % with its sign"
   echo "stage_gain = $&gain"
   echo "gain_error_pct = $&size"

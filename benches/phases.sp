@@ -385,7 +385,7 @@ let decode_errors = (spmax gt ha) + (tq5 lt 0)
 * Every hv source here sits on a rail, so a gate's distance from either rail is its VGS.
 let vgs_max = 0
 foreach inst xsp1 xsp1d xsp2 xsp2d xsp1dn xsp2dn
-  foreach node a b o1 o2 c1 c2
+  foreach node a b o1 o2 c1
     let g = v({$inst}.{$node})
     let up = vecmax(g)
     let down = vecmax(v(vdda) - g)
@@ -423,10 +423,10 @@ while i <= 6
   set s = $shifters[$&i]
   set o = $trues[$&i]
   set ob = $complements[$&i]
-  set gates = ( {$s}.ina {$s}.inb {$s}.b {$s}.a {$s}.a {$s}.o1 {$s}.o2 {$s}.b {$s}.c1 {$s}.c2 )
-  set drains = ( {$s}.a {$s}.b {$s}.a {$s}.b {$s}.o1 {$s}.o2 $o {$s}.c1 {$s}.c2 $ob )
+  set gates = ( {$s}.ina {$s}.inb {$s}.b {$s}.a {$s}.a {$s}.o1 {$s}.o2 {$s}.a {$s}.c1 )
+  set drains = ( {$s}.a {$s}.b {$s}.a {$s}.b {$s}.o1 {$s}.o2 $o {$s}.c1 $ob )
   let j = 1
-  while j <= 10
+  while j <= 9
     set g = $gates[$&j]
     set d = $drains[$&j]
     let value = vecmax(abs(v($g) - v($d)))

@@ -161,7 +161,7 @@ set num_threads=1
 save v(outp) v(outn) v(phi1) v(phi1b) v(phi2) v(phi2b) v(vdda) v(vcm)
 echo "settling: supply ramp, ten alternating samples, then the two steps and their settled values"
 * Cap steps at 1 ns, the setting on which the figures were recorded
-tran 1n 1453n 0 1n
+tran 1n 1456n 0 1n
 let residue = v(outp) - v(outn)
 let va = v(vdda)[length(v(vdda)) - 1]
 let top = 0.9 * va
@@ -169,10 +169,9 @@ let bottom = 0.1 * va
 let missing = 0
 
 * Read each residue just before Phi2 starts to fall
-* The CMFB share and stage-2 reset switches kick the output by tens of mV as Phi2 falls,
-* and the up-shifter's complement leads by about 0.4 ns. The residue is read 0.5 ns
-* ahead of whichever of Phi2 and its complement moves first. Holds 10 to 13 end near
-* 1151.5 to 1451.5 ns.
+* The CMFB share and stage-2 reset switches kick the output by tens of mV as Phi2 falls.
+* The residue is read 0.5 ns ahead of whichever of Phi2 and its complement moves first.
+* Holds 10 to 13 end near 1151.5 to 1451.5 ns, about 1.2 ns later at slow_hot.
 foreach hold 10 11 12 13
   let end = -1
   let lead = -1

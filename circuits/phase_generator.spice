@@ -37,12 +37,14 @@ xr1n p1dn p1d vssd vssd sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p 
 xr1p p1dn p1d vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 
 * Hold phase 2 off for the non-overlap delay
-* L 1.3u pair: 1.4 ns at VDDD, so that 1 ns is left at VDDA at tt once the
-* up-shifters' faster rising edges have taken their share
-xn1an n1a p1dn vssd vssd sg13_lv_nmos w=0.3u l=1.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn1ap n1a p1dn vddd vddd sg13_lv_pmos w=0.6u l=1.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn1bn f1 n1a vssd vssd sg13_lv_nmos w=0.3u l=1.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn1bp f1 n1a vddd vddd sg13_lv_pmos w=0.6u l=1.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* L 1.7u pair: it leaves 1.0 ns at VDDA at tt, and 0.64 ns at fast_cold, once the
+* up-shifters' faster rising edges have taken their share and each stage's tracking
+* line, a gate behind its delayed phase, has opened (runs/overstress.md, section
+* "Aligned up-shifter outputs"). L 1.3u left 0.28 ns at fast_cold.
+xn1an n1a p1dn vssd vssd sg13_lv_nmos w=0.3u l=1.7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn1ap n1a p1dn vddd vddd sg13_lv_pmos w=0.6u l=1.7u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn1bn f1 n1a vssd vssd sg13_lv_nmos w=0.3u l=1.7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn1bp f1 n1a vddd vddd sg13_lv_pmos w=0.6u l=1.7u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Gate phase 2 with clkb and the phase-1 feedback
 xs2na s2 clkb s2m vssd sg13_lv_nmos w=1.48u l=0.13u ng=1 as=0.5032p ad=0.5032p ps=3.64u pd=3.64u
@@ -69,10 +71,10 @@ xr2n p2dn p2d vssd vssd sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p 
 xr2p p2dn p2d vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 
 * Hold phase 1 off for the non-overlap delay
-xn2an n2a p2dn vssd vssd sg13_lv_nmos w=0.3u l=1.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn2ap n2a p2dn vddd vddd sg13_lv_pmos w=0.6u l=1.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn2bn f2 n2a vssd vssd sg13_lv_nmos w=0.3u l=1.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn2bp f2 n2a vddd vddd sg13_lv_pmos w=0.6u l=1.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn2an n2a p2dn vssd vssd sg13_lv_nmos w=0.3u l=1.7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn2ap n2a p2dn vddd vddd sg13_lv_pmos w=0.6u l=1.7u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn2bn f2 n2a vssd vssd sg13_lv_nmos w=0.3u l=1.7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn2bp f2 n2a vddd vddd sg13_lv_pmos w=0.6u l=1.7u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Wire loads to the up-shifters
 xw1 p1 vssd cparasitic c=5f

@@ -2,9 +2,9 @@
 
 * Three inverters from the true phase at VDDA. The strobe rises only after the
 * phase has fallen through the first inverter's low trip point, by which time the
-* NMOS of the top-plate reset switch is off; the PMOS is off sooner still,
-* since the up-shifter's complement leads the true phase. The strobe falls as the
-* phase rises, so the comparators reset while their stage samples.
+* NMOS of the top-plate reset switch is off; the PMOS is off too, since the
+* up-shifter's complement crosses mid-rail with the true phase. The strobe falls
+* as the phase rises, so the comparators reset while their stage samples.
 .subckt strobe phase strobe vdda vssa
 
 * Sense the phase low

@@ -1,8 +1,10 @@
 * Up-shifter, VDDD to VDDA
 
-* Node a is low while in is high, node b high. Each output comes from its own
-* node through three inverters, so rising output edges follow the fast pull-down
-* of the latch and falling edges its slower pull-up.
+* Node a is low while in is high, node b high. Both outputs come from node a, the
+* true output through three inverters and the complement through two, so that the
+* complement crosses mid-rail with the true output on both edges: the halves of
+* every transmission gate open together. Edges that turn a phase on follow the fast
+* pull-down of node a, and edges that turn it off its slower pull-up.
 .subckt up_shifter in out outb vddd vdda vssa
 
 * Complement the input at VDDD
@@ -57,12 +59,16 @@ xo3n out o2 vssa vssa sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u
 xo3p out o2 vdda vdda sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
 
 * Complement output chain
-xc1n c1 b vssa vssa sg13_hv_nmos w=0.8u l=0.6u ng=1 as=0.32p ad=0.32p ps=2.4u pd=2.4u
-xc1p c1 b vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xc2n c2 c1 vssa vssa sg13_hv_nmos w=2u l=0.6u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xc2p c2 c1 vdda vdda sg13_hv_pmos w=5u l=0.5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
-xc3n outb c2 vssa vssa sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u pd=15.2u
-xc3p outb c2 vdda vdda sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
+* The first inverter is a 1.2/3 um stage into the output stage's 25 um of gate, slow
+* enough to stand for the true chain's first two stages: the complement crosses
+* VDDA/2 within 0.05 ns of the true output at the four corners, into 246 and 196 fF.
+* Taken from node b, the complement rose 0.97 ns before the true output fell at
+* slow_hot, and stage 2's top plates stored the OTA output's move as the PMOS halves
+* of the CMFB switches opened (doc/failures/up_shifter-complement-lead.md).
+xc1n c1 a vssa vssa sg13_hv_nmos w=1.2u l=0.6u ng=1 as=0.48p ad=0.48p ps=3.2u pd=3.2u
+xc1p c1 a vdda vdda sg13_hv_pmos w=3u l=0.5u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u
+xc2n outb c1 vssa vssa sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u pd=15.2u
+xc2p outb c1 vdda vdda sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u
 
 * Neutralize the pull-downs' gate overlap
 * Each pull-down's rising gate lifts its high node through the gate-drain overlap

@@ -253,3 +253,9 @@ findings are rows 13 to 18. No limit was eased.
        inputs at that instant; ``aperture_delay_ns`` is CLK's fall to it.
      - tests/test_delay_fit.py (known delays); converter bench at every corner: run, see
        the README's results; a transistor record near 4.9 MHz is not built yet
+   * - 25
+     - At slow_hot each up-shifter's complement led its phase by 1 ns, so stage 2 stored
+       OTA1's CMFB kick: -0.21% of gain.
+     - minor
+     - Both outputs come from one latch node.
+     - gain bench on the phase path; the README's results

@@ -260,6 +260,8 @@ BANDS = [
 PORTS = ("inp inn outp outn vrefp vrefn vcm p1 p1b p2 p2b p1d p1db p2d p2db en1 en2 "
          "otrack otrackb otap otapb etrack etrackb etap etapb tapp tapn "
          "odp odpb odn odnb odz odzb edp edpb edn ednb edz edzb vbn vbcp vbp vdda vssa").split()
+# Inner nets that the gain bench probes: stage 2's bottom plates, which store stage 1's residue
+PROBES = "esp1 esn1 efp1 efn1 esp2 esn2 efp2 efn2".split()
 
 
 # Kit PCells
@@ -693,10 +695,10 @@ def wire(layout):
         for x in places:
             layout.box("metal3", x - STUB / 2, min(levels) - PAD / 2, x + STUB / 2, max(levels) + PAD / 2)
 
-    # Port labels on each port's first track
-    for net in PORTS:
+    # Port and probe labels on each net's first track
+    for net in PORTS + PROBES:
         if net not in where:
-            sys.exit(f"core: port {net} has no track")
+            sys.exit(f"core: net {net} has no track")
         channel, track = where[net][0]
         low, _ = reach[(channel, net)]
         layout.top.add(gdstk.Label(net, (low, track), layer=LABEL[0], texttype=LABEL[1]))

@@ -131,7 +131,7 @@ def _preamble(title, settings):
         f".include {settings['SIGNOFF_NETLIST']}",
         f".include {ROOT}/circuits/core.spice",
         f".include {STDCELLS}",
-        "* KLU at reltol 1e-3, as the gain bench",
+        "* KLU at reltol 1e-3",
         ".options method=gear reltol=1e-3 klu",
     ]
 
@@ -145,8 +145,9 @@ HOLD_READS = """
 def pair_deck(pair, settings):
     """Return the deck that measures a core pair's two gains, its settling and its crosstalk.
 
-    The circuit is the gain bench's: phase drivers at VDDA, stage 1 (or 3) at code 0
-    through the decoder and its up-shifters, stage 2 (or 4) at code 0 from drivers.
+    The phases come from drivers at VDDA at the tt timing, each phase switching with its
+    complement as the up-shifters' outputs do; stage 1 (or 3) is at code 0 through the
+    decoder and its up-shifters, stage 2 (or 4) at code 0 from drivers.
     The odd stage samples +100 mV up to the sample at 851.5 ns and -100 mV from the one
     at 951.5 ns. Holds a (851.5 ns) and b (951.5 ns) start from the same even-stage
     residue, so their difference is the odd stage's gain; holds b and c (1051.5 ns)
@@ -160,7 +161,7 @@ def pair_deck(pair, settings):
     loads = PHASE_LOADS_FF[pair]
     lines = _preamble(f"Napel model: gains, settling and crosstalk of {cell}", settings) + [
         "",
-        "* Phase driver at VDDA, as in the gain bench, into its net's counted load",
+        "* Phase driver at VDDA, sized like the up-shifter's output stage, into its net's counted load",
         ".subckt phase_driver in out vdda vssa params: load=60f",
         "xn out in vssa vssa sg13_hv_nmos w=7.2u l=0.6u ng=1 as=2.88p ad=2.88p ps=15.2u pd=15.2u",
         "xp out in vdda vdda sg13_hv_pmos w=18u l=0.5u ng=1 as=7.2p ad=7.2p ps=36.8u pd=36.8u",

@@ -260,7 +260,7 @@ def main():
           "line and hb its complement.")
     print("\n## Phase up-shifter output stages\n")
     print("Each of the six phase up-shifters (up_shifter) drives one of the global phases above "
-          "through three inverters from each latch node:\n")
+          "and its complement from latch node a, through three inverters (xo) and two (xc):\n")
     print("| Device | Node | W, um | L, um |")
     print("|---|---|---|---|")
     for words in circuits["up_shifter"][2]:

@@ -34,7 +34,7 @@ measure/model_parameters.py writes and runs the block decks at one corner, throu
 
 | Deck | Circuit | Gives |
 |---|---|---|
-| pair_front | core_front (extracted), gain bench's phase drivers, decoder and bias | stage 1 and 2 gains and offsets, tau and crosstalk of OTA1 |
+| pair_front | core_front (extracted), ideal phase drivers at the tt timing, decoder and bias | stage 1 and 2 gains and offsets, tau and crosstalk of OTA1 |
 | pair_back | core_back, the same drivers | stage 3 and 4 gains and offsets, tau and crosstalk; stages 5 and 6 are the same circuit and take these values |
 | comparators | 15 comparators, a strobe for each stage's pair and one for the flash, down-shifters and loads, as the comparator bench | each comparator's threshold error, by a 9-strobe bisection at VCM |
 

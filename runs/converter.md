@@ -18,3 +18,5 @@ Each run below is the converter bench (benches/converter.py) on the schematic at
 | 12 | 64 conversions, `signoff sim` at tt on ddb1162, with the test-mode track gates and tap switches (extracted front core) and the model's agreement; run side by side with three test-mode runs, about 60 minutes of wall time | 1 LSB; 2.4032 mW; VREFP - VREFN 0.49893 V; sampling 1.174 ns after CLK falls; aperture delay 0.183 ns; model_error_lsb 1 | met, agreement at its limit |
 | 13 | 8 conversions at slow_hot, `signoff sim` on 39a6073 with the flash's outer comparators at L 1.2u (as faa347f), sampling instant fitted to the record | 1 LSB (three codes -1, five as ideal); 1.255 mW, clock 0.326 mW; VREFP - VREFN 0.49897 V; fitted instant 1.65 ns before Phi1's mid-rail crossing, 1.091 ns after CLK falls; the model's agreement not computed, since its threshold deck stopped on a bug in the comparator list, fixed in faa347f | met on the shorter record; on 8 samples the codes hold only four phases of the sine, so the fitted instant is loose |
 | 14 | `make sine` (8 conversions at tt) in a fresh clone of 88d2775 with an empty HOME, after `make test` there; the set-up, the logic, the drawn core and the bench in 18 minutes | 1 LSB; 1.749 mW, clock 0.503 mW; VREFP - VREFN 0.49894 V; fitted instant 1.109 ns after CLK falls; model_error_lsb 0 | met on the shorter record |
+| 15 | 8 conversions at slow_hot, `NAPEL_CONVERSIONS=8 signoff sim signoff/napel.toml converter --corner slow_hot` on 51cf8be, side by side with run 16 | 1 LSB; 1.255 mW, clock 0.326 mW; VREFP - VREFN 0.49897 V; fitted instant 1.65 ns before Phi1's mid-rail crossing, 1.091 ns after CLK falls; model_error_lsb 0; 773 CPU-s | met on the shorter record; the reference for run 16 |
+| 16 | the same with the aligned up-shifter outputs and the non-overlap pairs of L 1.7 um (doc/failures/up_shifter-complement-lead.md) | 1 LSB; 1.264 mW, clock 0.333 mW; VREFP - VREFN 0.49897 V; fitted instant 0.84 ns before Phi1's mid-rail crossing, 2.163 ns after CLK falls; model_error_lsb 0; 762 CPU-s | met on the shorter record; stage 1 samples about 1.1 ns later at slow_hot, since the PMOS halves of its reset switches no longer open ahead of Phi1 |

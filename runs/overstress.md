@@ -172,3 +172,30 @@ With the flash's outer comparators at L 1.2u (commit faa347f, runs/sampled.md, s
 
 At slow_hot the -Vref/2 and +Vref/2 comparators each kept their held decision at one of the two decision strobes, 3.9 mV past the threshold, so the bench printed no decision time. The same deck with 7.8 mV of overdrive timed all ten edges, the two flash comparators at 1.23 to 1.33 ns, and with ideal sources on tap2 and tap6 the two edges were still missed, so the memory is the comparators' own and not the taps' kickback. It lies between 3.4 mV (the overdrive less the bisection's 0.5 mV) and 7.8 mV. It comes from the bench's 2 ns reset, against about 50 ns between strobes in the converter. With 8 mismatch samples at slow_hot (VDDA 2.7 V, 85 C), 8 of 8 runs missed edges at L 1.2u, 3 of 8 at L 1.0u and 2 of 8 with the L 0.6u pairs of commit 39a6073 (comparators 3 and 4). The threshold at L 1.0u reached 50 mV in samples 0 to 21 at fast_cold, against 46 mV at 1.2u, so the flash keeps 1.2u. At the flash's input one LSB of the converter is 250 mV, so a memory of a few mV there moves no code.
 
+
+## Aligned up-shifter outputs
+
+The phase up-shifter now drives its complement from node a through a 1.2/3 um inverter and the output stage, in place of node b's three inverters (doc/failures/up_shifter-complement-lead.md). `signoff sim signoff/napel.toml phases --corner CORNER`, on the schematic, on a machine that carried other runs; "slow_cold 3.6 V" is `--corner slow_cold --at vdd=3.6`. Runs P22 to P25 are the circuits of commit 51cf8be. The CPU times were not taken.
+
+| Run | Design | Corner | gap_12_ns | gap_21_ns | track_after_top_ns | clk_to_phi1_ns | decode_ns | decode_off_ns | edge_max_ns | power_mw | vgs_max_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| P22 | 51cf8be | fast_cold | 0.644 | 0.631 | 0.461 | 1.064 | 0.570 | 1.016 | 0.819 | 0.661 | 3.688 |
+| P23 | 51cf8be | tt | 0.979 | 0.960 | 0.662 | 1.662 | 0.969 | 1.532 | 1.325 | 0.571 | 3.378 |
+| P24 | 51cf8be | slow_hot | 1.435 | 1.406 | 0.906 | 2.776 | 1.650 | 2.543 | 2.319 | 0.389 | 2.771 |
+| P25 | 51cf8be | slow_cold 3.6 V | 1.171 | 1.139 | 0.541 | 2.979 | 2.676 | 2.971 | 1.480 | 0.803 | 3.669 |
+| P26 | aligned complement, non-overlap pairs L 1.3 um | fast_cold | 0.282 | 0.369 | 0.821 | 1.190 | 0.570 | 1.016 | 0.820 | 0.669 | 3.688 |
+| P27 | as P26 | tt | 0.480 | 0.619 | 1.210 | 1.823 | 0.969 | 1.532 | 1.326 | 0.575 | 3.377 |
+| P28 | as P26 | slow_hot | 0.636 | 0.880 | 1.843 | 3.015 | 1.651 | 2.544 | 2.320 | 0.388 | 2.771 |
+| P29 | aligned complement, L 1.5 um | fast_cold | 0.454 | 0.542 | 0.820 | 1.190 | 0.570 | 1.016 | 0.820 | 0.669 | 3.688 |
+| P30 | as P29 | tt | 0.736 | 0.875 | 1.210 | 1.823 | 0.969 | 1.532 | 1.326 | 0.576 | 3.377 |
+| P31 | as P29 | slow_hot | 1.022 | 1.266 | 1.843 | 3.015 | 1.650 | 2.544 | 2.320 | 0.388 | 2.771 |
+| P32 | aligned complement, L 1.9 um | fast_cold | 0.847 | 0.933 | 0.820 | 1.190 | 0.571 | 1.016 | 0.820 | 0.670 | 3.688 |
+| P33 | as P32 | tt | 1.313 | 1.452 | 1.210 | 1.823 | 0.970 | 1.532 | 1.326 | 0.576 | 3.377 |
+| P34 | as P32 | slow_hot | 1.888 | 2.132 | 1.843 | 3.015 | 1.651 | 2.544 | 2.320 | 0.388 | 2.771 |
+| P35 | aligned complement, L 1.7 um (committed) | fast_cold | 0.642 | 0.729 | 0.820 | 1.190 | 0.571 | 1.016 | 0.820 | 0.670 | 3.688 |
+| P36 | as P35 | tt | 1.014 | 1.153 | 1.210 | 1.823 | 0.969 | 1.532 | 1.326 | 0.576 | 3.377 |
+| P37 | as P35 | slow_hot | 1.439 | 1.684 | 1.843 | 3.015 | 1.651 | 2.544 | 2.320 | 0.388 | 2.771 |
+| P38 | as P35 | slow_cold | 1.325 | 1.508 | 1.404 | 2.483 | 1.778 | 2.411 | 1.843 | 0.385 | 2.763 |
+| P39 | as P35 | slow_cold 3.6 V | 1.990 | 2.024 | 1.344 | 2.814 | 2.676 | 2.971 | 1.481 | 0.852 | 3.666 |
+
+With the complement aligned, the shortest gap is from a stage's tracking complement (trackb, which the NAND raises a gate after its delayed phase falls) to the next phase's complement, which no longer falls late: 0.28 ns at fast_cold with the pairs of L 1.3 um (P26). L 1.7 um restores 0.64 ns at fast_cold and 1.01 ns at tt (P35, P36). Each tracking line now falls 0.82 to 1.84 ns after its top-plate phase, a gate after the delayed phase, where it fell up to 0.68 ns before the delayed phase with the leading complement. The DAC path's figures and the largest gate voltage do not move, and the clock power rises by 0.005 mW at tt. The phase nets' loads are unchanged (runs/phase_loads.md).

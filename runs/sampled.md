@@ -169,3 +169,65 @@ Variants of the two outer flash comparators, the same 22 decks:
 | W 7u L 1.2u | 6.3, 8.7 mV | -4.8, +6.0 mV | 1.055 to 1.065 | 46 mV | 0.713 to 0.724 |
 
 The flash's -Vref/2 and +Vref/2 comparators now have W 7u and L 1.2u pairs, and the bench centres their windows at VCM - 20 mV on 1.06 times the threshold at VCM. The middle comparator and the sub-ADC comparators keep L 0.6u. The longer pairs add about 19 fF of gate to each of OTA3's outputs for each of the two comparators.
+
+## Gain bench on the phase path
+
+The gain bench drove each phase and its complement from one instant with the tt timing at every corner, and read OTA1's output 0.5 ns before the first edge. At slow_hot the up-shifters' complements cross VDDA/2 about 1 ns before their true outputs, and stage 2 stores the move of OTA1's output in between (doc/failures/up_shifter-complement-lead.md). The bench now runs the phase generator, its six up-shifters and the track gates of stages 1 and 2, the decoders of both stages, stage 3 and the comparators of stages 2 and 3 on OTA1's output, and reads the voltage across stage 2's capacitors, bottom plates against top plates, where Phi2 and its complement have both crossed VDDA/2. Every figure is `signoff sim signoff/napel.toml gain --corner CORNER` on the extracted front core (the layout of 51cf8be with labels on stage 2's bottom plates), with `--samples 0` for the nominal sample. Variants of the phase path were run by plain ngspice on the deck that signoff wrote, with the variant's up-shifter as a second subcircuit. CPU times are on a machine that carried other runs.
+
+### The bench, on the circuits of 51cf8be, slow_hot
+
+| Run | Bench | Nominal gain error | 100 samples: worst, mean, sigma | CPU time of a run |
+|---|---|---|---|---|
+| G1 | phase path, no load on OTA1's output, read where Phi2 is below 10% and its complement above 90% of VDDA, 2 ns steps | -0.175% | 0.342% (sample 71) | 18 s |
+| G2 | G1 with stage 3 and the comparators | -0.195% | not run | 27 s |
+| G3 | G2 read at the VDDA/2 crossings | -0.186% | 0.348% (sample 71), -0.193%, 0.064% | 27 s |
+| G4 | G3 at 0.25 ns steps (committed) | -0.210% | 0.372% (sample 71), -0.217%, 0.064% | 31 s |
+| G5 | G4 with Phi2's complement from an ideal mirror of Phi2 | -0.080% | not run | not timed |
+| G6 | the bench with ideal drivers, at tt | -0.060% | not run | 12 s |
+
+After the top plates open, every move of the bottom plates shifts the voltage across the capacitors by the top plates' share of parasitic capacitance, so the read point matters: at the 10% and 90% points the figure depended on when OTA1's output moved after the edge (G1, G2). With the committed design at slow_hot the nominal figure was -0.1130% at 2 ns steps, -0.1317% at 1 ns, -0.1363% at 0.5 ns and -0.1384% at 0.25 ns, in 27.7, 28.0, 29.0 and 30.8 s. The default solver at reltol 1e-4 gave -0.1130% at 2 ns and -0.1314% at 1 ns, in 106 and 91 s.
+
+### Designs, slow_hot, nominal sample, bench G3 (2 ns steps)
+
+| Run | Up-shifter complement | Non-overlap pairs | Gain error |
+|---|---|---|---|
+| D1 | from node b, as 51cf8be | L 1.3 um | -0.186% |
+| D2 | as D1, Phi2's from an ideal mirror of Phi2 | L 1.3 um | -0.056% |
+| D3 | from the true chain's second inverter, lagging by 0.12 to 0.26 ns, in all six up-shifters | L 1.3 um | -0.131% |
+| D4 | as D3 in the Phi2 up-shifter alone | L 1.3 um | -0.075% |
+| D5 | as D3 in the Phi1 and Phi2 up-shifters | L 1.3 um | -0.134% |
+| D6 | from node a through a 1.2/3 um inverter, in all six | L 1.3 um | -0.101% |
+| D7 | as D6 (committed) | L 1.7 um | -0.113% |
+| D8 | as D7, Phi2's from an ideal mirror of Phi2 | L 1.7 um | -0.111% |
+| D9 | as D7, without stage 3 and the comparators on OTA1's output | L 1.7 um | -0.079% |
+| D10 | as D7, without stage 3 | L 1.7 um | -0.109% |
+
+With 0.25 ns steps (bench G4) D7's nominal sample gives -0.015% (tt), -0.017% (slow_cold), -0.138% (slow_hot) and -0.016% (fast_cold). Over 100 samples at 2 ns steps D7 gave a worst of 0.302% (sample 64), a mean of -0.119% and a sigma of 0.056%. At 2 ns steps at the other corners D7 gave -0.011% (tt), -0.007% (slow_cold) and -0.011% (fast_cold), against -0.026%, -0.053% and -0.004% for D1.
+
+### Schematic core, slow_hot, nominal sample, bench G3
+
+| Run | Phase path | Gain error |
+|---|---|---|
+| S1 | as 51cf8be | +0.004% |
+| S2 | Phi2's complement from an ideal mirror of Phi2 | +0.042% |
+| S3 | complement as D3 in the Phi2 up-shifter | +0.021% |
+| S4 | complement as D3 in the Phi1 and Phi2 up-shifters | -0.074% |
+| S5 | complement as D3 in all six | -0.069% |
+| S6 | as S4, with OTA1's Phi1 complement from a 51cf8be up-shifter | -0.072% |
+| S7 | as S4, with stage 1's reset switches on a 51cf8be up-shifter's Phi1 complement | +0.011% |
+| S8 | as S1, with OTA1's CMFB share switches on Phi1D and Phi2D and their complements | -0.011% |
+| S9 | S8 with Phi2's complement from an ideal mirror of Phi2 | +0.003% |
+
+Aligning Phi1's complement costs stage 1's gain about 0.09% on the schematic (S3 against S4), and all of it comes through stage 1's top-plate reset switches (S6, S7): their 8 um PMOS halves then open with the 2 um NMOS halves, where before the NMOS halves alone opened last. The lead of Phi2's complement costs 0.038% on the schematic (S1 against S2) and 0.014% with the CMFB share switches on the delayed phases (S8 against S9).
+
+### Other rows with D7, against 51cf8be
+
+| Bench | Corner | D7 | 51cf8be |
+|---|---|---|---|
+| startup | slow_hot | 0.895 us | 0.995 us |
+| settling, VDDA 2.7 V | tt, slow_cold, slow_hot, fast_cold | 0.0054, 0.0179, 0.0370, 0.0010% FS | 0.0159, 0.0194, 0.0374, 0.0176% FS |
+| settling's output common-mode offset | tt, slow_cold, slow_hot, fast_cold | 16.79, 23.25, 13.77, 21.13 mV | 16.89, 23.56, 13.99, 21.30 mV |
+| crosstalk, VDDA 2.7 V | slow_cold, slow_hot | 0.0334, 0.0324% FS | 0.0365, 0.0329% FS |
+| converter, 8 conversions | slow_hot | runs/converter.md, run 16 | run 15 |
+
+The settling and crosstalk benches record up to 1456 ns and 1356 ns, 3 ns more than before, since their last holds now end after 1453 ns at slow_hot.

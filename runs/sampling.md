@@ -11,7 +11,7 @@ Each run below is the sampling bench (benches/sampling.sp) on the schematic, fro
 | strobe_before_release_ns | least time from stage 2's strobe to Phi2D falling through VDDA/2, where the odd stage's hold ends |
 | decision_ns | stage 2's strobe to an ungated DAC line at VDDA/2, through comparator, down-shifter, decode and up-shifter |
 
-## Design as committed: strobe block, stage-1 reset switches NMOS 2 um and PMOS 8 um a slice
+## Strobe block, stage-1 reset switches NMOS 2 um and PMOS 8 um a slice
 
 | Run | Corner | aperture_delay_ns | sample_lead_ns | stage2_shortfall_mv | strobe_after_open_ns | strobe_before_release_ns | decision_ns | Summing-node common-mode step | CPU time |
 |---|---|---|---|---|---|---|---|---|---|
@@ -23,6 +23,19 @@ Each run below is the sampling bench (benches/sampling.sp) on the schematic, fro
 The decision, from the strobe's edge to a DAC line through comparator, down-shifter, decode and up-shifter, takes at most 2.705 ns at slow_hot, inside its 3 ns budget.
 
 Stage 2 stores up to 2 mV more in magnitude than the settled residue of about 350 mV at every corner. With the earlier clocking it stored 2.8 to 3.3 mV less (run 1), so the strobes gain 4.4 to 4.6 mV at tt. The cause of the small excess is not found. The stage-1 reset switches' common-mode step as they open was -60.6 mV at fast_cold and +64.5 mV at slow_cold with the earlier sizes (runs 4 and 10), so the wider switches add about 10 mV to it. Each sample's own lead moves with the input, by 0.3 ns at tt and 0.5 ns at slow_cold for a quarter of full scale, which is why the mean of samples 10 to 12 is printed; the converter bench fits a line through its samples for the same reason.
+
+## Aligned up-shifter outputs
+
+The up-shifters' complements cross mid-rail with their true outputs and the non-overlap pairs have L 1.7 um (doc/failures/up_shifter-complement-lead.md). The runs were on a machine that carried other runs; the common-mode step and the CPU times were not read:
+
+| Run | Corner | aperture_delay_ns | sample_lead_ns | stage2_shortfall_mv | strobe_after_open_ns | strobe_before_release_ns | decision_ns |
+|---|---|---|---|---|---|---|---|
+| 22 | fast_cold | 0.093 | 0.157 | -0.60 | 0.289 | 0.278 | 1.005 |
+| 23 | tt | 0.178 | 0.292 | -0.48 | 0.407 | 0.391 | 1.617 |
+| 24 | slow_cold | 0.323 | 0.538 | +0.40 | 0.503 | 0.458 | 2.572 |
+| 25 | slow_hot | 0.394 | 0.667 | -0.74 | 0.631 | 0.508 | 2.735 |
+
+The tracking lag does not move. Stage 1's charge is the input's closer to Phi1's mid-rail crossing, since the PMOS halves of its reset switches no longer open ahead of Phi1, and stage 2 stores within 0.74 mV of OTA1's settled residue at every corner, against up to 2.26 mV before. The decision takes at most 2.735 ns at slow_hot, inside its 3 ns budget, and the strobe rises 0.278 ns before Phi2D ends the odd stage's hold at fast_cold.
 
 ## Converter
 
