@@ -152,7 +152,9 @@ Normal operation
 ----------------
 
 1. Bring up VDDA and VDDD, apply the references and the bias current, and start CLK.
-   The references and VCM settle within 1 us of the supply ramp (startup bench).
+   With the references applied no later than the supplies and a supply ramp of 200 ns,
+   the references and VCM settle within 1 us of the ramp (startup bench). A slower ramp,
+   or references applied after the supplies, takes longer than 1 us.
 2. Hold RST_N low for at least one clock period, with TEST low, then release it.
 3. Drive INP and INN around the VCM pin's voltage. The code for a differential input
    vin is floor(256 (vin / 1.0 V + 0.5)), clamped to 0 to 255.
@@ -306,9 +308,8 @@ references at 1.75 V and 1.25 V through at most 50 ohm, IBIAS 10 uA and CLK at 1
    * - 6
      - TEST_DIFF_HI, TEST_DIFF_LO of each stage
      - -2 to +2 LSB each
-     - a DAC step or residue gain off by more than about 3% in stage 1 (6% in stage 2,
-       and so on), such as a wrong capacitor unit, a shorted or open switch, or a broken
-       tap switch
+     - a DAC step off by more than about 3% in stage 1 (6% in stage 2, and so on), such
+       as a wrong capacitor unit, a shorted or open switch, or a broken tap switch
 
 The DC limits allow 1 LSB for the converter's own code error and 1 LSB for the tester's
 source. The test-mode limits allow 1 LSB for quantization at a residue's code boundary

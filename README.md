@@ -27,7 +27,7 @@ The front core pair (OTA1 with the networks of stages 1 and 2, and their test-ta
 | crosstalk | 0.05% FS, extracted, 2.7 V | 0.0365% at slow_cold | extracted core | met | CI faa347f |
 | gain_error | 0.4%, 100 samples | 0.227% at slow_hot, worst of 400 samples | extracted core | met | CI faa347f |
 | stability | 55 deg | 74.0 deg, OTA3's common-mode loop in phase 1 at slow_cold; twelve loops of the three OTAs | schematic | met | CI faa347f |
-| startup | 1.0 us | 0.995 us at slow_hot (0.495 to 0.895 us elsewhere), in the bench's 0.1 us steps | schematic | met, 5 ns to spare | CI faa347f |
+| startup | 1.0 us | 0.995 us at slow_hot (0.495 to 0.895 us elsewhere), in the bench's 0.1 us steps, with the references applied no later than the supplies and a 200 ns supply ramp; a slower ramp or later references take longer than 1 us | schematic | met, 5 ns to spare | CI faa347f |
 | threshold | 60 mV, 100 samples, 2.7 V, -40 C | 47 mV at tt, sample 21, over VCM and VCM +- 20 mV | schematic | met | CI faa347f |
 | sndr | 44 dB (47 dB stretch) | 48.54 to 48.68 dB at the four corners, 4096 codes of a 4.89 MHz -1 dBFS sine | model from extracted-core decks | met | CI faa347f |
 | agreement | 1 LSB | 1 LSB at every corner over 64 conversions | model against extracted core | met, at the limit | CI faa347f |

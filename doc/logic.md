@@ -33,7 +33,7 @@ You hold the input at common mode and raise TEST. From the first conversion afte
 
 Stage k's tap lines follow its conversion from the CLK edge that starts its sampling half period, and its force lines from the edge that starts its hold, each for one period. The stages that are not under test convert normally.
 
-For each test conversion the logic forms D from the forced code of the stage under test and the codes of the later stages and the flash, with the weights of DOUT. TEST_DIFF_HI is D(step 1) - D(step 0) and TEST_DIFF_LO is D(step 3) - D(step 2). Both are zero for an ideal stage. A stage whose residue gain is a instead of 2 reads about -(a/2 - 1) 2^(7-k) LSB, quantised, on both.
+For each test conversion the logic forms D from the forced code of the stage under test and the codes of the later stages and the flash, with the weights of DOUT. TEST_DIFF_HI is D(step 1) - D(step 0) and TEST_DIFF_LO is D(step 3) - D(step 2). Both are zero for an ideal stage. A stage whose DAC step Vref Cs/Cf is off by e reads about e / Vref times 2^(7-k) LSB, quantised, on both; an error of the residue gain alone reads zero.
 
 TEST_DONE rises 30 conversions after TEST is raised and stays high while TEST is high. TEST_DIFF_HI and TEST_DIFF_LO then show the stage that TEST_STAGE selects, one period after TEST_STAGE changes, and zero for TEST_STAGE 0 or 7. RAW keeps showing the comparators' own codes, and DOUT keeps its correction.
 
