@@ -3,13 +3,15 @@ First-stage gain from two DC inputs
 .include $ROOT/circuits/core.spice
 
 * KLU at reltol 1.5e-3 gives the figure within 0.0003% of the default solver at
-* reltol 1e-4 at slow_hot, in a third to a quarter of the time. The sign-off runs this deck 400
-* times, so its length sets much of the sign-off's run time.
-* KLU found no operating point for 2 of the 400 mismatch decks of the bench with ideal
-* phase drivers (tt sample 29): it reported a singular matrix at once and every node
-* went to NaN. A 1e15 ohm shunt on every node lets it find one, and moved that deck's
-* figure by 0.0002% against the default solver (runs/sampled.md).
-.options method=gear reltol=1.5e-3 klu rshunt=1e15
+* reltol 1e-4 at slow_hot, in a third to a quarter of the time. The sign-off runs this
+* deck 400 times, so its length sets much of the sign-off's run time.
+* KLU found no operating point for some mismatch decks, with a singular matrix at a
+* ladder resistor's inner node or at a CMFB capacitor; a 1e15 ohm shunt on every node
+* and the phases' starting levels below let it find one. trtol 1 in place of 7: with
+* the default, 2 to 7 of the 400 decks stopped with "timestep too small" somewhere in
+* the record, and the figure moved by 0.009% at tt; with trtol 3, one deck stopped at
+* IBIAS (runs/sampled.md, section "Gain bench in the sign-off").
+.options method=gear reltol=1.5e-3 klu rshunt=1e15 trtol=1
 
 * Supplies on from the start
 * The start-up row shows the supply ramp. Here the operating point starts every
@@ -19,6 +21,12 @@ vdda vdda 0 dc {vdd}
 vddd vddd 0 dc {vddd}
 vstim stim 0 dc {vddd}
 ibias vdda ibias dc 10u
+* Give IBIAS 1 pF, as a current reference's output and its route would. Without
+* it one of the 400 decks stopped 0.7 ns in with "timestep too small" at that node,
+* which only the bias network's gates load; with it that deck's figure matched the
+* deck without the shunts within 0.0001% (runs/sampled.md, section "Gain bench in
+* the sign-off").
+cibias ibias 0 1p
 
 * References through 50 ohm, common mode from the ladder
 vrefp referencep 0 1.75
@@ -35,6 +43,12 @@ xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 0 ladder
 * needed three periods to settle.
 .ic v(outp)=1.52 v(outn)=1.52 v(xcore.cmfb)={vdd - 0.78}
 .ic v(xcore.sep)=1.46 v(xcore.sen)=1.46
+* Hold the phases and tracking lines at their phase-1 levels for the operating point,
+* where the up-shifters' outputs settle: without that KLU found no operating point in
+* up to 33 of the 400 decks, with the switches' gates between the rails.
+.ic v(phi1)={vdd} v(phi1b)=0 v(phi1d)={vdd} v(phi1db)=0 v(phi2)=0 v(phi2b)={vdd}
+.ic v(phi2d)=0 v(phi2db)={vdd} v(en1)=0 v(en2)={vdd}
+.ic v(otrack)={vdd} v(otrackb)=0 v(etrack)=0 v(etrackb)={vdd}
 
 * Stage-1 input through 50 ohm
 * +100 mV for the samples taken near 51.5 and 151.5 ns, -100 mV for the one near 251.5 ns.
@@ -126,16 +140,12 @@ xcore inp inn outp outn vrefp vrefn vcm phi1 phi1b phi2 phi2b phi1d phi1db phi2d
 xwop outp 0 cparasitic c=20f
 xwon outn 0 cparasitic c=20f
 
-* Stage 3 of the next pair as the load
-* One slice tracks the OTA output on Phi1D. In its hold it sits at code 0 with its
-* output at VCM, close to where OTA2 keeps it.
-* Its tracking on the shared Phi1D stands for its own gated line; its test taps are off.
-xstage3 outp outn sum3p sum3n vcm vcm vrefp vrefn vcm
-+ phi1 phi1b phi1d phi1db phi2d phi2db 0 vdda 0 vdda phi2d phi2db vdda 0 tap5 tap3 0 vdda mdac
-
 * Sub-ADC comparators of stages 2 and 3 on the OTA output, clocked by their strobes
-* With stage 3 they load the OTA output, and so shape its move as the phases switch,
-* which stage 2 stores: without them the figure at slow_hot was 0.03% smaller.
+* They load the OTA output, and so shape its move as the phases switch, which stage 2
+* stores: without them the figure at slow_hot was 0.03% smaller. Stage 3's slice is
+* left out: it holds while stage 2 samples, so only its switches' junctions face the
+* output then, and it moved the figure by 0.004%. With it, the operating point failed
+* in 2 of the 400 decks of the first sign-off of this bench (slow_cold samples 89, 91).
 xstrobe2 phi2 strobe2 vdda 0 strobe
 xstrobe3 phi1 strobe3 vdda 0 strobe
 xch2 outp outn tap5 tap3 strobe2 ch2 chb2 vdda 0 comparator
@@ -149,9 +159,10 @@ save v(outp) v(outn) v(inp) v(inn) v(phi1) v(phi2) v(phi2b) v(etrack) v(vdda) v(
 save v(xcore.sep) v(xcore.sen) v(xcore.esp1) v(xcore.efp1) v(xcore.esp2) v(xcore.efp2)
 save v(xcore.esn1) v(xcore.efn1) v(xcore.esn2) v(xcore.efn2)
 echo "gain: settled start, one sample for stage 2, then +100 mV and -100 mV"
-* Cap steps at 0.25 ns: at slow_hot 0.5 ns moved the figure by 0.002%, 1 ns by 0.007%
-* and 2 ns by 0.025%, for 10% less CPU time
-tran 0.25n 306n 0 0.25n
+* Cap steps at 0.5 ns: at slow_hot, nominal, 0.25 ns moved the figure by 0.001% and
+* 1 ns by 0.004%. With 0.25 ns and the default trtol the OTA output rang from step to
+* step until the step control gave up, in 2 of the 400 decks.
+tran 0.5n 306n 0 0.5n
 let input = v(inp) - v(inn)
 * Stage 2 stores stage 1's residue across its capacitors, bottom plates against top plates
 let bottomp = (v(xcore.esp1) + v(xcore.efp1) + v(xcore.esp2) + v(xcore.efp2)) / 4

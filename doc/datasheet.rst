@@ -136,9 +136,9 @@ three periods after stage 1, and the logic registers the corrected code at the C
    * - Tracking lag of stage 1's summing node behind the input
      - 0.09 ns (fast_cold) to 0.40 ns (slow_hot)
      - sampling bench, schematic, runs 11 to 14 in runs/sampling.md
-   * - Non-overlap gap between the phases
-     - at least 0.5 ns at fast_cold (0.63 ns)
-     - phases bench, schematic
+   * - Non-overlap gap between the phases, their complements and the tracking lines
+     - at least 0.5 ns at fast_cold (0.64 ns); 1.01 ns at tt
+     - phases bench, schematic, runs P35 and P36 in runs/overstress.md
    * - DOUT valid
      - from 3.5 periods after the sampling edge, for one period
      - logic

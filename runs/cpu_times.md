@@ -227,3 +227,23 @@ The four converter runs and the four test-mode runs took the eight workers first
 | gain_error | 0.2267% at slow_hot, sample 70; every run gave a figure | gain |
 | threshold | 47 mV at tt, sample 21 (VDDA 2.7 V, -40 C) | comparator |
 | startup | 0.995 us at slow_hot; 0.595 (tt), 0.895 (slow_cold), 0.495 us (fast_cold) | startup |
+
+## Whole sign-off of 081e274
+
+A clean-clone .ci/run of 081e274 on 8 cores (`env -i` with an empty HOME) took 4418 s (74 minutes) and ended SIGNOFF FAIL for napel and SIGNOFF PASS for core. Its CPU times were not read; the run folder was not kept.
+
+| Row | Figure | Where |
+|---|---|---|
+| conversion, test_mode, agreement | the slow_cold converter and test-mode runs stopped 29.45 ns into the record with "timestep too small" (doc/failures/converter-logic-unknown-start.md); the other corners gave 1 LSB | converter, testmode |
+| gain_error | 4 of 400 runs gave no value: no operating point at slow_cold samples 89 and 91, "timestep too small" at tt sample 45 and fast_cold sample 1; 0.329% at slow_hot, sample 64, over the other 396 | gain |
+| power | 1.759 mW at tt | converter |
+| settling, crosstalk | 0.0370% at slow_hot; 0.0372% at tt | settling, crosstalk |
+| stability | 74.0 deg | stability |
+| startup | 0.895 us at slow_cold, the worst corner | startup |
+| threshold | 47 mV | comparator |
+| sndr | 48.54 to 48.68 dB | model |
+| logic_bench, logic_reset | 0 and 0 | logic |
+| flow_slack_slow, flow_slack_fast | 0.2745 ns and 0.1160 ns | flow |
+| flow_violations | 3, on signoff/pending | flow |
+
+The converter bench now lets rst_n fall 1 ns into the record, and the gain bench was made robust (runs/sampled.md, section "Gain bench in the sign-off").

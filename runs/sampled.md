@@ -172,7 +172,7 @@ The flash's -Vref/2 and +Vref/2 comparators now have W 7u and L 1.2u pairs, and 
 
 ## Gain bench on the phase path
 
-The gain bench drove each phase and its complement from one instant with the tt timing at every corner, and read OTA1's output 0.5 ns before the first edge. At slow_hot the up-shifters' complements cross VDDA/2 about 1 ns before their true outputs, and stage 2 stores the move of OTA1's output in between (doc/failures/up_shifter-complement-lead.md). The bench now runs the phase generator, its six up-shifters and the track gates of stages 1 and 2, the decoders of both stages, stage 3 and the comparators of stages 2 and 3 on OTA1's output, and reads the voltage across stage 2's capacitors, bottom plates against top plates, where Phi2 and its complement have both crossed VDDA/2. Every figure is `signoff sim signoff/napel.toml gain --corner CORNER` on the extracted front core (the layout of 51cf8be with labels on stage 2's bottom plates), with `--samples 0` for the nominal sample. Variants of the phase path were run by plain ngspice on the deck that signoff wrote, with the variant's up-shifter as a second subcircuit. CPU times are on a machine that carried other runs.
+The gain bench drove each phase and its complement from one instant with the tt timing at every corner, and read OTA1's output 0.5 ns before the first edge. At slow_hot the up-shifters' complements cross VDDA/2 about 1 ns before their true outputs, and stage 2 stores the move of OTA1's output in between (doc/failures/up_shifter-complement-lead.md). The bench of these runs ran the phase generator, its six up-shifters and the track gates of stages 1 and 2, the decoders of both stages, stage 3 and the comparators of stages 2 and 3 on OTA1's output, and read the voltage across stage 2's capacitors, bottom plates against top plates, where Phi2 and its complement have both crossed VDDA/2. Every figure is `signoff sim signoff/napel.toml gain --corner CORNER` on the extracted front core (the layout of 51cf8be with labels on stage 2's bottom plates), with `--samples 0` for the nominal sample. Variants of the phase path were run by plain ngspice on the deck that signoff wrote, with the variant's up-shifter as a second subcircuit. CPU times are on a machine that carried other runs.
 
 ### The bench, on the circuits of 51cf8be, slow_hot
 
@@ -181,7 +181,7 @@ The gain bench drove each phase and its complement from one instant with the tt 
 | G1 | phase path, no load on OTA1's output, read where Phi2 is below 10% and its complement above 90% of VDDA, 2 ns steps | -0.175% | 0.342% (sample 71) | 18 s |
 | G2 | G1 with stage 3 and the comparators | -0.195% | not run | 27 s |
 | G3 | G2 read at the VDDA/2 crossings | -0.186% | 0.348% (sample 71), -0.193%, 0.064% | 27 s |
-| G4 | G3 at 0.25 ns steps (committed) | -0.210% | 0.372% (sample 71), -0.217%, 0.064% | 31 s |
+| G4 | G3 at 0.25 ns steps (first committed) | -0.210% | 0.372% (sample 71), -0.217%, 0.064% | 31 s |
 | G5 | G4 with Phi2's complement from an ideal mirror of Phi2 | -0.080% | not run | not timed |
 | G6 | the bench with ideal drivers, at tt | -0.060% | not run | 12 s |
 
@@ -231,3 +231,24 @@ Aligning Phi1's complement costs stage 1's gain about 0.09% on the schematic (S3
 | converter, 8 conversions | slow_hot | runs/converter.md, run 16 | run 15 |
 
 The settling and crosstalk benches record up to 1456 ns and 1356 ns, 3 ns more than before, since their last holds now end after 1453 ns at slow_hot.
+
+## Gain bench in the sign-off
+
+The bench of the last section (G4, with D7's circuits) went into the clean-clone sign-off of 081e274, and 4 of its 400 runs gave no figure. The changes below make every run give one. Each figure is `signoff sim signoff/napel.toml gain` on the extracted front core of 179c6cc, with `--samples 0` for the nominal sample and `--corner` where one corner was run, except where a row says plain ngspice: those runs are of the deck that signoff wrote, edited as the row says. The mean and sigma are of the signed figures. R4's CPU times are user time of the whole `signoff sim` call, with the 8 cores carrying a 400-run sweep at the same time; the others are ngspice's user time.
+
+| Run | Bench | Result |
+|---|---|---|
+| R1 | G4: stage 3's slice on OTA1's output, 0.25 ns steps, default trtol (the sign-off of 081e274) | no operating point at slow_cold samples 89 and 91; "timestep too small" at tt sample 45 and fast_cold sample 1; over the other 396, worst 0.329% at slow_hot, sample 64 (mean -0.144%, sigma 0.056%), 0.198% at tt, 0.197% at slow_cold and 0.188% at fast_cold |
+| R2 | R1 without stage 3, with the phases' starting levels, trtol 1 and 0.5 ns steps | 399 of 400 gave a figure: fast_cold sample 40 stopped 0.708 ns in with "timestep too small" at IBIAS. Worst -0.3186% at slow_hot, sample 64 (mean -0.1338%, sigma 0.0562%); -0.1881% at tt, -0.1949% at slow_cold and -0.1736% at fast_cold over 99, all at sample 64 |
+| R3 | R2's fast_cold sample 40 in plain ngspice, with 1 pF on IBIAS; without the shunts; with the default trtol; with 0.4 ns and 0.25 ns steps | -0.0477%; -0.0477%; -0.0337%; stopped at the same instant; stopped at the same instant |
+| R4 | R2 at slow_hot, nominal, with 0.25, 0.5 and 1 ns steps | -0.1290%, -0.1279%, -0.1239%, in 57, 52 and 48 CPU-s |
+| R5 | R2 with 1 pF on IBIAS, nominal | -0.0093% (tt), -0.0142% (slow_cold), -0.1277% (slow_hot), -0.0005% (fast_cold) |
+| R6 | R5, 400 runs (committed) | every run gave a figure: worst -0.3183% at slow_hot, sample 64 (mean -0.1335%, sigma 0.0562%); -0.1880% at tt, -0.1944% at slow_cold and -0.1733% at fast_cold, all at sample 64; 3228 s on 8 workers, with other runs beside it at times |
+| R7 | R5 with trtol 3, nominal, in plain ngspice | -0.0118% (tt), -0.0148% (slow_cold), -0.1288% (slow_hot), -0.0025% (fast_cold); 1480 steps at slow_hot against R5's 2051 |
+| R8 | R3's deck in plain ngspice, with 1 pF on IBIAS and trtol 3 | -0.0459% |
+| R9 | G4 rebuilt from R5's deck in plain ngspice, and R5, at the four corners in one batch of 8 | G4 gave -0.0152% (tt), -0.0169% (slow_cold), -0.1384% (slow_hot) and -0.0158% (fast_cold), as when it was committed, in 1653 to 1885 steps and 51 to 58 CPU-s; R5 took 2051 to 2418 steps and 72 to 85 CPU-s |
+| R10 | R7, 400 runs | 399 of 400 gave a figure: fast_cold sample 71 stopped 50.9 ns in with "timestep too small" at IBIAS; about 2330 s on 8 workers |
+
+Between R1 and R2, sweeps of 400 runs tried the changes one at a time; their folders were not kept, and the bench's comments give the counts that were read from them. Without the phases' starting levels KLU found no operating point in up to 33 of the 400 decks, with the switches' gates between the rails. With the default trtol 2 to 7 of the 400 decks stopped with "timestep too small", and the figure moved by 0.009% at tt. With 0.25 ns steps and the default trtol the OTA output rang from step to step in 2 decks until the step control gave up. Stage 3's slice moved the nominal figure at slow_hot by 0.004% (D10 against D7).
+
+The default trtol moved the figure of R3's deck by 0.014%, so a tighter trtol serves the figure as well as the step control. R5 takes about 1.5 times G4's CPU time (R9), which lengthens CI. trtol 3 took about 30% fewer steps and moved no nominal figure by more than 0.003% (R7), but one of its 400 decks stopped at IBIAS again (R10), where trtol 1 finished all 400 (R6); the bench keeps trtol 1. CPU times of single runs varied by up to a factor of two with the machine's load: R5's slow_hot deck took 74 CPU-s in one batch of 8 and about 52 s of a worker a run in the 400 runs of R2. IBIAS is fed by an ideal current source, and only the bias network's gates load it; why the step control gave up there 0.7 ns into the record was not read further.
