@@ -130,9 +130,10 @@ three periods after stage 1, and the logic registers the corrected code at the C
      - Source
    * - Aperture delay: the sampling instant after the CLK fall (at the CLK pin's inverter
        output), fitted to each 64-conversion record
-     - 0.55 ns (fast_cold) to 1.20 ns (slow_cold); 0.68 ns at tt; each within about
+     - 0.70 ns (fast_cold) to 1.71 ns (slow_hot); 0.93 ns at tt; each within about
        0.35 ns, the fit's resolution on that record
-     - converter bench, extracted core, clean-clone CI of faa347f
+     - converter bench, extracted core, clean-clone CI of 391f80d (stopped after the
+       converter runs)
    * - Tracking lag of stage 1's summing node behind the input
      - 0.09 ns (fast_cold) to 0.40 ns (slow_hot)
      - sampling bench, schematic, runs 11 to 14 in runs/sampling.md
@@ -182,11 +183,13 @@ names the runs it comes from.
 
 .. include:: electrical_table.rst
 
-Every row in the table comes from one whole sign-off on a clean clone. The converter
-bench compares each code with an ideal quantizer at the sampling instant that it fits to
-its own record, with gain and offset left unfitted. The start-up row is met with 5 ns to
-spare at slow_hot, where the bench's 0.1 us steps put the settling between 0.895 and
-0.995 us. The routed logic's 3 markers are the global density rules of Metal1 to Metal3
+Every row in the table comes from the last whole sign-off on a clean clone, of faa347f,
+before the up-shifters' outputs were aligned. Since then the first-stage gain error, with
+the phase generator and its up-shifters driving the core, is 0.318% at slow_hot, worst of
+400 samples (runs/sampled.md, run R6), and the start-up takes 0.895 us at the worst corner
+(clean-clone CI of 081e274); the README's results give the other rows that changed. The
+converter bench compares each code with an ideal quantizer at the sampling instant that it
+fits to its own record, with gain and offset left unfitted. The routed logic's 3 markers are the global density rules of Metal1 to Metal3
 after the kit's filler (runs/flow.md, run 11), which stay open.
 
 Power
@@ -199,10 +202,11 @@ Power
      - Power at tt
      - Source
    * - Analog, from VDDA, VDDD (phase generator, shifters, decode) and IBIAS
-     - 1.74 mW over 64 conversions
-     - converter bench at tt, extracted core, clean-clone CI of faa347f
+     - 1.76 mW over 64 conversions
+     - converter bench at tt, extracted core, clean-clone CI of 391f80d (stopped after the
+       converter runs)
    * - Of which the phase generator and the shifters of the phases and test lines
-     - 0.50 mW
+     - 0.52 mW
      - the same, measured on their own supply branch
    * - Logic, routed
      - 0.22 mW at the slow corner, 0.33 mW at the fast one, with the flow's default
@@ -336,7 +340,7 @@ title names.
 
    Code error over the 64-conversion record of a 1 MHz -1 dBFS sine at the four corners,
    against an ideal quantizer at each run's fitted sampling instant, clean-clone CI of
-   faa347f (scripts/plot_code_error.py).
+   391f80d, stopped after its converter runs (scripts/plot_code_error.py).
 
 .. figure:: core.png
 

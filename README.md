@@ -20,17 +20,17 @@ The front core pair (OTA1 with the networks of stages 1 and 2, and their test-ta
 
 | Row | Limit | Figure | Netlist | Status | Run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion | 1.5 LSB | 1 LSB at every corner over 64 conversions, against an ideal quantizer at each record's fitted sampling instant | extracted core | met | CI faa347f |
-| test_mode | 1 LSB | 1 LSB at every corner | extracted core and schematic | met, at the limit | CI faa347f |
-| power | 10 mW at tt | 1.74 mW over 64 conversions, 0.50 mW of it in the phase generator and shifters; the logic 0.22 to 0.33 mW in the flow's report | extracted core; routed logic | met | CI faa347f; runs/flow.md, run 11 |
-| settling | 0.1% FS, extracted, 2.7 V | 0.0374% at slow_hot; 0.0143 to 0.0374% over the corners | extracted core | met | CI faa347f |
-| crosstalk | 0.05% FS, extracted, 2.7 V | 0.0365% at slow_cold | extracted core | met | CI faa347f |
-| gain_error | 0.4%, 100 samples | 0.227% at slow_hot, worst of 400 samples | extracted core | met | CI faa347f |
+| conversion_typical, conversion | 1.5 LSB | 1 LSB at every corner over 64 conversions, against an ideal quantizer at each record's fitted sampling instant | extracted core | met | CI 391f80d, stopped |
+| test_mode | 1 LSB | 1 LSB at every corner | extracted core and schematic | met, at the limit | CI 391f80d, stopped |
+| power | 10 mW at tt | 1.76 mW over 64 conversions, 0.52 mW of it in the phase generator and shifters; the logic 0.22 to 0.33 mW in the flow's report | extracted core; routed logic | met | CI 391f80d, stopped; runs/flow.md, run 11 |
+| settling | 0.1% FS, extracted, 2.7 V | 0.0370% at slow_hot | extracted core | met | CI 081e274 |
+| crosstalk | 0.05% FS, extracted, 2.7 V | 0.0372% at tt | extracted core | met | CI 081e274 |
+| gain_error | 0.4%, 100 samples | 0.318% at slow_hot, sample 64, worst of 400 samples, with the phase generator and its up-shifters driving the core | extracted core | met | runs/sampled.md, run R6 |
 | stability | 55 deg | 74.0 deg, OTA3's common-mode loop in phase 1 at slow_cold; twelve loops of the three OTAs | schematic | met | CI faa347f |
-| startup | 1.0 us | 0.995 us at slow_hot (0.495 to 0.895 us elsewhere), in the bench's 0.1 us steps, with the references applied no later than the supplies and a 200 ns supply ramp; a slower ramp or later references take longer than 1 us | schematic | met, 5 ns to spare | CI faa347f |
+| startup | 1.0 us | 0.895 us at the worst corner, in the bench's 0.1 us steps, with the references applied no later than the supplies and a 200 ns supply ramp; a slower ramp or later references take longer than 1 us | schematic | met, 105 ns to spare | CI 081e274 |
 | threshold | 60 mV, 100 samples, 2.7 V, -40 C | 47 mV at tt, sample 21, over VCM and VCM +- 20 mV | schematic | met | CI faa347f |
 | sndr | 44 dB (47 dB stretch) | 48.54 to 48.68 dB at the four corners, 4096 codes of a 4.89 MHz -1 dBFS sine | model from extracted-core decks | met | CI faa347f |
-| agreement | 1 LSB | 1 LSB at every corner over 64 conversions | model against extracted core | met, at the limit | CI faa347f |
+| agreement | 1 LSB | 1 LSB at tt, slow_cold and slow_hot over 64 conversions; the fast_cold model run had not ended | model against extracted core | met, at the limit | CI 391f80d, stopped |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic and model in Icarus | met | CI faa347f |
 | flow_slack_slow, flow_slack_fast | 0 ns | 0.2745 ns and 0.1160 ns (hold) | routed logic | met | CI faa347f |
 | flow_violations | 0 | 3 global density markers (Metal1 to Metal3 at 28 to 32% against 35%) after the kit's filler; 0 routing and 0 antenna | routed logic | open, three attempts recorded | CI faa347f; runs/flow.md |
@@ -41,7 +41,7 @@ Three planted faults in circuits and layout and one in the logic check that the 
 
 `make crossings` runs each block's shortest bench at four corners where process, supply, temperature and passives cross, outside CI; runs/crossings.md has the results.
 
-The last clean-clone .ci/run, of faa347f, took 5071 s (85 minutes) and 36,000 CPU-s on 8 cores, with an empty HOME, and ended SIGNOFF OPEN for napel, which is not signed off: its one failing row, flow_violations, stands in signoff/pending, and SIGNOFF PASS for core. A converter run took 3,052 to 3,396 CPU-s there and a test-mode run 2,025 to 2,273 (runs/cpu_times.md, section "Whole sign-off of faa347f"). signoff/pending lists the gap to the plan's 30 minutes and to 20,000 CPU-s as ci-time. `signoff run` runs only the benches that a row uses, so the phases and sampling benches are not run in CI. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
+A clean-clone .ci/run of 391f80d was stopped 83 minutes in, after its converter and test-mode runs, because its 400 gain runs, at about 80 s of a worker each, would have taken it well past CI's 120 minutes; the rows marked "CI 391f80d, stopped" come from the runs it had finished, and the others from runs that each row names (runs/cpu_times.md, sections "Whole sign-off of 081e274" and "Whole sign-off of 391f80d, stopped"). The last whole clean-clone .ci/run, of faa347f, took 5071 s (85 minutes) and 36,000 CPU-s on 8 cores, with an empty HOME, and ended SIGNOFF OPEN for napel, which is not signed off: its one failing row, flow_violations, stands in signoff/pending, and SIGNOFF PASS for core. A converter run took 3,052 to 3,396 CPU-s there and a test-mode run 2,025 to 2,273 (runs/cpu_times.md, section "Whole sign-off of faa347f"). signoff/pending lists the gap to the plan's 30 minutes and to 20,000 CPU-s as ci-time. `signoff run` runs only the benches that a row uses, so the phases and sampling benches are not run in CI. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
 
 ## Setting up and running
 

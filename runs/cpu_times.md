@@ -247,3 +247,21 @@ A clean-clone .ci/run of 081e274 on 8 cores (`env -i` with an empty HOME) took 4
 | flow_violations | 3, on signoff/pending | flow |
 
 The converter bench now lets rst_n fall 1 ns into the record, and the gain bench was made robust (runs/sampled.md, section "Gain bench in the sign-off").
+
+## Whole sign-off of 391f80d, stopped
+
+A clean-clone .ci/run of 391f80d on 8 cores (`env -i` with an empty HOME) started at 15:22 and was stopped 83 minutes in, with 55 of its 400 gain runs done, because it would have ended well past CI's 120 minutes. Its converter and test-mode runs had finished:
+
+| Bench | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| converter, 64-conversion deck | 4243 s | 4310 s | 4090 s | 4437 s |
+| testmode, test record | 2537 s | 2552 s | 2293 s | 2617 s |
+| testmode, its two residue decks | 433 s | 444 s | 397 s | 448 s |
+| code error, LSB | 1 | 1 | 1 | 1 |
+| test-mode readout error, LSB | 1 | 1 | 1 | 1 |
+| power | 1.7590 mW, clock 0.5201 mW | 1.2237 mW | 1.2541 mW | 2.0532 mW |
+| fitted aperture delay | 0.932 ns | 1.463 ns | 1.713 ns | 0.700 ns |
+
+A test-mode run took 2690 to 3065 CPU-s in all. The model's agreement was 1 LSB at tt, slow_cold and slow_hot; the fast_cold model run had not ended. Every CPU time here is about 1.3 times that of faa347f's sign-off; the gain bench G4 took 51 to 58 CPU-s on this machine on the same day (runs/sampled.md, run R9) against 31 s when it was first timed, so part of the rise is the machine's. The gain bench of 391f80d (runs/sampled.md, section "Gain bench in the sign-off") took about 80 s of a worker a run while the converter runs held the other workers, against about 12 s for the bench with ideal drivers (G6, timed on an earlier day). At that rate its 400 runs alone need about 65 minutes of all 8 workers after the converter runs end, 80 minutes into CI.
+
+The 55 gain runs at tt gave figures from -0.1449% (sample 8) up; the row was not judged.

@@ -247,7 +247,7 @@ The bench of the last section (G4, with D7's circuits) went into the clean-clone
 | R7 | R5 with trtol 3, nominal, in plain ngspice | -0.0118% (tt), -0.0148% (slow_cold), -0.1288% (slow_hot), -0.0025% (fast_cold); 1480 steps at slow_hot against R5's 2051 |
 | R8 | R3's deck in plain ngspice, with 1 pF on IBIAS and trtol 3 | -0.0459% |
 | R9 | G4 rebuilt from R5's deck in plain ngspice, and R5, at the four corners in one batch of 8 | G4 gave -0.0152% (tt), -0.0169% (slow_cold), -0.1384% (slow_hot) and -0.0158% (fast_cold), as when it was committed, in 1653 to 1885 steps and 51 to 58 CPU-s; R5 took 2051 to 2418 steps and 72 to 85 CPU-s |
-| R10 | R7, 400 runs | 399 of 400 gave a figure: fast_cold sample 71 stopped 50.9 ns in with "timestep too small" at IBIAS; about 2330 s on 8 workers |
+| R10 | R7, 400 runs | 399 of 400 gave a figure: fast_cold sample 71 stopped 50.9 ns in with "timestep too small" at IBIAS; 2499 s on 8 workers |
 
 Between R1 and R2, sweeps of 400 runs tried the changes one at a time; their folders were not kept, and the bench's comments give the counts that were read from them. Without the phases' starting levels KLU found no operating point in up to 33 of the 400 decks, with the switches' gates between the rails. With the default trtol 2 to 7 of the 400 decks stopped with "timestep too small", and the figure moved by 0.009% at tt. With 0.25 ns steps and the default trtol the OTA output rang from step to step in 2 decks until the step control gave up. Stage 3's slice moved the nominal figure at slow_hot by 0.004% (D10 against D7).
 
