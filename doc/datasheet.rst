@@ -189,8 +189,9 @@ the phase generator and its up-shifters driving the core, is 0.318% at slow_hot,
 400 samples (runs/sampled.md, run R6), and the start-up takes 0.895 us at the worst corner
 (clean-clone CI of 081e274); the README's results give the other rows that changed. The
 converter bench compares each code with an ideal quantizer at the sampling instant that it
-fits to its own record, with gain and offset left unfitted. The routed logic's 3 markers are the global density rules of Metal1 to Metal3
-after the kit's filler (runs/flow.md, run 11), which stay open.
+fits to its own record, with gain and offset left unfitted. The routed logic's 3 markers
+are the global density rules of Metal1 to Metal3 after the kit's filler (runs/flow.md,
+run 11), which stay open.
 
 Power
 -----
