@@ -10,7 +10,7 @@ CONVERSIONS ?= 8
 # Put the project's venv first, so that the benches that signoff starts find its packages
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables logic layout test flow sine check crossings clean
+.PHONY: all setup tables logic layout edges test flow sine check crossings clean
 
 all: logic layout
 
@@ -41,6 +41,13 @@ layout: setup build/gds/core_front.gds
 build/gds/core_front.gds: layout/core.py layout/pcell.py | $(VENV)/ready
 	$(PYTHON) layout/core.py
 
+# Record the phase edges that the gain bench replays, at every sign-off corner
+edges: layout build/gain_edges.inc
+
+build/gain_edges.inc: benches/gain_path.sp scripts/gain_edges.py $(wildcard circuits/*.spice) build/gds/core_front.gds | $(VENV)/ready
+	@command -v $(SIGNOFF) >/dev/null || { echo "edges: the sign-off command $(SIGNOFF) is not on the PATH"; exit 1; }
+	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/gain_edges.py $@
+
 # Run the logic bench around the model, the reset test and the measurement tests
 test: logic
 	$(PYTHON) benches/logic.py
@@ -60,7 +67,7 @@ crossings: logic layout
 	bash scripts/crossings.sh
 
 # Run the whole sign-off
-check: logic layout
+check: logic layout edges
 	$(SIGNOFF) run signoff/napel.toml
 	$(SIGNOFF) run signoff/core.toml
 

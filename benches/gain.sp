@@ -1,5 +1,4 @@
 First-stage gain from two DC inputs
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/core.spice
 
 * KLU at reltol 1.5e-3 gives the figure within 0.0003% of the default solver at
@@ -7,25 +6,15 @@ First-stage gain from two DC inputs
 * deck 400 times, so its length sets much of the sign-off's run time.
 * KLU found no operating point for some mismatch decks, with a singular matrix at a
 * ladder resistor's inner node or at a CMFB capacitor; a 1e15 ohm shunt on every node
-* and the phases' starting levels below let it find one. trtol 1 in place of 7: with
-* the default, 2 to 7 of the 400 decks stopped with "timestep too small" somewhere in
-* the record, and the figure moved by 0.009% at tt; with trtol 3, one deck stopped at
-* IBIAS (runs/sampled.md, section "Gain bench in the sign-off").
+* lets it find one. trtol 1 in place of 7, as on the phase path (gain_path.sp).
 .options method=gear reltol=1.5e-3 klu rshunt=1e15 trtol=1
 
 * Supplies on from the start
 * The start-up row shows the supply ramp. Here the operating point starts every
 * block settled, so the first measured hold can follow a single sample.
-* vstim feeds only the bench's own drivers, so vddd carries the blocks' current alone
 vdda vdda 0 dc {vdd}
-vddd vddd 0 dc {vddd}
-vstim stim 0 dc {vddd}
 ibias vdda ibias dc 10u
-* Give IBIAS 1 pF, as a current reference's output and its route would. Without
-* it one of the 400 decks stopped 0.7 ns in with "timestep too small" at that node,
-* which only the bias network's gates load; with it that deck's figure matched the
-* deck without the shunts within 0.0001% (runs/sampled.md, section "Gain bench in
-* the sign-off").
+* Give IBIAS 1 pF, as a current reference's output and its route would.
 cibias ibias 0 1p
 
 * References through 50 ohm, common mode from the ladder
@@ -39,16 +28,9 @@ xladder vrefp vrefn tap2 tap3 vcm tap5 tap6 0 ladder
 * The operating point holds the OTA outputs at their common mode and the CMFB node
 * at VBP, which sits 0.77 to 0.90 V below VDDA across the corners, and stage 2's
 * summing nodes where its hold leaves them. The CMFB refresh removes the rest of the
-* error within the first period. Started from a supply ramp, the output common mode
-* needed three periods to settle.
+* error within the first period.
 .ic v(outp)=1.52 v(outn)=1.52 v(xcore.cmfb)={vdd - 0.78}
 .ic v(xcore.sep)=1.46 v(xcore.sen)=1.46
-* Hold the phases and tracking lines at their phase-1 levels for the operating point,
-* where the up-shifters' outputs settle: without that KLU found no operating point in
-* up to 33 of the 400 decks, with the switches' gates between the rails.
-.ic v(phi1)={vdd} v(phi1b)=0 v(phi1d)={vdd} v(phi1db)=0 v(phi2)=0 v(phi2b)={vdd}
-.ic v(phi2d)=0 v(phi2db)={vdd} v(en1)=0 v(en2)={vdd}
-.ic v(otrack)={vdd} v(otrackb)=0 v(etrack)=0 v(etrackb)={vdd}
 
 * Stage-1 input through 50 ohm
 * +100 mV for the samples taken near 51.5 and 151.5 ns, -100 mV for the one near 251.5 ns.
@@ -61,73 +43,21 @@ vinn innsrc 0 pwl(0 {1.5 - vin/2} 175n {1.5 - vin/2} 176n {1.5 + vin/2})
 rinp inpsrc inp 50
 rinn innsrc inn 50
 
-* Clock through 50 ohm and a kit inverter
-* CLK falls at 50 ns + k * 100 ns and rises 50 ns later. It is high from time zero,
-* so that the operating point starts in phase 1, with Phi1, Phi1D and stage 2's code-0
-* short on: stage 1's reset and tracking switches, the CMFB switches of phase 1 and
-* stage 2's hold then define every capacitor node.
-vclk clksrc 0 pulse(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)
-rclk clksrc clkr 50
-xclk clk clkr stim 0 sg13g2_inv_1
-
-* Phase generator and the six global up-shifters
-* The phases come from the blocks themselves, so every edge, and the lead of one net
-* of a pair over the other, is the one the converter has at the run's corner.
-xpg clk p1 p1d p2 p2d p1dn p2dn vddd 0 phase_generator
-xsp1 p1 phi1 phi1b vddd vdda 0 up_shifter
-xsp1d p1d phi1d phi1db vddd vdda 0 up_shifter
-xsp2 p2 phi2 phi2b vddd vdda 0 up_shifter
-xsp2d p2d phi2d phi2db vddd vdda 0 up_shifter
-xsp1dn p1dn en1 en1b vddd vdda 0 up_shifter
-xsp2dn p2dn en2 en2b vddd vdda 0 up_shifter
-
-* Load every global phase net with the rest of its counted fan-out
-* The loads beyond the front pair (runs/phase_loads.md): the gates of the other pairs,
-* the strobes and the track gates of stages 3 to 6, and the schematic wire.
-* en1b and en2b drive nothing.
-xl1 phi1 0 cparasitic c=144f
-xl2 phi1b 0 cparasitic c=94f
-xl3 phi1d 0 cparasitic c=126f
-xl4 phi1db 0 cparasitic c=134f
-xl5 phi2 0 cparasitic c=132f
-xl6 phi2b 0 cparasitic c=94f
-xl7 phi2d 0 cparasitic c=126f
-xl8 phi2db 0 cparasitic c=134f
-xl9 en1 0 cparasitic c=105f
-xl10 en2 0 cparasitic c=105f
-
-* Tracking lines of stages 1 and 2 through their gates, test taps off
-* The test enables change only while the converter is idle, so sources hold them.
-* Each gated line drives only its own stage's switches and 20 fF of wire, as in napel.
-vten ten 0 0
-vtenb tenb 0 {vdd}
-xtg1 phi1d phi1db ten tenb otrack otrackb otap otapb vdda 0 track_gate
-xtg2 phi2d phi2db ten tenb etrack etrackb etap etapb vdda 0 track_gate
-xlt1 otrack 0 cparasitic c=20f
-xlt2 otrackb 0 cparasitic c=20f
-xlt3 otap 0 cparasitic c=20f
-xlt4 otapb 0 cparasitic c=20f
-xlt5 etrack 0 cparasitic c=20f
-xlt6 etrackb 0 cparasitic c=20f
-xlt7 etap 0 cparasitic c=20f
-xlt8 etapb 0 cparasitic c=20f
-
-* Code 0 in both stages through kit buffers, the decoders and their up-shifters
-* Only stage 1's code enters the figure; stage 2 shorts its Cs in its hold. The
-* comparator inputs of the decoders sit at ground, since the force inputs mask them.
-vhigh highsrc 0 {vddd}
-vlow lowsrc 0 0
-xbf force highsrc stim 0 sg13g2_buf_1
-xbp fplus lowsrc stim 0 sg13g2_buf_1
-xbm fminus lowsrc stim 0 sg13g2_buf_1
-xdec1 0 0 p2d force fplus fminus dp1 dn1 dz1 vddd 0 dac_decode
-xudp1 dp1 odp odpb vddd vdda 0 up_shifter_dac
-xudn1 dn1 odn odnb vddd vdda 0 up_shifter_dac
-xudz1 dz1 odz odzb vddd vdda 0 up_shifter_dac
-xdec2 0 0 p1d force fplus fminus dp2 dn2 dz2 vddd 0 dac_decode
-xudp2 dp2 edp edpb vddd vdda 0 up_shifter_dac
-xudn2 dn2 edn ednb vddd vdda 0 up_shifter_dac
-xudz2 dz2 edz edzb vddd vdda 0 up_shifter_dac
+* Phases, tracking lines and DAC lines of stages 1 and 2, replayed
+* The phase-path bench (gain_path.sp) runs CLK through the phase generator, its six
+* up-shifters, the track gates and both stages' decoders and DAC up-shifters at code 0,
+* with their counted loads, nominal, at each sign-off corner. `make edges` records the
+* nets that they drive into the core and writes them as sources of time; the run's
+* VDDA and temperature pick its corner's record, so a corner outside the sign-off's
+* that shares one's VDDA and temperature gets that one's edges: run gain_path there.
+* The phase path's own mismatch is left out. PWL sources of the same record tripled the steps, since every point of
+* theirs is a breakpoint; the replayed edges carry a breakpoint just before each edge
+* alone. Without those, the step control stepped 0.5 ns into an edge and gave up in 9
+* of 400 decks (runs/sampled.md, section "Gain bench with replayed edges").
+.include $ROOT/build/gain_edges.inc
+xedges phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db en1 en2
++ otrack otrackb otap otapb etrack etrackb etap etapb
++ odp odpb odn odnb odz odzb edp edpb edn ednb edz edzb known gain_edges
 
 * Bias and the core pair
 * The test-tap lines sit on the ladder taps.
@@ -144,8 +74,7 @@ xwon outn 0 cparasitic c=20f
 * They load the OTA output, and so shape its move as the phases switch, which stage 2
 * stores: without them the figure at slow_hot was 0.03% smaller. Stage 3's slice is
 * left out: it holds while stage 2 samples, so only its switches' junctions face the
-* output then, and it moved the figure by 0.004%. With it, the operating point failed
-* in 2 of the 400 decks of the first sign-off of this bench (slow_cold samples 89, 91).
+* output then, and it moved the figure by 0.004%.
 xstrobe2 phi2 strobe2 vdda 0 strobe
 xstrobe3 phi1 strobe3 vdda 0 strobe
 xch2 outp outn tap5 tap3 strobe2 ch2 chb2 vdda 0 comparator
@@ -155,9 +84,10 @@ xcl3 outp outn tap3 tap5 strobe3 cl3 clb3 vdda 0 comparator
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(phi1) v(phi2) v(phi2b) v(etrack) v(vdda) v(vcm)
+save v(outp) v(outn) v(inp) v(inn) v(phi1) v(phi2) v(phi2b) v(etrack) v(vdda) v(vcm) v(known)
 save v(xcore.sep) v(xcore.sen) v(xcore.esp1) v(xcore.efp1) v(xcore.esp2) v(xcore.efp2)
 save v(xcore.esn1) v(xcore.efn1) v(xcore.esn2) v(xcore.efn2)
+echo "gain: phase edges replayed from the phase-path bench at this corner"
 echo "gain: settled start, one sample for stage 2, then +100 mV and -100 mV"
 * Cap steps at 0.5 ns: at slow_hot, nominal, 0.25 ns moved the figure by 0.001% and
 * 1 ns by 0.004%. With 0.25 ns and the default trtol the OTA output rang from step to
@@ -215,6 +145,11 @@ meas tran vcm_b find v(vcm) at=$&read_b > /dev/null
 
 * Count the measures that failed
 let missing = 0
+* Count a corner that the recorded edges do not cover
+if v(known)[0] lt 0.5
+  echo "gain: no recorded phase edges for this corner's VDDA and temperature; run gain_path"
+  let missing = missing + 1
+end
 foreach name sample_a sample_b off_a off_b offb_a offb_b track_a track_b vcm_b
   if $name lt 0
     let missing = missing + 1

@@ -258,4 +258,4 @@ findings are rows 13 to 18. No limit was eased.
        OTA1's CMFB kick: -0.21% of gain.
      - minor
      - Both outputs come from one latch node.
-     - gain bench on the phase path; the README's results
+     - gain bench on the phase path's edges; the README's results

@@ -17,9 +17,10 @@ corners="slow_cold_high:3.6:-40 fast_hot_low:2.7:85 typical_best_passives:3.3:27
 
 # shortest bench of each block
 # stability: OTA, bias; comparator: comparator, down-shifter, ladder; phases: phase
-# generator, up-shifters, DAC decode; gain: MDAC; startup: ladder power-up path;
-# sampling: strobe.
-benches="stability comparator phases gain startup sampling"
+# generator, up-shifters, DAC decode; gain_path: MDAC on the phase path; startup:
+# ladder power-up path; sampling: strobe. The sign-off's gain bench replays edges
+# recorded at the sign-off corners alone, so the crossings run its phase-path form.
+benches="stability comparator phases gain_path startup sampling"
 
 status=0
 for entry in $corners; do
@@ -28,7 +29,7 @@ for entry in $corners; do
         echo "crossings: $bench at $corner (VDDA $vdd V, $temp C)"
         log="$out/${corner}_${bench}.log"
         case "$bench" in
-            comparator|gain) samples="--samples 2" ;;
+            comparator|gain_path) samples="--samples 2" ;;
             *) samples="" ;;
         esac
         if ! signoff sim scripts/crossings.toml "$bench" --corner "$corner" \

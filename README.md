@@ -76,6 +76,15 @@ Run the logic through the stock OpenROAD flow, with the kit's fill and DRC (abou
 make flow
 ```
 
+The sign-off's gain bench replays the edges that the phase generator and its up-shifters give at each sign-off corner. `make edges` records them from the drawn core, and records them again when a circuit or the layout changes (about a minute on four cores):
+
+```
+make edges
+signoff sim signoff/napel.toml gain --corner slow_hot --samples 0
+```
+
+At a VDDA and temperature of no sign-off corner the gain bench prints no figure, and at a corner that shares a sign-off corner's VDDA and temperature but not its process or passives it replays that sign-off corner's edges. Outside the sign-off's corners, run its phase-path form, `gain_path`, as `make crossings` does.
+
 `make check` runs the whole sign-off, as CI does with `.ci/run`. The datasheet's plots come from scripts/plot_*.py and the electrical table from scripts/electrical_table.py, each on a run that it names.
 
 ## Layout of the repository

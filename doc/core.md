@@ -84,14 +84,14 @@ The figures are from the extracted layout of commit 4237899, the first with the 
 | core_front.area_um2 | | 58337 um2 (119.0 x 490.4 um) | |
 | settling | 0.1% FS | 0.0186% at tt, 0.0225% at slow_cold, 0.0146% at slow_hot, 0.0161% at fast_cold | met at every corner |
 
-At commit 96ed54a, with the summing tracks by the unit rows and the Cs patches, the cell is 119.0 x 484.0 um (57575 um2) and passes DRC and LVS. On its extraction the gain bench of that time, with ideal phase drivers and the OTA output read before Phi2's edge, gave a nominal gain error of 0.058% at tt and 0.065% at fast_cold, against 0.301% and 0.333% at commit 21ec17e, before the summing tracks moved and the Cs patches, and 0.060% at slow_cold and 0.084% at slow_hot. The gain bench now runs the phase generator and its up-shifters and reads the residue that stage 2 stores (doc/failures/up_shifter-complement-lead.md). On the current cell's extraction its nominal sample gives (runs/sampled.md, section "Gain bench in the sign-off", run R5):
+At commit 96ed54a, with the summing tracks by the unit rows and the Cs patches, the cell is 119.0 x 484.0 um (57575 um2) and passes DRC and LVS. On its extraction the gain bench of that time, with ideal phase drivers and the OTA output read before Phi2's edge, gave a nominal gain error of 0.058% at tt and 0.065% at fast_cold, against 0.301% and 0.333% at commit 21ec17e, before the summing tracks moved and the Cs patches, and 0.060% at slow_cold and 0.084% at slow_hot. The gain bench now drives the core with the edges of the phase generator, its up-shifters and the track gates at the run's corner, and reads the residue that stage 2 stores (doc/failures/up_shifter-complement-lead.md). The phase-path bench (gain_path) runs those blocks themselves, and the sign-off's gain bench replays what it records. On the current cell's extraction their nominal samples give (runs/sampled.md, section "Gain bench with replayed edges", runs E0 and E9):
 
-| Bench | Corner | Gain error |
+| Corner | gain_path, nominal | gain, nominal |
 |---|---|---|
-| gain, nominal | tt | -0.009% |
-| gain, nominal | slow_cold | -0.014% |
-| gain, nominal | slow_hot | -0.128% |
-| gain, nominal | fast_cold | -0.001% |
+| tt | -0.009% | -0.010% |
+| slow_cold | -0.014% | -0.011% |
+| slow_hot | -0.128% | -0.127% |
+| fast_cold | -0.001% | -0.000% |
 
 With the test-tap switches in every slice (commit 292b5b1) the cell is 142.2 x 490.4 um (69733 um2), passes DRC and LVS, and `signoff run signoff/core.toml` gives SIGNOFF PASS. The settling row gives 0.0120% at tt, 0.0158% at slow_cold, 0.0425% at slow_hot and 0.0142% at fast_cold; the slow_hot figure is 2.6 times that of the drawing before, which is still open (doc/failures/core-tap-switch-settling.md).
 

@@ -252,3 +252,22 @@ The bench of the last section (G4, with D7's circuits) went into the clean-clone
 Between R1 and R2, sweeps of 400 runs tried the changes one at a time; their folders were not kept, and the bench's comments give the counts that were read from them. Without the phases' starting levels KLU found no operating point in up to 33 of the 400 decks, with the switches' gates between the rails. With the default trtol 2 to 7 of the 400 decks stopped with "timestep too small", and the figure moved by 0.009% at tt. With 0.25 ns steps and the default trtol the OTA output rang from step to step in 2 decks until the step control gave up. Stage 3's slice moved the nominal figure at slow_hot by 0.004% (D10 against D7).
 
 The default trtol moved the figure of R3's deck by 0.014%, so a tighter trtol serves the figure as well as the step control. R5 takes about 1.5 times G4's CPU time (R9), which lengthens CI. trtol 3 took about 30% fewer steps and moved no nominal figure by more than 0.003% (R7), but one of its 400 decks stopped at IBIAS again (R10), where trtol 1 finished all 400 (R6); the bench keeps trtol 1. CPU times of single runs varied by up to a factor of two with the machine's load: R5's slow_hot deck took 74 CPU-s in one batch of 8 and about 52 s of a worker a run in the 400 runs of R2. IBIAS is fed by an ideal current source, and only the bias network's gates load it; why the step control gave up there 0.7 ns into the record was not read further.
+
+## Gain bench with replayed edges
+
+The gain bench on the phase path (R5, now benches/gain_path.sp) took 46 to 54 CPU-s a run on an otherwise idle machine, four runs side by side, so its 400 runs would hold CI's 8 workers for about 45 minutes. The sign-off's gain bench now replays the nets that the phase path drives into the core, recorded by gain_path on its nominal sample at the run's corner: the ten phase nets, the tracking and tap lines of stages 1 and 2, and both stages' DAC lines. Each run below is plain ngspice on decks that `signoff sim` wrote, edited as the row says, except E4 and E8, which are `signoff sim signoff/napel.toml gain` itself. CPU times are ngspice's user time with eight runs side by side unless a row says otherwise.
+
+| Run | Bench | Result |
+|---|---|---|
+| E0 | gain_path, nominal, four runs side by side | -0.0093% (tt), -0.0142% (slow_cold), -0.1277% (slow_hot), -0.0005% (fast_cold); 46 to 54 CPU-s, 2051 to 2418 time points |
+| E1 | E0's record replayed by PWL voltage sources, points kept within 1 mV | -0.0109%, -0.0127%, -0.1276%, -0.0010%; 49 to 64 CPU-s and 6375 to 7906 time points, since every PWL point is a breakpoint |
+| E2 | the same record as sources of time (B-sources with pwl of time), tt and slow_hot | -0.0131% (tt), -0.1271% (slow_hot); 17 to 21 CPU-s, 1430 to 1657 time points |
+| E3 | E2 within 0.5 mV at slow_hot, 100 mismatch samples, against the 100 of R10 | mean -0.1340%, sigma 0.0553%, worst -0.2915% (sample 4), against -0.1347%, 0.0565% and -0.3198% (sample 64) on the phase path; 12 to 26 CPU-s, mean 16 s |
+| E4 | E3 with the four corners' edges in one file, picked by the run's VDDA and temperature | -0.0097%, -0.0107%, -0.1277%, +0.0004% |
+| E5 | E4, 400 runs | 9 of 400 stopped with "timestep too small" at IBIAS: fast_cold samples 35, 38, 46, 54, 62, 84 and 88, tt samples 59 and 79. In tt sample 59 the solver had stepped 0.5 ns from 51.14 ns to 51.64 ns, into Phi1's edge, and found no solution after it |
+| E6 | E5's tt sample 59 with 10 pF on IBIAS, reltol 1e-3, 0.25 ns steps, trtol 7, trapezoidal integration; the nine decks with reltol 1e-3 and with 0.25 ns steps | -0.0399%, -0.0393%, -0.0406%, -0.0780%, +0.0065%; 8 of the 9 decks gave a figure with each of the last two |
+| E7 | E5's nine decks and the four nominal decks with a breakpoint 0.1 ns before each edge of the corner (37 to 50 breakpoints) | every deck gave a figure: nominal -0.0101%, -0.0136%, -0.1281%, -0.0003%; tt sample 59 -0.0404%; 16 to 27 CPU-s, 1508 to 1826 time points |
+| E8 | E7 as committed (benches/gain.sp with build/gain_edges.inc from `make edges`), 400 runs | every run gave a figure: worst -0.2895% at slow_hot, sample 4 (mean -0.1332%, sigma 0.0549%); -0.1569% at tt (mean -0.0147%), -0.1661% at slow_cold (mean -0.0168%) and -0.1425% at fast_cold (mean -0.0042%), all at sample 4, sigma 0.052 to 0.054%; 830 s on 8 workers with nothing else on the machine, about 16.6 s of a worker a run |
+| E9 | E8, nominal | -0.0100% (tt), -0.0114% (slow_cold), -0.1269% (slow_hot), -0.0003% (fast_cold) |
+
+The figures of one sample on the two benches are not comparable: the kit draws each device's mismatch with agauss as ngspice expands the device's subcircuit, from one seeded sequence, so without the phase path's devices a seed gives the core's devices other values. E3 and E8 therefore compare the distributions: at slow_hot their means are within 0.0015% and their sigmas within 0.0016% of R10's; the phase path's own mismatch, which the replay leaves out, shows in neither. trtol 7 and trapezoidal integration moved tt sample 59 by 0.04%, so the bench keeps gear and trtol 1.

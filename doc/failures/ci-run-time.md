@@ -21,3 +21,9 @@ The clean-clone .ci/run of c1ed438 then passed in 5700 s (runs/cpu_times.md, sec
 With the lean shifters and the counted phase loads, a converter run took 2716 CPU-s at tt through `signoff sim` on a machine that carried six to fourteen other runs, 390 CPU-s a microsecond of record. In a clean-clone .ci/run of a4ae528 with 16 workers on 8 cores, the four converter runs had taken about 1800 CPU-s each after 65 minutes and were only 3.0 to 3.5 us into their 7.8 us record: 550 CPU-s a microsecond, about 40% more CPU time for the same work, at half a core each. That run was stopped there and did not end (runs/cpu_times.md, section "Sign-off with one worker a core").
 
 Each ngspice run of this deck works through a large matrix and model data set, so sixteen of them on eight cores slow each other beyond the share of a core that each gets. .ci/run now gives the sign-off one worker a core. The converter and test-mode rows stand first, so their eight runs start at once with a core each, and the sampled runs follow as the test-mode runs end.
+
+## Gain bench on the phase path
+
+Once the gain bench ran the phase generator, its six up-shifters, the track gates and the DAC decoders (doc/failures/up_shifter-complement-lead.md), a gain run took about 80 s of a worker in CI, and the clean-clone .ci/run of 391f80d was stopped 83 minutes in with 55 of its 400 gain runs done (runs/cpu_times.md, section "Whole sign-off of 391f80d, stopped"). A deck with those blocks replaced by PWL sources of their recorded outputs was no faster, since every PWL point is a breakpoint.
+
+`make edges` now runs that deck, gain_path, on the nominal sample at each sign-off corner and records the nets that the phase path drives into the core, and the gain bench replays them as sources of time, with a breakpoint just before each edge. Its nominal figures are within 0.003% of gain_path's at the four corners, and over 100 samples at slow_hot it gives a mean of -0.133% and a sigma of 0.055%, against -0.135% and 0.057% on gain_path. Its 400 runs took 830 s on 8 workers, about 16.6 s of a worker a run (runs/sampled.md, section "Gain bench with replayed edges").

@@ -2,7 +2,7 @@
 
 Each phase up-shifter drove its true output from latch node a and its complement from node b, through three inverters each. A phase turns off on the fast pull-down of node b and the slow pull-up of node a, so the complement crossed VDDA/2 0.38 ns (fast_cold) to 0.97 ns (slow_hot) before the true output, in a deck of one up-shifter into 246 and 196 fF. In that time the PMOS halves of every switch on the complement opened while the NMOS halves still conducted, and OTA1's output moved while stage 2 still tracked it. Stage 2 stored that move: at slow_hot the first-stage gain error was -0.210%, against -0.080% with Phi2's complement moved onto Phi2's own edge (gain bench, nominal, extracted core). On the schematic the move came mostly through OTA1's CMFB share switches, whose CMFB side sits near VDDA - 0.8 V where only the PMOS conducts: with those switches on the delayed phases, the lead cost a third as much.
 
-The gain bench had not shown it. It drove every phase and its complement from one instant with the tt timing at every corner, and read OTA1's output 0.5 ns before the first edge. It now runs the phase generator, its up-shifters and the track gates, carries the comparators of stages 2 and 3 on OTA1's output, and reads the residue across stage 2's capacitors where both halves of stage 2's top-plate switches have opened. A run takes 40 to 60 CPU-s, against 12 s before (runs/sampled.md, section "Gain bench in the sign-off").
+The gain bench had not shown it. It drove every phase and its complement from one instant with the tt timing at every corner, and read OTA1's output 0.5 ns before the first edge. It now drives the core with the edges that the phase generator, its up-shifters and the track gates give at the run's corner, carries the comparators of stages 2 and 3 on OTA1's output, and reads the residue across stage 2's capacitors where both halves of stage 2's top-plate switches have opened. A deck that runs those blocks themselves (gain_path) took 50 to 85 CPU-s a run, too long for 400 runs in CI; the sign-off's bench replays the edges that it records at each corner, in 12 to 26 CPU-s (runs/sampled.md, sections "Gain bench in the sign-off" and "Gain bench with replayed edges").
 
 ## Fix
 
