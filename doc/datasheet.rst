@@ -132,8 +132,7 @@ three periods after stage 1, and the logic registers the corrected code at the C
        output), fitted to each 64-conversion record
      - 0.70 ns (fast_cold) to 1.71 ns (slow_hot); 0.93 ns at tt; each within about
        0.35 ns, the fit's resolution on that record
-     - converter bench, extracted core, clean-clone CI of 391f80d (stopped after the
-       converter runs)
+     - converter bench, extracted core, clean-clone CI of 8b09782
    * - Tracking lag of stage 1's summing node behind the input
      - 0.09 ns (fast_cold) to 0.40 ns (slow_hot)
      - sampling bench, schematic, runs 11 to 14 in runs/sampling.md
@@ -183,15 +182,12 @@ names the runs it comes from.
 
 .. include:: electrical_table.rst
 
-Every row in the table comes from the last whole sign-off on a clean clone, of faa347f,
-before the up-shifters' outputs were aligned. Since then the first-stage gain error, with
-the phase generator and its up-shifters driving the core, is 0.318% at slow_hot, worst of
-400 samples (runs/sampled.md, run R6), and the start-up takes 0.895 us at the worst corner
-(clean-clone CI of 081e274); the README's results give the other rows that changed. The
-converter bench compares each code with an ideal quantizer at the sampling instant that it
-fits to its own record, with gain and offset left unfitted. The routed logic's 3 markers
-are the global density rules of Metal1 to Metal3 after the kit's filler (runs/flow.md,
-run 11), which stay open.
+Every row in the table comes from the last whole sign-off on a clean clone, of 8b09782.
+The converter bench compares each code with an ideal quantizer at the sampling instant
+that it fits to its own record, with gain and offset left unfitted. The gain bench
+replays the edges that the phase generator and its up-shifters give at each corner. The
+routed logic's 3 markers are the global density rules of Metal1 to Metal3 after the
+kit's filler (runs/flow.md, run 11), which stay open.
 
 Power
 -----
@@ -204,8 +200,7 @@ Power
      - Source
    * - Analog, from VDDA, VDDD (phase generator, shifters, decode) and IBIAS
      - 1.76 mW over 64 conversions
-     - converter bench at tt, extracted core, clean-clone CI of 391f80d (stopped after the
-       converter runs)
+     - converter bench at tt, extracted core, clean-clone CI of 8b09782
    * - Of which the phase generator and the shifters of the phases and test lines
      - 0.52 mW
      - the same, measured on their own supply branch
@@ -341,7 +336,7 @@ title names.
 
    Code error over the 64-conversion record of a 1 MHz -1 dBFS sine at the four corners,
    against an ideal quantizer at each run's fitted sampling instant, clean-clone CI of
-   391f80d, stopped after its converter runs (scripts/plot_code_error.py).
+   8b09782 (scripts/plot_code_error.py).
 
 .. figure:: core.png
 

@@ -34,7 +34,7 @@ BREAK_MERGE = 0.3e-9
 
 
 def fail(message):
-    print(f"gain_edges: {message}")
+    print(f"gain_edges: {message}", flush=True)
     sys.exit(1)
 
 
@@ -108,7 +108,7 @@ def main():
     os.chdir(ROOT)
 
     # Run the phase path at every corner
-    print(f"gain_edges: signoff sim {CONFIG} gain_path, nominal sample, every corner")
+    print(f"gain_edges: signoff sim {CONFIG} gain_path, nominal sample, every corner", flush=True)
     command = [os.environ.get("SIGNOFF", "signoff"), "sim", CONFIG, "gain_path", "--samples", "0", "--out", RUNS, "-j", "4"]
     result = subprocess.run(command)
     if result.returncode != 0:
@@ -129,7 +129,7 @@ def main():
     for corner in corners:
         vdd, temp = corner_conditions(os.path.join(folder, corner, "run.sp"))
         data = read_record(os.path.join(folder, corner, "phases.txt"))
-        print(f"gain_edges: {corner}, VDDA {vdd} V, {temp} C, {data.shape[0]} time points")
+        print(f"gain_edges: {corner}, VDDA {vdd} V, {temp} C, {data.shape[0]} time points", flush=True)
         lines.append(f"* {corner}: VDDA {vdd} V, {temp} C")
         lines.append(f".subckt gain_edges_{corner} " + " ".join(NETS))
         points = 0
@@ -144,7 +144,7 @@ def main():
         lines.append(f"vbreak_{corner} break_{corner} 0 pwl(0 0 "
                      + " ".join(f"{mark:.6e} 0" for mark in marks) + ")")
         lines += [".endif", ""]
-        print(f"gain_edges: {corner}, {points} points on {len(NETS)} nets, {len(marks)} breakpoints")
+        print(f"gain_edges: {corner}, {points} points on {len(NETS)} nets, {len(marks)} breakpoints", flush=True)
         flags.append((corner, f"(abs(vdd - ({vdd})) < {VDD_MATCH} && abs(temper - ({temp})) < {TEMP_MATCH})"))
 
     # Pick the run's corner
@@ -164,7 +164,7 @@ def main():
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     with open(output, "w") as handle:
         handle.write("\n".join(lines))
-    print(f"gain_edges: wrote {output}, {len(corners)} corners")
+    print(f"gain_edges: wrote {output}, {len(corners)} corners", flush=True)
 
 
 if __name__ == "__main__":

@@ -20,20 +20,20 @@ The front core pair (OTA1 with the networks of stages 1 and 2, and their test-ta
 
 | Row | Limit | Figure | Netlist | Status | Run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion | 1.5 LSB | 1 LSB at every corner over 64 conversions, against an ideal quantizer at each record's fitted sampling instant | extracted core | met | CI 391f80d, stopped |
-| test_mode | 1 LSB | 1 LSB at every corner | extracted core and schematic | met, at the limit | CI 391f80d, stopped |
-| power | 10 mW at tt | 1.76 mW over 64 conversions, 0.52 mW of it in the phase generator and shifters; the logic 0.22 to 0.33 mW in the flow's report | extracted core; routed logic | met | CI 391f80d, stopped; runs/flow.md, run 11 |
-| settling | 0.1% FS, extracted, 2.7 V | 0.0370% at slow_hot | extracted core | met | CI 081e274 |
-| crosstalk | 0.05% FS, extracted, 2.7 V | 0.0372% at tt | extracted core | met | CI 081e274 |
-| gain_error | 0.4%, 100 samples | 0.318% at slow_hot, sample 64, worst of 400 samples, with the phase generator and its up-shifters driving the core | extracted core | met | runs/sampled.md, run R6 |
-| stability | 55 deg | 74.0 deg, OTA3's common-mode loop in phase 1 at slow_cold; twelve loops of the three OTAs | schematic | met | CI faa347f |
-| startup | 1.0 us | 0.895 us at the worst corner, in the bench's 0.1 us steps, with the references applied no later than the supplies and a 200 ns supply ramp; a slower ramp or later references take longer than 1 us | schematic | met, 105 ns to spare | CI 081e274 |
-| threshold | 60 mV, 100 samples, 2.7 V, -40 C | 47 mV at tt, sample 21, over VCM and VCM +- 20 mV | schematic | met | CI faa347f |
-| sndr | 44 dB (47 dB stretch) | 48.54 to 48.68 dB at the four corners, 4096 codes of a 4.89 MHz -1 dBFS sine | model from extracted-core decks | met | CI faa347f |
-| agreement | 1 LSB | 1 LSB at tt, slow_cold and slow_hot over 64 conversions; the fast_cold model run had not ended | model against extracted core | met, at the limit | CI 391f80d, stopped |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic and model in Icarus | met | CI faa347f |
-| flow_slack_slow, flow_slack_fast | 0 ns | 0.2745 ns and 0.1160 ns (hold) | routed logic | met | CI faa347f |
-| flow_violations | 0 | 3 global density markers (Metal1 to Metal3 at 28 to 32% against 35%) after the kit's filler; 0 routing and 0 antenna | routed logic | open, three attempts recorded | CI faa347f; runs/flow.md |
+| conversion_typical, conversion | 1.5 LSB | 1 LSB at every corner over 64 conversions, against an ideal quantizer at each record's fitted sampling instant | extracted core | met | CI 8b09782 |
+| test_mode | 1 LSB | 1 LSB at every corner | extracted core and schematic | met, at the limit | CI 8b09782 |
+| power | 10 mW at tt | 1.76 mW over 64 conversions, 0.52 mW of it in the phase generator and shifters; the logic 0.22 to 0.33 mW in the flow's report | extracted core; routed logic | met | CI 8b09782; runs/flow.md, run 11 |
+| settling | 0.1% FS, extracted, 2.7 V | 0.0370% at slow_hot | extracted core | met | CI 8b09782 |
+| crosstalk | 0.05% FS, extracted, 2.7 V | 0.0372% at tt | extracted core | met | CI 8b09782 |
+| gain_error | 0.4%, 100 samples | 0.290% at slow_hot, sample 4, worst of 400 samples, with the edges that the phase generator and its up-shifters give at each corner | extracted core | met | CI 8b09782 |
+| stability | 55 deg | 74.0 deg, OTA3's common-mode loop in phase 1 at slow_cold; twelve loops of the three OTAs | schematic | met | CI 8b09782 |
+| startup | 1.0 us | 0.895 us at the worst corner, in the bench's 0.1 us steps, with the references applied no later than the supplies and a 200 ns supply ramp; a slower ramp or later references take longer than 1 us | schematic | met, 105 ns to spare | CI 8b09782 |
+| threshold | 60 mV, 100 samples, 2.7 V, -40 C | 47 mV at tt, sample 21, over VCM and VCM +- 20 mV | schematic | met | CI 8b09782 |
+| sndr | 44 dB (47 dB stretch) | 48.54 to 48.68 dB at the four corners, 4096 codes of a 4.89 MHz -1 dBFS sine | model from extracted-core decks | met | CI 8b09782 |
+| agreement | 1 LSB | 1 LSB at every corner over 64 conversions | model against extracted core | met, at the limit | CI 8b09782 |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic and model in Icarus | met | CI 8b09782 |
+| flow_slack_slow, flow_slack_fast | 0 ns | 0.2745 ns and 0.1160 ns (hold) | routed logic | met | CI 8b09782 |
+| flow_violations | 0 | 3 global density markers (Metal1 to Metal3 at 28 to 32% against 35%) after the kit's filler; 0 routing and 0 antenna | routed logic | open, three attempts recorded | CI 8b09782; runs/flow.md |
 
 Every failure of a row and every part that is still open stands with its reason in signoff/pending, which CI prints. The open items that are not rows are the converter's CPU time and the sign-off's, the logic power against the plan's budget, the extracted core's output common mode, the charge that the stage under test draws from the ladder taps, the extracted settling at slow_hot with the tap switches, the comparator bench's decision time at slow_hot, and the model's OTA noise, which is the plan's estimate and not a .noise figure.
 
@@ -41,7 +41,7 @@ Three planted faults in circuits and layout and one in the logic check that the 
 
 `make crossings` runs each block's shortest bench at four corners where process, supply, temperature and passives cross, outside CI; runs/crossings.md has the results.
 
-A clean-clone .ci/run of 391f80d was stopped 83 minutes in, after its converter and test-mode runs, because its 400 gain runs, at about 80 s of a worker each, would have taken it well past CI's 120 minutes; the rows marked "CI 391f80d, stopped" come from the runs it had finished, and the others from runs that each row names (runs/cpu_times.md, sections "Whole sign-off of 081e274" and "Whole sign-off of 391f80d, stopped"). The last whole clean-clone .ci/run, of faa347f, took 5071 s (85 minutes) and 36,000 CPU-s on 8 cores, with an empty HOME, and ended SIGNOFF OPEN for napel, which is not signed off: its one failing row, flow_violations, stands in signoff/pending, and SIGNOFF PASS for core. A converter run took 3,052 to 3,396 CPU-s there and a test-mode run 2,025 to 2,273 (runs/cpu_times.md, section "Whole sign-off of faa347f"). signoff/pending lists the gap to the plan's 30 minutes and to 20,000 CPU-s as ci-time. `signoff run` runs only the benches that a row uses, so the phases and sampling benches are not run in CI. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
+Every row's figure comes from the last whole clean-clone .ci/run, of 8b09782, on 8 cores with an empty HOME. It took 5318 s (89 minutes) and about 38,900 CPU-s of user time, and ended SIGNOFF OPEN for napel, which is not signed off: its one failing row, flow_violations, stands in signoff/pending. signoff/core.toml ended SIGNOFF PASS. A converter run took 3,115 to 3,350 CPU-s there and a test-mode run 1,978 to 2,252 with its residue decks (runs/cpu_times.md, section "Whole sign-off of 8b09782"). signoff/pending lists the gap to the plan's 30 minutes and to 20,000 CPU-s as ci-time. `signoff run` runs only the benches that a row uses, so the phases, sampling and gain_path benches are not part of the sign-off; CI runs gain_path's nominal sample at each corner through `make edges` before it. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
 
 ## Setting up and running
 

@@ -265,3 +265,33 @@ A clean-clone .ci/run of 391f80d on 8 cores (`env -i` with an empty HOME) starte
 A test-mode run took 2690 to 3065 CPU-s in all. The model's agreement was 1 LSB at tt, slow_cold and slow_hot; the fast_cold model run had not ended. Every CPU time here is about 1.3 times that of faa347f's sign-off; the gain bench G4 took 51 to 58 CPU-s on this machine on the same day (runs/sampled.md, run R9) against 31 s when it was first timed, so part of the rise is the machine's. The gain bench of 391f80d (runs/sampled.md, section "Gain bench in the sign-off") took about 80 s of a worker a run while the converter runs held the other workers, against about 12 s for the bench with ideal drivers (G6, timed on an earlier day). At that rate its 400 runs alone need about 65 minutes of all 8 workers after the converter runs end, 80 minutes into CI.
 
 The 55 gain runs at tt gave figures from -0.1449% (sample 8) up; the row was not judged.
+
+## Whole sign-off of 8b09782
+
+A clean-clone .ci/run of 8b09782 on 8 cores (`env -i` with an empty HOME, one worker a core) took 5318 s (89 minutes; 648.9 CPU-minutes, about 38,900 CPU-s, of user time for the whole CI) and ended SIGNOFF OPEN for napel, whose only failing row is flow_violations on signoff/pending, and SIGNOFF PASS for core. `make edges` ran gain_path's four nominal decks before the sign-off. The napel spec check ran for 4956 s and its faults for 233 s; signoff/core.toml's spec check took 266 s and its faults 280 s beside it. Nothing else ran on the machine.
+
+| Bench | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| converter, 64-conversion deck, CPU time | 3168 s | 3328 s | 3115 s | 3350 s |
+| converter, 64-conversion deck, wall time | 3352 s | 3529 s | 3289 s | 3532 s |
+| converter, the model's three block decks | 96 s | 91 s | 78 s | 91 s |
+| testmode, test record | 1873 s | 1797 s | 1678 s | 1901 s |
+| testmode, its two residue decks | 321 s | 331 s | 300 s | 351 s |
+
+The 400 gain runs took 13.5 to 34.8 s of a worker each, 19.0 s on average, and 1452 s from the first to the last; the 300 comparator runs 12.9 s on average. Those times are read from the file times of each run's deck and log, since neither bench prints its CPU time.
+
+| Row | Figure | Where |
+|---|---|---|
+| conversion | 1 LSB at every corner; fitted sampling instants 0.90 (tt), 1.02 (slow_cold), 1.29 (slow_hot) and 0.51 ns (fast_cold) before Phi1's mid-rail crossing, 0.932, 1.463, 1.713 and 0.700 ns after CLK falls | converter |
+| test_mode | 1 LSB at every corner | testmode |
+| agreement | 1 LSB at every corner | converter |
+| power | 1.7590 mW at tt, clock 0.5201 mW; 1.2237 (slow_cold), 1.2541 (slow_hot) and 2.0532 mW (fast_cold) | converter |
+| gain_error | 0.2895% at slow_hot, sample 4; 0.1569% (tt), 0.1661% (slow_cold), 0.1425% (fast_cold); every run gave a figure | gain |
+| settling, crosstalk | 0.0370% at slow_hot; 0.0372% at tt | settling, crosstalk |
+| stability | 74.0 deg at slow_cold | stability |
+| startup | 0.895 us at slow_cold and slow_hot; 0.595 us at tt and fast_cold | startup |
+| threshold | 47 mV at tt, sample 21 | comparator |
+| sndr | 48.539 to 48.676 dB | model |
+| logic_bench, logic_reset | 0 and 0 | logic |
+| flow_slack_slow, flow_slack_fast | 0.2745 ns and 0.1160 ns | flow |
+| flow_violations | 3, on signoff/pending | flow |
