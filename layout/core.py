@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -272,7 +273,12 @@ def run_pcell(device, params, name):
         command = ["klayout", "-zz", "-nn", str(KLAYOUT / "tech" / "sg13g2.lyt"), "-r", str(ROOT / "layout" / "pcell.py"),
                    "-rd", f"device={device}", *[arg for key, value in params.items() for arg in ("-rd", f"{key}={value}")],
                    "-rd", f"name={name}", "-rd", f"out={out}"]
-        run = subprocess.run(command, env=os.environ | {"KLAYOUT_PATH": str(KLAYOUT)}, capture_output=True, text=True)
+        # Give KLayout a temporary folder of its own: the kit's PCell library writes each
+        # preprocessed module under one fixed name there and removes it after loading, so
+        # two runs that share the folder, from this build or another, clash.
+        with tempfile.TemporaryDirectory(prefix="napel-pcell-") as scratch:
+            run = subprocess.run(command, env=os.environ | {"KLAYOUT_PATH": str(KLAYOUT), "TMPDIR": scratch},
+                                 capture_output=True, text=True)
         if run.returncode or not out.exists():
             sys.exit(f"core: KLayout failed on {name}:\n{run.stdout}{run.stderr}")
         print(f"core: made PCell {name}")
@@ -710,7 +716,7 @@ def main():
     layout = Layout()
 
     # Make the device PCells, then the taps, whose lengths follow the rows
-    # Run KLayout one PCell at a time: two runs at once once clashed on a temporary file.
+    # Run KLayout one PCell at a time
     keys = sorted({key_of(name) for band in BANDS for _, left, right in band for name in left + right})
     for key in keys:
         layout.read(key, device_pcell(key))
