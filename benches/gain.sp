@@ -50,10 +50,11 @@ rinn innsrc inn 50
 * nets that they drive into the core and writes them as sources of time; the run's
 * VDDA and temperature pick its corner's record, so a corner outside the sign-off's
 * that shares one's VDDA and temperature gets that one's edges: run gain_path there.
-* The phase path's own mismatch is left out. PWL sources of the same record tripled the steps, since every point of
-* theirs is a breakpoint; the replayed edges carry a breakpoint just before each edge
-* alone. Without those, the step control stepped 0.5 ns into an edge and gave up in 9
-* of 400 decks (runs/sampled.md, section "Gain bench with replayed edges").
+* The phase path's own mismatch is left out. PWL sources of the same record tripled
+* the steps, since every point of theirs is a breakpoint; the replayed edges carry a
+* breakpoint just before each edge alone. Without those, the step control stepped
+* 0.5 ns into an edge and gave up in 9 of 400 decks (runs/sampled.md, section "Gain
+* bench with replayed edges").
 .include $ROOT/build/gain_edges.inc
 xedges phi1 phi1b phi2 phi2b phi1d phi1db phi2d phi2db en1 en2
 + otrack otrackb otap otapb etrack etrackb etap etapb
