@@ -41,7 +41,7 @@ Three planted faults in circuits and layout and one in the logic check that the 
 
 `make crossings` runs each block's shortest bench at four corners where process, supply, temperature and passives cross, outside CI; runs/crossings.md has the results.
 
-Every row's figure comes from the last whole clean-clone .ci/run, of 8b09782, on 8 cores with an empty HOME. It took 5318 s (89 minutes) and about 38,900 CPU-s of user time, and ended SIGNOFF OPEN for napel, which is not signed off: its one failing row, flow_violations, stands in signoff/pending. signoff/core.toml ended SIGNOFF PASS. A converter run took 3,115 to 3,350 CPU-s there and a test-mode run 1,978 to 2,252 with its residue decks (runs/cpu_times.md, section "Whole sign-off of 8b09782"). signoff/pending lists the gap to the plan's 30 minutes and to 20,000 CPU-s as ci-time. `signoff run` runs only the benches that a row uses, so the phases, sampling and gain_path benches are not part of the sign-off; CI runs gain_path's nominal sample at each corner through `make edges` before it. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
+Every row's figure comes from the last whole clean-clone .ci/run, of 8b09782, on 8 cores with an empty HOME. It took 5318 s (89 minutes) and about 38,900 CPU-s of user time, and ended SIGNOFF OPEN for napel, which is not signed off: its one failing row, flow_violations, stands in signoff/pending. signoff/core.toml ended SIGNOFF PASS. A converter run took 3,115 to 3,350 CPU-s there and a test-mode run 1,978 to 2,252 with its residue decks (runs/cpu_times.md, section "Whole sign-off of 8b09782"). A clean-clone .ci/run of d8ae3e1, the same design, gave the same figures in 4910 s (82 minutes). signoff/pending lists the gap to the plan's 30 minutes and to 20,000 CPU-s as ci-time. `signoff run` runs only the benches that a row uses, so the phases, sampling and gain_path benches are not part of the sign-off; CI runs gain_path's nominal sample at each corner through `make edges` before it. Run them with `signoff sim signoff/napel.toml BENCH --corner CORNER`, and find their last figures under runs/.
 
 ## Setting up and running
 

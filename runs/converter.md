@@ -21,3 +21,4 @@ Each run below is the converter bench (benches/converter.py) on the schematic at
 | 15 | 8 conversions at slow_hot, `NAPEL_CONVERSIONS=8 signoff sim signoff/napel.toml converter --corner slow_hot` on 51cf8be, side by side with run 16 | 1 LSB; 1.255 mW, clock 0.326 mW; VREFP - VREFN 0.49897 V; fitted instant 1.65 ns before Phi1's mid-rail crossing, 1.091 ns after CLK falls; model_error_lsb 0; 773 CPU-s | met on the shorter record; the reference for run 16 |
 | 16 | the same with the aligned up-shifter outputs and the non-overlap pairs of L 1.7 um (doc/failures/up_shifter-complement-lead.md) | 1 LSB; 1.264 mW, clock 0.333 mW; VREFP - VREFN 0.49897 V; fitted instant 0.84 ns before Phi1's mid-rail crossing, 2.163 ns after CLK falls; model_error_lsb 0; 762 CPU-s | met on the shorter record; stage 1 samples about 1.1 ns later at slow_hot, since the PMOS halves of its reset switches no longer open ahead of Phi1 |
 | 17 | `make sine` (8 conversions at tt) in a fresh clone of 78e8938 with an empty HOME, after `make test` there (96 tests passed, 22 s); the set-up, the logic, the drawn core and the bench in 23 minutes | 1 LSB; 1.7687 mW, clock 0.5201 mW; VREFP - VREFN 0.49893 V; fitted instant 0.72 ns before Phi1's mid-rail crossing, 1.112 ns after CLK falls; model_error_lsb 0; 1134 CPU-s | met on the shorter record |
+| 18 | `make sine` (8 conversions at tt) in a fresh clone of 4406533 with an empty HOME, after `make test` there (96 tests passed, 21 s); the set-up, the logic, the drawn core and the bench in 20 minutes, beside other runs | 1 LSB; 1.7687 mW, clock 0.5201 mW; VREFP - VREFN 0.49893 V; fitted instant 0.72 ns before Phi1's mid-rail crossing, 1.112 ns after CLK falls; model_error_lsb 0; 938 CPU-s | met on the shorter record |

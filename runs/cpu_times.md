@@ -295,3 +295,12 @@ The 400 gain runs took 13.5 to 34.8 s of a worker each, 19.0 s on average, and 1
 | logic_bench, logic_reset | 0 and 0 | logic |
 | flow_slack_slow, flow_slack_fast | 0.2745 ns and 0.1160 ns | flow |
 | flow_violations | 3, on signoff/pending | flow |
+
+## Whole sign-off of d8ae3e1
+
+A clean-clone .ci/run of d8ae3e1 (8b09782 with the recorded figures, each KLayout PCell run in a temporary folder of its own, and comment edits) on 8 cores with an empty HOME took 4910 s (82 minutes; 588.6 CPU-minutes of user time) and ended SIGNOFF OPEN for napel, with flow_violations on signoff/pending its only failing row, and SIGNOFF PASS for core. The fresh-clone `make sine` of runs/converter.md, run 18, shared the machine for the first 20 minutes. The napel spec check ran for 4530 s and its faults for 225 s. scripts/electrical_table.py gave the same table from its values as from those of 8b09782.
+
+| Bench | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| converter, 64-conversion deck, CPU time | 2861 s | 2910 s | 2723 s | 2975 s |
+| testmode, test record | 1714 s | 1774 s | 1638 s | 1774 s |

@@ -269,5 +269,6 @@ The gain bench on the phase path (R5, now benches/gain_path.sp) took 46 to 54 CP
 | E7 | E5's nine decks and the four nominal decks with a breakpoint 0.1 ns before each edge of the corner (37 to 50 breakpoints) | every deck gave a figure: nominal -0.0101%, -0.0136%, -0.1281%, -0.0003%; tt sample 59 -0.0404%; 16 to 27 CPU-s, 1508 to 1826 time points |
 | E8 | E7 as committed (benches/gain.sp with build/gain_edges.inc from `make edges`), 400 runs | every run gave a figure: worst -0.2895% at slow_hot, sample 4 (mean -0.1332%, sigma 0.0549%); -0.1569% at tt (mean -0.0147%), -0.1661% at slow_cold (mean -0.0168%) and -0.1425% at fast_cold (mean -0.0042%), all at sample 4, sigma 0.052 to 0.054%; 830 s on 8 workers with nothing else on the machine, about 16.6 s of a worker a run |
 | E9 | E8, nominal | -0.0100% (tt), -0.0114% (slow_cold), -0.1269% (slow_hot), -0.0003% (fast_cold) |
+| E10 | the README's `make edges` and `signoff sim signoff/napel.toml gain --corner slow_hot --samples 0` in a fresh clone of 4406533 with an empty HOME | -0.1269%, as E9; the first try stopped in `make layout` while another clone drew the core (doc/failures/layout-pcell-temporary-clash.md), and the second passed |
 
 The figures of one sample on the two benches are not comparable: the kit draws each device's mismatch with agauss as ngspice expands the device's subcircuit, from one seeded sequence, so without the phase path's devices a seed gives the core's devices other values. E3 and E8 therefore compare the distributions: at slow_hot their means are within 0.0015% and their sigmas within 0.0016% of R10's; the phase path's own mismatch, which the replay leaves out, shows in neither. trtol 7 and trapezoidal integration moved tt sample 59 by 0.04%, so the bench keeps gear and trtol 1.
