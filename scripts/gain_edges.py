@@ -3,8 +3,8 @@
 Runs the phase-path gain bench (benches/gain_path.sp) on the nominal sample at every
 sign-off corner, reads the nets that the phase path drives into the core from each
 run's phases.txt, and writes them as sources of time that benches/gain.sp replays.
-The run's VDDA and temperature pick its corner's edges; at any other pair both stay
-at zero and the gain bench prints no figure.
+The run's VDDA and temperature pick its corner's edges; at any other pair every net
+and the known flag stay at zero, and the gain bench prints no figure.
 
 Usage: python3 scripts/gain_edges.py [OUTPUT]   (default build/gain_edges.inc)
 """
